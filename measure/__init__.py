@@ -1,0 +1,1 @@
+"""Waveform reduction for the Akiden benches."""

@@ -1,0 +1,94 @@
+"""Output 1 dB compression from the stepped-amplitude transient."""
+
+import argparse
+import math
+
+import numpy as np
+
+from measure.wave import (MeasureError, available_power, average, clip, data_path, dbm,
+                          figure, load_power, read_table, run, source_tone, supply, tone,
+                          whole_periods_start)
+
+MIN_RISE_DB = 0.01
+
+
+def steps(table, step, freq, window):
+    t = table.x
+    count = math.floor((t[-1] - t[0]) / step + 1e-6)
+    if abs(t[0]) > 1e-3 * step:
+        raise MeasureError(f"the transient starts at {t[0] * 1e9:g} ns, the steps start at 0")
+    if count < 2:
+        raise MeasureError(f"{t[-1] * 1e9:g} ns of data holds fewer than two "
+                           f"{step * 1e9:g} ns steps")
+    if window > step:
+        raise MeasureError("the analysis window is longer than a step")
+
+    emf, out, i_stack = table.real("emf"), table.real("out"), table.real("i_stack")
+    rows = []
+    for index in range(count):
+        stop = min((index + 1) * step, t[-1])
+        start = whole_periods_start(stop, window, freq)
+        drive = source_tone(t, emf, freq, start, stop, f"emf in step {index}")
+        available = available_power(drive)
+        output = load_power(tone(t, out, freq, start, stop))
+        rows.append((start, stop, available, output, average(t, i_stack, start, stop)))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.p1db")
+    parser.add_argument("path", nargs="?")
+    parser.add_argument("--step-ns", type=float, default=5.0)
+    parser.add_argument("--freq", type=float, default=2.44e9)
+    parser.add_argument("--window-ns", type=float, default=3.0)
+    parser.add_argument("--vdd", type=float)
+    args = parser.parse_args(argv)
+    vdd = supply(args.vdd)
+    table = read_table(data_path(args.path, "p1db.txt"), "time")
+    for name in ("id_m1", "id_m2", "id_gain"):
+        table.real(name)
+
+    rows = steps(table, args.step_ns * 1e-9, args.freq, args.window_ns * 1e-9)
+    available = np.array([row[2] for row in rows])
+    flat = np.diff(10 * np.log10(available)) < MIN_RISE_DB
+    if np.any(flat):
+        raise MeasureError(f"the input power does not rise at step {int(np.argmax(flat)) + 1}")
+    output = np.array([row[3] for row in rows])
+    current = np.array([row[4] for row in rows])
+    gain_db = 10 * np.log10(output / available)
+    output_dbm = np.array([dbm(power) for power in output])
+    compression = gain_db[0] - gain_db
+
+    over = np.nonzero(compression >= 1)[0]
+    if len(over) == 0:
+        raise MeasureError(f"no step compresses by 1 dB (the most is {np.max(compression):.3f} dB "
+                           f"at {output_dbm[np.argmax(compression)]:.2f} dBm)")
+    upper = int(over[0])
+    lower = upper - 1
+    fraction = (1 - compression[lower]) / (compression[upper] - compression[lower])
+    op1db_dbm = output_dbm[lower] + fraction * (output_dbm[upper] - output_dbm[lower])
+
+    if np.any(current[[lower, upper]] <= 0):
+        raise MeasureError("the output stack draws no current at P1dB (check the sign of i_stack)")
+    efficiency = 100 * output / (vdd * current)
+    drain_eff_pct = efficiency[lower] + fraction * (efficiency[upper] - efficiency[lower])
+
+    nearest = lower if fraction < 0.5 else upper
+    start, stop = rows[nearest][:2]
+    gain_id_min_ma = np.min(clip(table.x, table["id_gain"], start, stop)[1]) * 1e3
+
+    start, stop = rows[0][:2]
+    m1 = abs(tone(table.x, table["id_m1"], args.freq, start, stop))
+    m2 = abs(tone(table.x, table["id_m2"], args.freq, start, stop))
+    if not m1 > 0:
+        raise MeasureError("id_m1 carries no tone in the first step")
+
+    figure("op1db_dbm", op1db_dbm)
+    figure("gain_ss_db", gain_db[0])
+    figure("drain_eff_pct", drain_eff_pct)
+    figure("gain_id_min_ma", gain_id_min_ma)
+    figure("m2_m1_ratio", m2 / m1)
+
+
+if __name__ == "__main__":
+    raise SystemExit(run(main))

@@ -1,0 +1,65 @@
+"""S21, Rollett stability and input match from the AC sweep."""
+
+import argparse
+
+import numpy as np
+import skrf
+
+from measure.wave import MeasureError, data_path, figure, read_table, run
+
+CENTRE_HZ = 2.44e9
+STABILITY_BAND_HZ = (0.1e9, 10e9)
+MATCH_BAND_HZ = (2.40e9, 2.48e9)
+
+
+def network(table):
+    s = np.empty((len(table.x), 2, 2), dtype=complex)
+    for row, col in ((0, 0), (0, 1), (1, 0), (1, 1)):
+        s[:, row, col] = table.complex(f"s{row + 1}{col + 1}")
+    frequency = skrf.Frequency.from_f(table.x, unit="Hz")
+    return skrf.Network(frequency=frequency, s=s, z0=50)
+
+
+def band(ntwk, low, high):
+    f = ntwk.f
+    slack = 1e-9 * high
+    if f[0] > low + slack or f[-1] < high - slack:
+        raise MeasureError(f"the sweep {f[0] / 1e9:g} to {f[-1] / 1e9:g} GHz does not cover "
+                           f"{low / 1e9:g} to {high / 1e9:g} GHz")
+    return (f >= low - slack) & (f <= high + slack)
+
+
+def at(ntwk, freqs):
+    new = skrf.Frequency.from_f(np.atleast_1d(freqs), unit="Hz")
+    return ntwk.interpolate(new, coords="polar")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.sparam")
+    parser.add_argument("path", nargs="?")
+    args = parser.parse_args(argv)
+    ntwk = network(read_table(data_path(args.path, "sparam.txt"), "frequency"))
+
+    stable = band(ntwk, *STABILITY_BAND_HZ)
+    s = ntwk.s[stable]
+    if np.any(np.abs(s[:, 0, 1] * s[:, 1, 0]) == 0):
+        raise MeasureError("S12 S21 is zero in the stability band, so K is undefined")
+    k_min = np.min(ntwk.stability[stable])
+    delta_max = np.max(np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]))
+
+    band(ntwk, CENTRE_HZ, CENTRE_HZ)
+    s21_db = at(ntwk, CENTRE_HZ).s_db[0, 1, 0]
+
+    # band edges interpolated, since a log sweep puts few points in 80 MHz
+    matched = band(ntwk, *MATCH_BAND_HZ)
+    edges = at(ntwk, MATCH_BAND_HZ).s_db[:, 0, 0]
+    s11_max_db = max(np.max(ntwk.s_db[matched, 0, 0], initial=-np.inf), np.max(edges))
+
+    figure("s21_db", s21_db)
+    figure("k_min", k_min)
+    figure("delta_max", delta_max)
+    figure("s11_max_db", s11_max_db)
+
+
+if __name__ == "__main__":
+    raise SystemExit(run(main))

@@ -1,0 +1,23 @@
+* akiden_inductors: lumped inductors and bond wire outside the core
+
+* on-chip load, Q 8 at 2.44 GHz, 100 fF to vss at each end
+.subckt akiden_ind_onchip a b vss l=2.8n
+.param rs={2*3.14159265*2.44e9*l/8}
+Lind a n {l}
+Rser n b {rs}
+Ca a vss 100f
+Cb b vss 100f
+.ends akiden_ind_onchip
+
+* off-chip input inductor, Q 30 at 2.44 GHz
+.subckt akiden_ind_board a b l=4.3n
+.param rs={2*3.14159265*2.44e9*l/30}
+Lind a n {l}
+Rser n b {rs}
+.ends akiden_ind_board
+
+* bond wire, 1 nH with 0.1 ohm
+.subckt akiden_bondwire a b
+Lbond a n 1n
+Rbond n b 0.1
+.ends akiden_bondwire

@@ -1,0 +1,62 @@
+* akiden_mirror: bias from the 100 uA reference
+.subckt akiden_mirror vdd vss iref vb1 vbgain vbdac
+
+* reference finger, the unit of M1 and M3
+XM10 iref iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
+* one 12 um finger at 100 uA, the current density of M1 and M3
+
+* filtered gate feeds to the RF devices
+XRf1 iref vb1 vss sky130_fd_pr__res_high_po w=0.69 l=18
+XCf1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XRf2 iref vbgain vss sky130_fd_pr__res_high_po w=0.69 l=18
+XCf2 vbgain vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* 9 kohm and 2 pF, a 9 MHz pole well below the band
+
+* DAC reference: a second finger, 5:1 down through a PMOS mirror
+XM11 p1 iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM12 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM13 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM14 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM15 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM16 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* five equal diodes share the 100 uA
+XM17 vbdac p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* one more gives 20 uA to the DAC diodes
+
+* DAC diodes: ten unit sinks in parallel, 2 uA each
+XM20 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM21 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM22 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM23 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM24 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM25 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM26 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM27 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM28 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM29 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCbd vbdac vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 0.2 pF holds vbdac against the switches' kick
+
+* estimated wire loads
+Cw_iref iref vss 20f
+Cw_p1 p1 vss 10f
+Cw_vbdac vbdac vss 20f
+.ends akiden_mirror

@@ -1,0 +1,42 @@
+* akiden_output: current-reuse output stage
+.subckt akiden_output vdd vss in vb1 vg2 d1 d2 mid out
+
+* lower device, body on vss
+XM1 d1 g1 vss vss sky130_fd_pr__nfet_01v8 w=720 l=0.15 nf=60
++ ad=104.4 as=107.88 pd=737.4 ps=761.98
+* 60 fingers of 12 um: 1:60 to the mirror's reference finger for 6 mA; wide fingers keep Vgs low for vg2 headroom
+
+* upper device in its own deep n-well, body on mid
+XM2 d2 g2 mid mid sky130_fd_pr__nfet_01v8 w=720 l=0.15 nf=60
++ ad=104.4 as=107.88 pd=737.4 ps=761.98
+* equal to M1, so the loop settles where Vgs2 equals vb1
+Dtub mid vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=900 perim=120
+Dsub vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1300 perim=150
+
+* gate coupling and bias feeds
+XCc1 g1 in sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCc2 g2 in sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* 2 pF each, about 4x the gate capacitance, so the divider loses under 2 dB
+XRb1 vb1 g1 vss sky130_fd_pr__res_high_po w=0.69 l=6
+XRb2 vg2 g2 vss sky130_fd_pr__res_high_po w=0.69 l=6
+* about 3.3 kohm: 50x the gate node's RF impedance, and 9 ns with the gate node for the trim step
+
+* midpoint hold and d1 tuning across L2
+XCmid mid vss sky130_fd_pr__cap_mim_m3_1 w=125 l=125
+* 31 pF keeps mid at RF ground
+XCt1 d1 mid sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCt2 d2 vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 0.8 pF each with the device and output loading tunes L2 and L3 to 2.44 GHz
+
+* output coupling
+XCo1 out d1 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCo2 out d2 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* 3.2 pF each, 20 ohm at 2.44 GHz in series with the 50 ohm load
+
+* estimated wire loads
+Cw_g1 g1 vss 20f
+Cw_g2 g2 vss 20f
+Cw_d1 d1 vss 40f
+Cw_d2 d2 vss 40f
+Cw_out out vss 40f
+.ends akiden_output
