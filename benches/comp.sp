@@ -27,6 +27,7 @@ Vwin win 0 PWL(0 0
 + 901.5n 0 902n 62.5u 906.5n 62.5u 907n 0
 + 1001.5n 0 1002n 31.25u 1006.5n 31.25u 1007n 0)
 Bacc 0 acc I = v(win) * (1 - 2 * u(v(cmp) - {vdd/2}))
+* 5 nF with the 5 ns window makes each window's amplitude in volts its step
 Cacc acc 0 5n
 Racc acc 0 1T
 

@@ -4,6 +4,9 @@ Akiden OIP3, two tones at 2.42 and 2.46 GHz, -30 and -36 dBm available each
 
 Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half 0 akiden_top
 
+* comparator clock stopped
+Vclk clk 0 0
+
 * two-tone 50 ohm source and 50 ohm load
 .param f1=2.42e9 f2=2.46e9
 Vamp amp 0 0.02
@@ -16,16 +19,17 @@ Rl rf_out 0 50
 .control
 set num_threads=1
 .include $ROOT/benches/include/trim.inc
-* IM3 sits near -50 dBc, so the integration error must stay well below that
-option reltol=1e-5
-tran 2p 70n 0 4p
+* IM3 sits near -50 dBc, and a 4 ps step at reltol 1e-5 still moved it by 7 dB, so the
+* run uses 2 ps and 1e-6, where trap and gear agree
+option reltol=1e-6
+tran 2p 70n 0 2p
 let out = v(rf_out)
 let emf = v(e1)
 set wr_singlescale
 set wr_vecnames
 wrdata ip3_30.txt emf out
 alter Vamp dc = 0.01002
-tran 2p 70n 0 4p
+tran 2p 70n 0 2p
 let out = v(rf_out)
 let emf = v(e1)
 wrdata ip3_36.txt emf out

@@ -4,6 +4,9 @@ Akiden output P1dB, stepped-amplitude transient at 2.44 GHz
 
 Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half 0 akiden_top
 
+* comparator clock stopped
+Vclk clk 0 0
+
 * 50 ohm source, 30 steps of 5 ns from -35 to -6 dBm available, and 50 ohm load
 .param fin=2.44e9 tstep=5n
 Vamp amp 0 pwl(0 0.01125 5n 0.01125 5.001n 0.01262 10n 0.01262 10.001n 0.01416 15n 0.01416

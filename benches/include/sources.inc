@@ -8,5 +8,4 @@ Vb2 b2 0 0
 Vb3 b3 0 0
 Vb4 b4 0 0
 Vhalf half 0 0
-Vclk clk 0 0
 .csparam vsup={vdd}
