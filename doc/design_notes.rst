@@ -63,3 +63,28 @@ ngspice traps met in the benches
 ``>`` inside ``let`` is taken as output redirection, so the trim compares with ``gt``. A
 ``.save`` list also limits what ``op`` keeps, so every deck that trims saves ``v(xdut.mid)``.
 The midpoint is a net of akiden_top, so it is ``xdut.mid``, not ``xdut.xcore.mid``.
+
+Comparator: Reference slower than the filter
+--------------------------------------------
+
+The first cut had a 5 kohm, 2 pF filter and a reference of two 60 kohm units with a 2 pF bypass, a 60 ns time constant. The filtered mid recovered from each kick before the next decision and the reference did not. inn sat 2.8 mV above vdd/2 at every decision. Building all four resistors from one unit and making the capacitors equal fixed it.
+
+Comparator: Filter slower than its capacitor
+--------------------------------------------
+
+With 0.4 pF, the 66 fF gate of XM1 and the substrate capacitance of the resistors brought the time constant to 15.4 ns at ss_cold. XCF and XCB went down to 0.3 pF.
+
+Comparator: Hysteresis from the set-reset latch
+-----------------------------------------------
+
+With the NAND inputs on the StrongARM outputs, their load depended on the held state. After a run of high decisions the comparator still read high with mid 0.9 mV below the reference, and the bisection in the testbench ran to one side. We added the two inverters on each side. A staircase up and then down in 0.1 mV steps at tt and ss_cold now flips at the same step in both directions.
+
+Comparator: Offset of a 4 um2 pair
+----------------------------------
+
+With W 4 and L 1, sigma was 2.3 mV at ss_cold over 20 samples. Doubling the length of the latch devices changed nothing, while sigma followed the area of the pair. The pair went to 8 um2 and sigma to 1.6 mV over the same samples.
+
+Comparator: Pulse on cmp near metastability
+-------------------------------------------
+
+At ff_cold, a decision at zero input put a 0.6 ns pulse on cmp while clk was low. Both StrongARM outputs dip together before they separate, and at zero input the dip crossed the trip point of minimum-length buffer inverters. Lengthening their pull-ups to 0.5 um removed it, for about 0.3 ns of delay.

@@ -89,20 +89,4 @@ Three sigma over 40 samples is 6.0 mV at tt and 5.7 mV at ss_cold, against 10 mV
 
 In the waveforms of all five corners every cmp edge comes 0.9 to 7.7 ns after a falling clock edge. The slowest is the first decision of a run, which is made at exactly zero input. The one edge while clk is high is the set-reset latch leaving the operating point in the first 5 ns of a run, which only happens in simulation.
 
-Problems found and fixed
-------------------------
-
-Reference slower than the filter
-   The first cut had a 5 kohm, 2 pF filter and a reference of two 60 kohm units with a 2 pF bypass, a 60 ns time constant. The filtered mid recovered from each kick before the next decision and the reference did not. inn sat 2.8 mV above vdd/2 at every decision. Building all four resistors from one unit and making the capacitors equal fixed it.
-
-Filter slower than its capacitor
-   With 0.4 pF, the 66 fF gate of XM1 and the substrate capacitance of the resistors brought the time constant to 15.4 ns at ss_cold. XCF and XCB went down to 0.3 pF.
-
-Hysteresis from the set-reset latch
-   With the NAND inputs on the StrongARM outputs, their load depended on the held state. After a run of high decisions the comparator still read high with mid 0.9 mV below the reference, and the bisection in the testbench ran to one side. We added the two inverters on each side. A staircase up and then down in 0.1 mV steps at tt and ss_cold now flips at the same step in both directions.
-
-Offset of a 4 um2 pair
-   With W 4 and L 1, sigma was 2.3 mV at ss_cold over 20 samples. Doubling the length of the latch devices changed nothing, while sigma followed the area of the pair. The pair went to 8 um2 and sigma to 1.6 mV over the same samples.
-
-Pulse on cmp near metastability
-   At ff_cold, a decision at zero input put a 0.6 ns pulse on cmp while clk was low. Both StrongARM outputs dip together before they separate, and at zero input the dip crossed the trip point of minimum-length buffer inverters. Lengthening their pull-ups to 0.5 um removed it, for about 0.3 ns of delay.
+The failures met while designing the cell are in the design notes.
