@@ -1,10 +1,13 @@
 # Akiden build, tests and sign-off
 
+SHELL := bash
+.SHELLFLAGS := -o pipefail -c
+
 CONFIG := signoff/akiden.toml
 BENCH ?= sparam
 CORNER ?= tt
 
-.PHONY: all test signoff bench clean
+.PHONY: all test signoff bench crossings clean
 
 all: cosim
 
@@ -24,3 +27,8 @@ bench: cosim
 
 clean:
 	rm -rf build
+
+# once before the corners count as closed; the log is build/crossings.log
+crossings: cosim
+	@mkdir -p build
+	signoff sim benches/crossings.toml sparam comp p1db calib -j 2 2>&1 | tee build/crossings.log
