@@ -19,8 +19,7 @@ Rl rf_out 0 50
 .control
 set num_threads=1
 .include $ROOT/benches/include/trim.inc
-* IM3 sits near -50 dBc, and a 4 ps step at reltol 1e-5 still moved it by 7 dB, so the
-* run uses 2 ps and 1e-6, where trap and gear agree
+* IM3 sits about 60 dB below the tones, and 2 ps at reltol 1e-6 keeps the integration error well under it
 option reltol=1e-6
 tran 2p 70n 0 2p
 let out = v(rf_out)

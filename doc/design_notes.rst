@@ -14,9 +14,7 @@ so vg2 = mid + Vgs2 had only a few tens of millivolts left below the supply. Wid
 the threshold (narrow-width effect), so M1 and M2 are 60 fingers of 12 um. Their Vgs at the
 stack current is then 0.733 V at tt, 0.806 V at ss_cold and 0.669 V at ff_hot, and the drop the
 DAC must supply, vdd/2 - Vgs2, runs from 49 mV (ss_cold) to 276 mV (ff_hot) in a DC bisection
-of vg2. The DAC was resized for that span: 6 kohm, a 1.4 uA unit from the mirror and one
-offset unit, about 8.5 mV a step. The sparam bench's trim then gives codes 4 (ss_cold),
-8 (ss_hot), 14 (tt), 23 (ff_cold) and 22 (ff_hot), inside the 2 to 29 that the plan asks for.
+of vg2. The DAC was resized for that span (see the two entries on the trim codes below).
 
 L1 resonated at 1.9 GHz
 -----------------------
@@ -29,7 +27,7 @@ Gain-stage load resistor
 ------------------------
 
 The first cut of the load resistor across L1 was a 20 um wide res_generic_po square, 2.4 ohm,
-and S21 came out at -8 dB (sparam, tt). At 80 ohm (1.66 squares of 1 um) S21 is 19.3 dB.
+and S21 came out at -8 dB (sparam, tt). At 1.66 squares of 1 um (85 ohm at the operating point) S21 is 19.6 dB.
 
 DAC unit current below target
 -----------------------------
@@ -39,23 +37,52 @@ the copying device and the nfet feeding it at different drain voltages. The DAC 
 at 1.2 to 1.6 uA instead of 2 uA. The PMOS devices are 8 um wide now, and the DAC was sized
 from the measured unit current rather than the ratio.
 
-Two-tone runs were not converged at 4 ps
-----------------------------------------
+IM3 came from the tub diode's model, not the circuit
+-----------------------------------------------------
 
-At a 4 ps maximum step and reltol 1e-5 the ip3 bench gave IM3 of -61.7 dBm at -30 dBm per tone
-and -85.8 dBm at -36 dBm, a slope of 4. At 2 ps and reltol 1e-6, trapezoidal and gear
-integration agree with each other and give -68.7 and -69.0 dBm. The bench now runs at 2 ps
-and reltol 1e-6.
+The first cut modelled M2's tub with the kit's parasitic diodes (pw2dn from mid to vdd,
+ps2dn from vss to vdd). In the ip3 bench IM3 then hardly moved with drive (-68.7 dBm at -30 dBm
+per tone, -69.0 dBm at -36 dBm, slope -0.44 at tt), IM5 and IM7 came within 5 dB of it, and
+the figure changed by up to 14 dB between 0.5, 1, 2 and 4 ps steps and between trapezoidal and
+gear integration, so the bench gave no OIP3. The output stage alone, driven by an ideal
+two-tone source, showed the same comb of products, while one output device alone was clean.
+Taking the pw2dn diode out made it clean (IM3 -108.8 dBm in that run), and so did a copy of
+the kit's diode model with its series resistance set to zero or to 100 times the kit's value.
+The diode driven alone from an ideal source was clean too. We did not find why the kit's value
+disturbs the transient, but both junctions stay reverse biased, so akiden_output now carries
+their capacitance at bias (290 fF and 140 fF at tt) as plain capacitors in a labelled group.
+With that, IM3 follows a 3:1 slope from -36 to -30 dBm (2.86 at tt), and 4 ps at reltol 1e-5
+agrees with 1 ps within 0.3 dB. The bench keeps 2 ps and reltol 1e-6. The drawn cell will bring
+the real junctions back through extraction, so this is to be checked again then.
 
-IM3 cancels between -36 and -30 dBm
------------------------------------
+M2 delivered less RF current than M1
+------------------------------------
 
-With the converged settings, IM3 hardly moves between -36 and -30 dBm per tone (slope -0.44
-at tt), so the ip3 bench gives no OIP3. The output devices sit in moderate inversion: they
-expand at low drive (the stack's DC current rises from 6.9 to 9 mA at P1dB) and compress
-later, and the two terms cancel near -33 dBm. The small-signal OIP3 extrapolated from -42 dBm
-is only about 9 dBm. Halving the output devices to 360 um made it worse (about 2.6 dBm at
--38 dBm). The row stays open in signoff/pending.
+Once the IM3 artefact was gone, the ratio of M2's to M1's RF drain current was 0.90 at tt and
+0.83 at ff_cold (p1db). mid keeps about 7% of the gate drive in an AC sweep, which degenerates
+M2. Cc2 is 2.45 pF against 2 pF for Cc1, which gives 0.97 to 1.04 over the corners. At 2.6 pF
+OP1dB fell by 0.3 dB at ff_cold, and at 2.3 pF the ratio at ff_cold was 0.92.
+
+The offset sink left too few codes at the bottom
+------------------------------------------------
+
+With one always-on offset unit and a 6 kohm Rdac, calib at ss_cold with 8 samples trimmed to
+codes 1 to 5, below the 2 the trim range must keep. One sample took code 1 with mid 9.6 mV
+above vdd/2, where a comparator offset of about 2.4 sigma had cleared bit 1. The need at
+ss_cold is only about five steps, and the comparator and the DAC took up to two codes of it, so
+an offset sink sized to leave two codes below the smallest need comes to nothing. The DAC has
+no offset sink now.
+
+The unit current's common error spread the top codes
+----------------------------------------------------
+
+Without the offset sink, calib at ff_cold gave codes 22 to 30 over 8 samples. The error common
+to every unit (the copy of the reference in akiden_mirror, the PMOS 5:1 and the bank of DAC
+diodes) was about 8%, which is 2 codes at the top of the range. The unit sinks and the DAC
+diodes went from 1 x 2 um to 2 x 4 um, and Rdac to 5.9 kohm. The codes are now 3 to 6 at
+ss_cold, 22 to 26 at ff_hot and 21 to 28 at ff_cold over 8 samples. The untrimmed error still
+has a 15 mV sigma, mostly from the reference copy, which only a larger reference device would
+reduce.
 
 ngspice traps met in the benches
 --------------------------------

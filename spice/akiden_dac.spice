@@ -2,109 +2,102 @@
 .subckt akiden_dac vdd vss vbdac b0 b1 b2 b3 b4 half vg2
 
 * load resistor and bypass
-XRdac vdd vg2 vss sky130_fd_pr__res_high_po w=1.41 l=25
-* 6 kohm: about 8.5 mV a unit at tt, so 31 steps span the need of every corner
+XRdac vdd vg2 vss sky130_fd_pr__res_high_po w=1.41 l=24.7
+* 5.9 kohm with its head: about 10 mV a unit, so codes 2 to 29 span the need of every corner
 XCbyp vg2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * 1 pF, RF ground for the gate feed, 6 ns with Rdac
-
-* offset sink, always on
-XMs_off vg2 vdd n_off vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu_off n_off vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one unit covers the drop that no corner goes below, and keeps the slow cold code above 2
 
 * bit 0, 1 unit
 XMs0 vg2 b0 n0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum-size switch, each unit sink sits under it in saturation
-XMu0_0 n0 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* unit sink, 1 x 2 um: 2 um2 for matching, long L against the switch's Vds swing
+XMu0_0 n0 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* unit sink, 2 x 4 um: 8 um2 keeps the summed unit error near 2% at the top codes
 
 * bit 1, 2 units
 XMs1 vg2 b1 n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu1_0 n1 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu1_1 n1 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu1_0 n1 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu1_1 n1 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bit 2, 4 units
 XMs2 vg2 b2 n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu2_0 n2 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu2_1 n2 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu2_2 n2 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu2_3 n2 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu2_0 n2 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu2_1 n2 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu2_2 n2 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu2_3 n2 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bit 3, 8 units
 XMs3 vg2 b3 n3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu3_0 n3 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu3_1 n3 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu3_2 n3 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu3_3 n3 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu3_4 n3 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu3_5 n3 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu3_6 n3 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu3_7 n3 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu3_0 n3 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu3_1 n3 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu3_2 n3 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu3_3 n3 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu3_4 n3 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu3_5 n3 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu3_6 n3 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu3_7 n3 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bit 4, 16 units
 XMs4 vg2 b4 n4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu4_0 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu4_1 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu4_2 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu4_3 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu4_4 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu4_5 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu4_6 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu4_7 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu4_8 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu4_9 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu4_10 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu4_11 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu4_12 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu4_13 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu4_14 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu4_15 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu4_0 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu4_1 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu4_2 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu4_3 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu4_4 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu4_5 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu4_6 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu4_7 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu4_8 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu4_9 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu4_10 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu4_11 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu4_12 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu4_13 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu4_14 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu4_15 n4 vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * half-unit sink, switched on by done
 XMs_half vg2 half n_half vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu_half_a n_half vbdac n_mid_half vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu_half_b n_mid_half vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu_half_a n_half vbdac n_mid_half vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu_half_b n_mid_half vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 * two unit devices in series conduct half a unit
 
 * estimated wire loads

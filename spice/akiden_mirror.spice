@@ -32,26 +32,26 @@ XM17 vbdac p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
 * one more gives 20 uA to the DAC diodes
 
 * DAC diodes: ten unit sinks in parallel, 2 uA each
-XM20 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM21 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM22 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM23 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM24 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM25 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM26 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM27 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM28 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM29 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM20 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM21 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM22 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM23 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM24 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM25 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM26 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM27 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM28 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM29 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCbd vbdac vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * 0.2 pF holds vbdac against the switches' kick
 
