@@ -43,10 +43,10 @@ the load current on the same bias.
 | Parameter | Value |
 |---|---|
 | Output stack | M1, M2 nfet_01v8 720/0.15 um (60 fingers), 6.7 mA at tt |
-| Gain stage | M3, M4 nfet_01v8 480/0.15 um, 4 mA, 80 ohm poly resistor across L1 |
+| Gain stage | M3, M4 nfet_01v8 480/0.15 um, 4 mA, 85 ohm poly resistor across L1 |
 | Inductors (lumped, outside the core) | L1 1.8 nH, L2 and L3 2.8 nH, Q 8; Lg 4.3 nH, Q 30; bond wire 1 nH |
 | Cmid | 31 pF MIM |
-| DAC | 5 bits, 1.4 uA unit at tt, one offset unit, half unit on done, Rdac 6 kohm, about 8.5 mV a step |
+| DAC | 5 bits, 1.7 uA unit at tt, half unit on done, Rdac 5.9 kohm, about 10 mV a step |
 | Comparator | StrongARM with an 8 um2 input pair, decides on the falling clock edge 150 ns after each code change |
 | Calibration time | 13 clock cycles from rst_n release to done |
 
@@ -56,7 +56,28 @@ Figures are on the schematic with estimated wire loads (no block is drawn yet), 
 `signoff run signoff/akiden.toml` on this revision, the run that CI repeats. Rows judged over
 mismatch give the worst of 8 fixed-seed samples. A dash means the row gave no figure.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| S21 at 2.44 GHz (dB) | at least 12 | 19.6 | 20.4 | 19.5 | 21.8 | 18.9 |
+| Output P1dB at 2.44 GHz (dBm) | at least 0 | 7.2 | 7.0 | 6.5 | 6.4 | 6.7 |
+| OIP3, -30 dBm tones at 2.42 and 2.46 GHz (dBm) | at least 9 | 17.6 | 17.3 | 16.8 | 14.9 | 15.9 |
+| IM3 slope from -36 to -30 dBm | 3 within 0.3 | 2.86 | 2.98 | 2.96 | 2.93 | 2.90 |
+| Rollett K, least from 0.1 to 10 GHz | above 1 | 13.1 | 9.7 | 8.6 | 10.6 | 13.4 |
+| Rollett \|delta\|, greatest from 0.1 to 10 GHz | below 1 | 0.982 | 0.980 | 0.980 | 0.984 | 0.984 |
+| Midpoint error after trim, 8 samples (mV) | at most 50 | 6.4 | 5.9 | 6.4 | 5.5 | 7.6 |
+| Clock cycles from reset release to done, 8 samples | at most 16 | 13 | 13 | 13 | 13 | 13 |
+| Trim code, 8 samples | 2 to 29 | 13 to 17 | 3 to 6 | 7 to 10 | 21 to 28 | 22 to 26 |
+| Midpoint error before trim, 8 samples (mV) | reported | 21 | 118 | 96 | 86 | 97 |
+| Whole circuit, gain after calibration (dB) | at least 12 | 19.5 | 20.3 | 19.4 | 21.7 | 18.9 |
+| Supply current, RF off (mA) | at most 14 | 11.7 | | | | |
+| Output-stage drain efficiency at P1dB (%) | at least 15 (stretch) | 33.2 | | | | |
+| S11, greatest from 2.40 to 2.48 GHz (dB) | at most -10 (stretch) | -19.1 | | | | |
+| Model P1dB against the transistors | within 1 dB | - | - | - | - | - |
+| Controller testbench failures, unknowns after reset | 0, 0 | 0, 0 | | | | |
+
+The controller's stock flow and the Verilog-A model are not built yet, so their rows give no
+figure. The extracted figures will follow when the blocks are drawn. The whole sign-off run
+took CI_WALL s of wall time in CI on 8 cores, of which the spec check took CI_SPEC s.
 
 The rows still open, each with its reason, are listed in signoff/pending, which CI prints.
 
