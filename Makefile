@@ -7,23 +7,31 @@ CONFIG := signoff/akiden.toml
 BENCH ?= sparam
 CORNER ?= tt
 
-.PHONY: all test signoff bench crossings clean
+.PHONY: all setup test signoff bench crossings plots clean
 
 all: cosim
 
 include logic/Makefile.inc
 
-test: cosim
+# Python packages that measure/ imports
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: setup cosim
 	python3 -m pytest -q
 	$(MAKE) sar
 	$(MAKE) sar-synth
 
-signoff: cosim
+signoff: setup cosim
 	signoff run $(CONFIG)
 
 # one bench at one corner while designing: make bench BENCH=p1db CORNER=ss_hot
 bench: cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# datasheet plots from the last sign-off run
+plots: setup
+	python3 doc/plots.py
 
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@ Main curves
 
 .. image:: p1db_tt.png
 
-Both plots are made by ``python3 doc/plots.py`` from that run's tt data.
+Both plots are made by ``make plots`` (doc/plots.py) from that run's tt data.
 
 Line-up at P1dB
 ---------------

@@ -5,10 +5,10 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 ``signoff sim signoff/akiden.toml BENCH`` at the corner given, on the schematic, unless an entry
 says otherwise.
 
-Output devices need more width than the plan gave them
-------------------------------------------------------
+Output devices need more width than planned
+-------------------------------------------
 
-The plan put vb1 near 0.6 V. A nfet_01v8 at 6 mA does not get there at any useful width: the
+*Akiden architecture* (Output stage) put vb1 near 0.6 V. A nfet_01v8 at 6 mA does not get there at any useful width: the
 first cut in 5 um fingers needed 0.74 V at tt and 0.81 V at ss_cold, where vdd/2 is 0.855 V,
 so vg2 = mid + Vgs2 had only a few tens of millivolts left below the supply. Wide fingers lower
 the threshold (narrow-width effect), so M1 and M2 are 60 fingers of 12 um. Their Vgs at the
@@ -19,7 +19,7 @@ of vg2. The DAC was resized for that span (see the two entries on the trim codes
 L1 resonated at 1.9 GHz
 -----------------------
 
-With the plan's 3.7 nH, the gain stage peaked at 1.9 GHz and S21 at 2.44 GHz was 3 dB down
+With the 3.7 nH of *Akiden architecture* (Gain stage and passives), the gain stage peaked at 1.9 GHz and S21 at 2.44 GHz was 3 dB down
 from its peak. The two output gates, each behind a 2 pF coupling capacitor, load gout with about
 1.7 pF. L1 is 1.8 nH, which centres the gain stage's response at 2.3 to 2.4 GHz (sparam, tt).
 

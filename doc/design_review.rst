@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked
-concrete cases through it. Each fault they could show is listed below with the fix that went
-into the plan and the test or run that covers it. The results quoted are from the sign-off run
-named in the README, on the schematic (no block is drawn yet).
+The architecture plan (*Akiden architecture*) was reviewed before design work by reviewers who
+had no part in it and who worked concrete cases through it. Each fault they could show is
+listed below with the fix that went into the plan and the test or run that covers it. The
+results quoted are from the sign-off run named in the README, on the schematic (no block is
+drawn yet).
 
 .. list-table::
    :header-rows: 1
@@ -86,5 +87,5 @@ named in the README, on the schematic (no block is drawn yet).
      - medium
      - Faults aimed at short rows, a short calib run, configurations started side by side.
      - The CI log prints its wall time: CI_WALL s on 8 cores for the whole run, CI_SPEC s of
-       it in the spec check (report.json). calib runs 1.7 us, slightly longer than the plan's
-       1.6 us. No fault or analog configuration exists yet.
+       it in the spec check (report.json). calib runs 1.7 us, slightly longer than the 1.6 us
+       budgeted in *Akiden architecture* (Budgets). No fault or analog configuration exists yet.

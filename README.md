@@ -26,30 +26,6 @@ half-unit sink, which puts the midpoint within half a step of vdd/2. At RF, Cmid
 ground, so each device is a common-source stage with its own tuned load, and each delivers half
 the load current on the same bias.
 
-## Pins
-
-| Pin | Direction | Description |
-|---|---|---|
-| vdd, vss | supply | 1.71 to 1.89 V, ground |
-| rf_in | input | 50 ohm source, through the board inductor Lg |
-| rf_out | output | 50 ohm load, AC coupled on chip |
-| iref | input | 100 uA reference current into the mirror |
-| clk | input | 10 MHz calibration clock |
-| rst_n | input | active-low reset, the calibration starts at its release |
-| done | output | high once the trim code is held |
-
-## Key parameters
-
-| Parameter | Value |
-|---|---|
-| Output stack | M1, M2 nfet_01v8 720/0.15 um (60 fingers), 6.7 mA at tt |
-| Gain stage | M3, M4 nfet_01v8 480/0.15 um, 4 mA, 85 ohm poly resistor across L1 |
-| Inductors (lumped, outside the core) | L1 1.8 nH, L2 and L3 2.8 nH, Q 8; Lg 4.3 nH, Q 30; bond wire 1 nH |
-| Cmid | 31 pF MIM |
-| DAC | 5 bits, 1.7 uA unit at tt, half unit on done, Rdac 5.9 kohm, about 10 mV a step |
-| Comparator | StrongARM with an 8 um2 input pair, decides on the falling clock edge 150 ns after each code change |
-| Calibration time | 13 clock cycles from rst_n release to done |
-
 ## Results
 
 Figures are on the schematic with estimated wire loads (no block is drawn yet), from
@@ -81,6 +57,30 @@ took CI_WALL s of wall time in CI on 8 cores, of which the spec check took CI_SP
 
 The rows still open, each with its reason, are listed in signoff/pending, which CI prints.
 
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V, ground |
+| rf_in | input | 50 ohm source, through the board inductor Lg |
+| rf_out | output | 50 ohm load, AC coupled on chip |
+| iref | input | 100 uA reference current into the mirror |
+| clk | input | 10 MHz calibration clock |
+| rst_n | input | active-low reset, the calibration starts at its release |
+| done | output | high once the trim code is held |
+
+## Key parameters
+
+| Parameter | Value |
+|---|---|
+| Output stack | M1, M2 nfet_01v8 720/0.15 um (60 fingers), 6.7 mA at tt |
+| Gain stage | M3, M4 nfet_01v8 480/0.15 um, 4 mA, 85 ohm poly resistor across L1 |
+| Inductors (lumped, outside the core) | L1 1.8 nH, L2 and L3 2.8 nH, Q 8; Lg 4.3 nH, Q 30; bond wire 1 nH |
+| Cmid | 31 pF MIM |
+| DAC | 5 bits, 1.7 uA unit at tt, half unit on done, Rdac 5.9 kohm, about 10 mV a step |
+| Comparator | StrongARM with an 8 um2 input pair, decides on the falling clock edge 150 ns after each code change |
+| Calibration time | 13 clock cycles from rst_n release to done |
+
 ## Running it
 
 The project needs `signoff`, the sign-off tool installed on the project's machines, which
@@ -90,11 +90,14 @@ item is on the pending list.
 
 It also needs ngspice 45 with Icarus Verilog support for d_cosim, Icarus Verilog, Yosys, the
 sky130A kit under PDK_ROOT, and Python 3.11 with the packages in requirements.txt. On a fresh
-machine of the project's kind, one command installs what is missing and runs everything, and
-one runs the tests alone:
+machine of the project's kind, one command installs the Python packages and runs the whole
+sign-off, and one installs them and runs the tests:
 
-    bash .ci/run
+    make signoff
     make test
+
+CI runs `bash .ci/run`, which also installs any missing tool from Debian's packages, runs
+`make test` and `make signoff`, prints signoff/pending and its own wall time.
 
 While designing, one bench runs at one corner with `make bench BENCH=p1db CORNER=ss_hot`
 (that is, `signoff sim signoff/akiden.toml p1db --corner ss_hot`).
