@@ -16,6 +16,7 @@ XCf2 vbgain vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * DAC reference: a second finger, 5:1 down through a PMOS mirror
 XM11 p1 iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1
 + ad=3.48 as=3.48 pd=24.58 ps=24.58
+* equal to XM10, so it copies the 100 uA
 XM12 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM13 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
@@ -26,12 +27,12 @@ XM15 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM16 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-* five equal diodes share the 100 uA
+* five equal diodes share the 100 uA; 8/1 keeps their Vsg low, so p1 sits near XM10's drain voltage
 XM17 vbdac p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-* one more gives 20 uA to the DAC diodes
+* one more copies a fifth, 17 uA at tt, to the DAC diodes
 
-* DAC diodes: ten unit sinks in parallel, 2 uA each
+* DAC diodes: ten unit sinks in parallel, 1.7 uA each at tt
 XM20 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM21 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
