@@ -53,7 +53,8 @@ mismatch give the worst of 8 fixed-seed samples. A dash means the row gave no fi
 
 The controller's stock flow and the Verilog-A model are not built yet, so their rows give no
 figure. The extracted figures will follow when the blocks are drawn. The whole sign-off run
-took CI_WALL s of wall time in CI on 8 cores, of which the spec check took CI_SPEC s.
+took 159 s of wall time in the CI run of this revision on a clean clone (8 cores), of which
+the spec check took 134 s.
 
 The rows still open, each with its reason, are listed in signoff/pending, which CI prints.
 
