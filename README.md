@@ -52,9 +52,9 @@ mismatch give the worst of 8 fixed-seed samples. A dash means the row gave no fi
 | Controller testbench failures, unknowns after reset | 0, 0 | 0, 0 | | | | |
 
 The controller's stock flow and the Verilog-A model are not built yet, so their rows give no
-figure. The extracted figures will follow when the blocks are drawn. The whole sign-off run
-took 159 s of wall time in the CI run of this revision on a clean clone (8 cores), of which
-the spec check took 134 s.
+figure. The extracted figures will follow when the blocks are drawn. The last two CI runs on
+clean clones (8 cores) took 129 and 159 s of wall time, of which the spec check took 110 and
+134 s.
 
 The rows still open, each with its reason, are listed in signoff/pending, which CI prints.
 
