@@ -2,11 +2,9 @@ Akiden supply current, RF off, clock running
 .include $ROOT/spice/akiden_top.spice
 .include $ROOT/benches/include/sources.inc
 
-Xdut vdd 0 rf_in rf_out iref clkin cmp b0 b1 b2 b3 b4 half 0 akiden_top
+Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half 0 akiden_top
 
-* 10 MHz clock through 50 ohm, 1 ns edges
-Vclkgen clkgen 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-Rclk clkgen clkin 50
+.include $ROOT/benches/include/clock.inc
 
 * RF ports terminated
 Rs rf_in 0 50
