@@ -86,6 +86,6 @@ drawn yet).
        another, came to about 38 minutes of wall time.
      - medium
      - Faults aimed at short rows, a short calib run, configurations started side by side.
-     - The CI log prints its wall time: 129 and 159 s on 8 cores in the last two clean-clone
-       runs, 110 and 134 s of it in the spec check (report.json). calib runs 1.7 us, slightly longer than the 1.6 us
+     - The CI log prints its wall time: 129 to 159 s on 8 cores in the last three clean-clone
+       runs, 110 to 134 s of it in the spec check (report.json). calib runs 1.7 us, slightly longer than the 1.6 us
        budgeted in *Akiden architecture* (Budgets). No fault or analog configuration exists yet.

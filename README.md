@@ -52,8 +52,8 @@ mismatch give the worst of 8 fixed-seed samples. A dash means the row gave no fi
 | Controller testbench failures, unknowns after reset | 0, 0 | 0, 0 | | | | |
 
 The controller's stock flow and the Verilog-A model are not built yet, so their rows give no
-figure. The extracted figures will follow when the blocks are drawn. The last two CI runs on
-clean clones (8 cores) took 129 and 159 s of wall time, of which the spec check took 110 and
+figure. The extracted figures will follow when the blocks are drawn. The last three CI runs on
+clean clones (8 cores) took 129 to 159 s of wall time, of which the spec check took 110 to
 134 s.
 
 The rows still open, each with its reason, are listed in signoff/pending, which CI prints.
