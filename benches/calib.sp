@@ -2,7 +2,7 @@ Akiden start-up calibration, controller and comparator in the loop, RF off
 .include $ROOT/spice/akiden_top.spice
 .include $ROOT/benches/include/sar_cosim.inc
 
-Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half 0 akiden_top
+Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half akiden_top
 
 * supply and reference
 Vdd vdd 0 {vdd}

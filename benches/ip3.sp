@@ -2,7 +2,7 @@ Akiden OIP3, two tones at 2.42 and 2.46 GHz, -30 and -36 dBm available each
 .include $ROOT/spice/akiden_top.spice
 .include $ROOT/benches/include/sources.inc
 
-Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half 0 akiden_top
+Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half akiden_top
 
 * comparator clock stopped
 Vclk clk 0 0

@@ -2,7 +2,7 @@ Akiden output P1dB, stepped-amplitude transient at 2.44 GHz
 .include $ROOT/spice/akiden_top.spice
 .include $ROOT/benches/include/sources.inc
 
-Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half 0 akiden_top
+Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half akiden_top
 
 * comparator clock stopped
 Vclk clk 0 0
@@ -23,9 +23,8 @@ Bemf e1 0 V = v(amp)*sin(6.283185307*fin*time)
 Rs e1 rf_in 50
 Rl rf_out 0 50
 
-.save v(e1) v(rf_out) @m.xdut.xcore.xoutput.xm1.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xcore.xoutput.xm2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xgain.xm3.msky130_fd_pr__nfet_01v8[id]
-+ @l.xdut.xl3.lind[i] v(xdut.mid)
+.save v(e1) v(rf_out) v(xdut.d1) v(xdut.d2) @m.xdut.xcore.xgain.xm3.msky130_fd_pr__nfet_01v8[id]
++ @l.xdut.xl3.lind[i] @r.xdut.xcore.xgain.xrl.rsky130_fd_pr__res_generic_po[i] v(xdut.mid)
 
 .control
 set num_threads=1
@@ -34,11 +33,12 @@ tran 2p 150n 0 4p
 let emf = v(e1)
 let out = v(rf_out)
 let i_stack = @l.xdut.xl3.lind[i]
-let id_m1 = @m.xdut.xcore.xoutput.xm1.msky130_fd_pr__nfet_01v8[id]
-let id_m2 = @m.xdut.xcore.xoutput.xm2.msky130_fd_pr__nfet_01v8[id]
+let v_co1 = v(xdut.d1) - v(rf_out)
+let v_co2 = v(xdut.d2) - v(rf_out)
 let id_gain = @m.xdut.xcore.xgain.xm3.msky130_fd_pr__nfet_01v8[id]
+let i_load = @r.xdut.xcore.xgain.xrl.rsky130_fd_pr__res_generic_po[i]
 set wr_singlescale
 set wr_vecnames
-wrdata p1db.txt emf out i_stack id_m1 id_m2 id_gain
+wrdata p1db.txt emf out i_stack v_co1 v_co2 id_gain i_load
 .endc
 .end

@@ -2,7 +2,7 @@ Akiden whole circuit: supply ramp, calibration after reset, then a -30 dBm tone 
 .include $ROOT/spice/akiden_top.spice
 .include $ROOT/benches/include/sar_cosim.inc
 
-Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half 0 akiden_top
+Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half akiden_top
 
 * supply ramps from 0 in 100 ns, the reference follows it
 Vdd vdd 0 pwl(0 0 100n {vdd})

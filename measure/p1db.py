@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 
 import numpy as np
 
@@ -12,7 +13,30 @@ from measure.wave import (MeasureError, available_power, average, clip, data_pat
 MIN_RISE_DB = 0.01
 
 
-def steps(table, step, freq, window):
+def rms(t, values, start, stop):
+    window, part = clip(t, values, start, stop)
+    return math.sqrt(np.trapezoid(part ** 2, window) / (window[-1] - window[0]))
+
+
+def load_width(netlist):
+    """Width in um of the gain stage's load resistor XRl, from the simulated cells."""
+    if not netlist.exists():
+        raise MeasureError(f"{netlist} does not exist")
+    inside = False
+    for line in netlist.read_text().splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", "akiden_gain"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words[:1] == ["xrl"]:
+            found = re.search(r"\bw\s*=\s*([0-9.eE+-]+)", line)
+            if found:
+                return float(found.group(1))
+    raise MeasureError(f"no width for XRl of akiden_gain in {netlist}")
+
+
+def steps(table, step, freq, window, load_width_um):
     t = table.x
     count = math.floor((t[-1] - t[0]) / step + 1e-6)
     if abs(t[0]) > 1e-3 * step:
@@ -24,6 +48,7 @@ def steps(table, step, freq, window):
         raise MeasureError("the analysis window is longer than a step")
 
     emf, out, i_stack = table.real("emf"), table.real("out"), table.real("i_stack")
+    j_load = table.real("i_load") / load_width_um
     rows = []
     for index in range(count):
         stop = min((index + 1) * step, t[-1])
@@ -31,7 +56,8 @@ def steps(table, step, freq, window):
         drive = source_tone(t, emf, freq, start, stop, f"emf in step {index}")
         available = available_power(drive)
         output = load_power(tone(t, out, freq, start, stop))
-        rows.append((start, stop, available, output, average(t, i_stack, start, stop)))
+        rows.append((start, stop, available, output, average(t, i_stack, start, stop),
+                     rms(t, j_load, start, stop)))
     return rows
 
 
@@ -42,13 +68,17 @@ def main(argv=None):
     parser.add_argument("--freq", type=float, default=2.44e9)
     parser.add_argument("--window-ns", type=float, default=3.0)
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--load-width-um", type=float)
     args = parser.parse_args(argv)
     vdd = supply(args.vdd)
     table = read_table(data_path(args.path, "p1db.txt"), "time")
-    for name in ("id_m1", "id_m2", "id_gain"):
+    for name in ("v_co1", "v_co2", "id_gain"):
         table.real(name)
 
-    rows = steps(table, args.step_ns * 1e-9, args.freq, args.window_ns * 1e-9)
+    width = args.load_width_um
+    if width is None:
+        width = load_width(data_path(args.path, "p1db.txt").parent / "cells.spice")
+    rows = steps(table, args.step_ns * 1e-9, args.freq, args.window_ns * 1e-9, width)
     available = np.array([row[2] for row in rows])
     flat = np.diff(10 * np.log10(available)) < MIN_RISE_DB
     if np.any(flat):
@@ -78,16 +108,22 @@ def main(argv=None):
     gain_id_min_ma = np.min(clip(table.x, table["id_gain"], start, stop)[1]) * 1e3
 
     start, stop = rows[0][:2]
-    m1 = abs(tone(table.x, table["id_m1"], args.freq, start, stop))
-    m2 = abs(tone(table.x, table["id_m2"], args.freq, start, stop))
+    # Co1 and Co2 are equal, so the tones across them compare the two devices' RF currents
+    m1 = abs(tone(table.x, table["v_co1"], args.freq, start, stop))
+    m2 = abs(tone(table.x, table["v_co2"], args.freq, start, stop))
     if not m1 > 0:
-        raise MeasureError("id_m1 carries no tone in the first step")
+        raise MeasureError("v_co1 carries no tone in the first step")
+
+    density = np.array([row[5] for row in rows]) * 1e3
+    density_p1db = density[lower] + fraction * (density[upper] - density[lower])
 
     figure("op1db_dbm", op1db_dbm)
     figure("gain_ss_db", gain_db[0])
     figure("drain_eff_pct", drain_eff_pct)
     figure("gain_id_min_ma", gain_id_min_ma)
     figure("m2_m1_ratio", m2 / m1)
+    figure("load_rms_ma_um", density_p1db)
+    figure("load_rms_last_ma_um", density[-1])
 
 
 if __name__ == "__main__":

@@ -44,8 +44,11 @@ def main(argv=None):
     s = ntwk.s[stable]
     if np.any(np.abs(s[:, 0, 1] * s[:, 1, 0]) == 0):
         raise MeasureError("S12 S21 is zero in the stability band, so K is undefined")
-    k_min = np.min(ntwk.stability[stable])
-    delta_max = np.max(np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]))
+    f = ntwk.f[stable]
+    k = ntwk.stability[stable]
+    delta = np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
+    k_worst = int(np.argmin(k))
+    delta_worst = int(np.argmax(delta))
 
     band(ntwk, CENTRE_HZ, CENTRE_HZ)
     s21_db = at(ntwk, CENTRE_HZ).s_db[0, 1, 0]
@@ -56,8 +59,10 @@ def main(argv=None):
     s11_max_db = max(np.max(ntwk.s_db[matched, 0, 0], initial=-np.inf), np.max(edges))
 
     figure("s21_db", s21_db)
-    figure("k_min", k_min)
-    figure("delta_max", delta_max)
+    figure("k_min", k[k_worst])
+    figure("k_min_ghz", f[k_worst] / 1e9)
+    figure("delta_max", delta[delta_worst])
+    figure("delta_max_ghz", f[delta_worst] / 1e9)
     figure("s11_max_db", s11_max_db)
 
 

@@ -100,12 +100,4 @@ XMu_half_b n_mid_half vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * two unit devices in series conduct half a unit
 
-* estimated wire loads
-Cw_vg2 vg2 vss 30f
-Cw_n0 n0 vss 3f
-Cw_n1 n1 vss 4f
-Cw_n2 n2 vss 6f
-Cw_n3 n3 vss 10f
-Cw_n4 n4 vss 18f
-Cw_vbdac vbdac vss 40f
 .ends akiden_dac

@@ -16,8 +16,9 @@ Lind a n {l}
 Rser n b {rs}
 .ends akiden_ind_board
 
-* bond wire, 1 nH with 0.1 ohm
-.subckt akiden_bondwire a b
-Lbond a n 1n
-Rbond n b 0.1
+* n bond wires of one pad, 1 nH and 0.1 ohm each
+* Neighbouring wires couple by 0.3, so n of them act as one inductor of 1 nH (1 + 0.3 (n - 1)) / n.
+.subckt akiden_bondwire a b n=1
+Lbond a x {1n*(1 + 0.3*(n - 1))/n}
+Rbond x b {0.1/n}
 .ends akiden_bondwire

@@ -1,22 +1,15 @@
 * akiden_mirror: bias from the 100 uA reference
 .subckt akiden_mirror vdd vss iref vb1 vbgain vbdac
 
-* reference finger, the unit of M1 and M3
-XM10 iref iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
-* one 12 um finger at 100 uA, the current density of M1 and M3
+* reference: a long, wide diode takes iref
+XMr iref iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4
++ ad=2.9 as=3.6 pd=24.16 ps=29.9
+* 40 um2 for 0.8 mV sigma; W/L 10 keeps Vgs near 0.8 V, so XMc stays in saturation under p1
+XMc p1 iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4
++ ad=2.9 as=3.6 pd=24.16 ps=29.9
+* copies 100 uA; a short copy of a short diode spread the DAC's unit current by 9% (design notes)
 
-* filtered gate feeds to the RF devices
-XRf1 iref vb1 vss sky130_fd_pr__res_high_po w=0.69 l=18
-XCf1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XRf2 iref vbgain vss sky130_fd_pr__res_high_po w=0.69 l=18
-XCf2 vbgain vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-* 9 kohm and 2 pF, a 9 MHz pole well below the band
-
-* DAC reference: a second finger, 5:1 down through a PMOS mirror
-XM11 p1 iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
-* equal to XM10, so it copies the 100 uA
+* PMOS mirror: six diodes share the copy
 XM12 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM13 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
@@ -27,10 +20,39 @@ XM15 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM16 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-* five equal diodes share the 100 uA; 8/1 keeps their Vsg low, so p1 sits near XM10's drain voltage
-XM17 vbdac p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
+XM17 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-* one more copies a fifth, 17 uA at tt, to the DAC diodes
+* 8/1 keeps Vsg low, 17 uA each
+
+* six copies feed the reference finger
+XM30 ref p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM31 ref p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM32 ref p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM33 ref p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM34 ref p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM35 ref p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* reference finger, the unit of M1 and M3
+XM10 ref ref vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
+* one 12 um finger at 100 uA, the current density of M1 and M3
+
+* filtered gate feeds to the RF devices
+XRf1 ref vb1 vss sky130_fd_pr__res_high_po w=0.69 l=18
+XCf1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XRf2 ref vbgain vss sky130_fd_pr__res_high_po w=0.69 l=18
+XCf2 vbgain vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* 9 kohm and 2 pF, a 9 MHz pole well below the band
+
+* DAC reference, one more copy
+XM18 vbdac p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * DAC diodes: ten unit sinks in parallel, 1.7 uA each at tt
 XM20 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
@@ -58,6 +80,7 @@ XCbd vbdac vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * estimated wire loads
 Cw_iref iref vss 20f
+Cw_ref ref vss 20f
 Cw_p1 p1 vss 10f
 Cw_vbdac vbdac vss 20f
 .ends akiden_mirror

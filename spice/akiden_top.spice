@@ -1,16 +1,26 @@
-* akiden_top: core with its inductors, board input inductor and bond wire
+* akiden_top: core with its inductors, board input inductor and package bond wires
 .include akiden_inductors.spice
 .include akiden_core.spice
 
-.subckt akiden_top vdd vss rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half gnd_board
-Xcore vdd vss in src gout d1 d2 mid rf_out iref clk cmp b0 b1 b2 b3 b4 half akiden_core
+* vdd and vss are the board's supply and ground
+.subckt akiden_top vdd vss rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half
+Xcore vddc vssc vdd_pa vss_pa in src gout d1 d2 mid rf_out iref clk cmp b0 b1 b2 b3 b4 half akiden_core
+
+* package
+XWvdd vdd vddc akiden_bondwire n=1
+XWvdd_pa vdd vdd_pa akiden_bondwire n=2
+XWvss vssc vss akiden_bondwire n=2
+XWvss_pa vss_pa vss akiden_bondwire n=3
+XWsrc src vss akiden_bondwire n=1
 
 * gain-stage load and output tanks
-XL1 vdd gout vss akiden_ind_onchip l=1.8n
-XL2 d1 mid vss akiden_ind_onchip l=2.8n
-XL3 vdd d2 vss akiden_ind_onchip l=2.8n
+* L2 and L3 lie over a patterned ground shield tied to vss_pa. With their end capacitance on the
+* substrate, the output swing drove the gain stage's ground through the vss bond wires and K fell
+* to 1.13 at 1.95 GHz.
+XL1 vddc gout vssc akiden_ind_onchip l=1.8n
+XL2 d1 mid vss_pa akiden_ind_onchip l=2.8n
+XL3 vdd_pa d2 vss_pa akiden_ind_onchip l=2.8n
 
-* input match and source degeneration, off chip
+* input match, off chip
 XLg rf_in in akiden_ind_board l=4.3n
-XLs src gnd_board akiden_bondwire
 .ends akiden_top

@@ -40,14 +40,16 @@ def stepped(compression, available_dbm, gain_db=20.0):
     m1 = (1e-3 + 0.5e-3 * np.arange(steps))[index]
     m2 = m1 * np.where(index == 0, 0.9, 0.5)
     swing = 0.3e-3 * (index + 1)
+    density = (0.2e-3 * (np.arange(steps) + 1))[index]
     data = {
         "time": t,
         "emf": emf * np.cos(phase),
         "out": vout * (np.cos(phase + 2.5) + 0.1 * np.cos(2 * phase) + 0.05 * np.cos(3 * phase)),
         "i_stack": i_stack + 0.3 * i_stack * np.cos(2 * phase + 0.4),
-        "id_m1": 3e-3 + m1 * np.cos(phase + 1.0),
-        "id_m2": 3e-3 + m2 * np.cos(phase + 1.3),
+        "v_co1": 50 * m1 * np.cos(phase + 1.0),
+        "v_co2": 50 * m2 * np.cos(phase + 1.3),
         "id_gain": 4e-3 - swing * np.cos(phase + 0.2),
+        "i_load": 5 * density * np.sqrt(2) * np.cos(phase + 0.7),
     }
     return data, output, current
 
@@ -55,7 +57,7 @@ def stepped(compression, available_dbm, gain_db=20.0):
 def measure(tmp_path, capsys, data, *options):
     path = tmp_path / "p1db.txt"
     write_table(path, "time", data)
-    status = run(p1db.main, [str(path), "--vdd", str(VDD), *options])
+    status = run(p1db.main, [str(path), "--vdd", str(VDD), "--load-width-um", "5", *options])
     captured = capsys.readouterr()
     figures = {name: float(value) for name, value in
                (line.split(" = ") for line in captured.out.splitlines() if " = " in line)}
@@ -64,9 +66,18 @@ def measure(tmp_path, capsys, data, *options):
 
 AVAILABLE = -25 + 2 * np.arange(10)
 
+CELLS = """.subckt akiden_other a b
+XRl a b sky130_fd_pr__res_generic_po w=2 l=3
+.ends akiden_other
+.subckt akiden_gain vdd vss in src out bias
+XRl vdd out sky130_fd_pr__res_generic_po w=5 l=8.3
+.ends akiden_gain
+"""
+
 
 # Crossing between steps 6 and 7: at a quarter of the way the P1dB step is 6,
-# at two thirds it is 7. id_gain dips to 4 - 0.3 (k + 1) mA in step k.
+# at two thirds it is 7. id_gain dips to 4 - 0.3 (k + 1) mA in step k, and the
+# 5 um load carries 0.2 (k + 1) mA/um rms.
 @pytest.mark.parametrize("upper_compression, fraction, nearest", [(1.6, 0.25, 6), (1.1, 2 / 3, 7)])
 def test_known_compression(tmp_path, capsys, upper_compression, fraction, nearest):
     compression = [0, 0, 0, 0, 0.1, 0.3, 0.8, upper_compression, 3, 5]
@@ -84,6 +95,8 @@ def test_known_compression(tmp_path, capsys, upper_compression, fraction, neares
     assert figures["drain_eff_pct"] == pytest.approx(expected, rel=1e-3)
     assert figures["gain_id_min_ma"] == pytest.approx(4 - 0.3 * (nearest + 1), abs=0.005)
     assert figures["m2_m1_ratio"] == pytest.approx(0.9, abs=1e-3)
+    assert figures["load_rms_ma_um"] == pytest.approx(0.2 * (7 + fraction), rel=2e-3)
+    assert figures["load_rms_last_ma_um"] == pytest.approx(2.0, rel=2e-3)
 
 
 def test_expansion_before_compression(tmp_path, capsys):
@@ -131,10 +144,10 @@ def test_falling_input_fails(tmp_path, capsys):
 
 def test_missing_column_fails(tmp_path, capsys):
     data, _, _ = stepped([0, 0, 0.5, 1.5, 3], AVAILABLE[:5])
-    del data["id_m2"]
+    del data["v_co2"]
     status, _, error = measure(tmp_path, capsys, data)
     assert status == 1
-    assert "id_m2" in error
+    assert "v_co2" in error
 
 
 def test_wrong_step_length_fails(tmp_path, capsys):
@@ -146,13 +159,16 @@ def test_wrong_step_length_fails(tmp_path, capsys):
 def test_command_line(tmp_path):
     data, _, _ = stepped([0, 0, 0.5, 1.5, 3], AVAILABLE[:5])
     write_table(tmp_path / "p1db.txt", "time", data)
+    (tmp_path / "cells.spice").write_text(CELLS)
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
     result = subprocess.run([sys.executable, "-m", "measure.p1db"], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
+    assert "load_rms_last_ma_um = 0.9999" in result.stdout
     assert [line.split(" = ")[0] for line in lines] == [
-        "op1db_dbm", "gain_ss_db", "drain_eff_pct", "gain_id_min_ma", "m2_m1_ratio"]
+        "op1db_dbm", "gain_ss_db", "drain_eff_pct", "gain_id_min_ma", "m2_m1_ratio",
+        "load_rms_ma_um", "load_rms_last_ma_um"]
 
     text = (tmp_path / "p1db.txt").read_text().splitlines()
     text[100] = text[100][:30]
@@ -161,3 +177,13 @@ def test_command_line(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "line 101" in result.stderr
+
+
+def test_load_width_from_cells(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    assert p1db.load_width(tmp_path / "cells.spice") == 5
+    (tmp_path / "cells.spice").write_text(CELLS.replace("w=5 l=8.3", "l=8.3"))
+    with pytest.raises(p1db.MeasureError, match="no width"):
+        p1db.load_width(tmp_path / "cells.spice")
+    with pytest.raises(p1db.MeasureError, match="does not exist"):
+        p1db.load_width(tmp_path / "none.spice")

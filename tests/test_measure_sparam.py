@@ -17,7 +17,7 @@ S11, S22, S12, S21 = 0.3, 0.2, 0.01, 10.0
 def sweep(low=0.05e9, high=12e9):
     logarithmic = np.logspace(np.log10(low), np.log10(high), 81)
     band = np.round(np.arange(2.38e9, 2.5001e9, 10e6))
-    f = np.unique(np.concatenate((logarithmic, band, [0.06e9, 0.12e9, 9.5e9, 11e9])))
+    f = np.unique(np.concatenate((logarithmic, band, [0.06e9, 0.12e9, 0.3e9, 5e9, 9.5e9, 11e9])))
     f = f[np.concatenate(([True], np.diff(f) > 1e-6 * f[1:]))]
     return f[(f >= low) & (f <= high)]
 
@@ -79,6 +79,27 @@ def test_worst_stability_point_in_either_order(tmp_path, capsys, low_end, high_e
     _, figures, _ = measure(tmp_path, data, capsys)
     assert figures["k_min"] == pytest.approx(1.0636, abs=1e-4)
     assert figures["delta_max"] == pytest.approx(0.44, abs=1e-4)
+    worst_ghz = 0.12 if low_end > high_end else 9.5
+    assert figures["k_min_ghz"] == pytest.approx(worst_ghz, rel=1e-6)
+    assert figures["delta_max_ghz"] == pytest.approx(worst_ghz, rel=1e-6)
+
+
+# K and |delta| can be worst at different points: S11 0.9, S22 -0.9 and S12 0.001
+# give K 2.62 and |delta| 0.82, against 1.0636 and 0.44 where S12 is 0.05.
+@pytest.mark.parametrize("k_at, delta_at", [(0.3e9, 5e9), (5e9, 0.3e9)])
+def test_k_and_delta_worst_apart(tmp_path, capsys, k_at, delta_at):
+    data = columns(sweep())
+    data["s12"] = np.full(len(data["frequency"]), S12, dtype=complex)
+    data["s21"] = np.full(len(data["frequency"]), S21, dtype=complex)
+    set_at(data, k_at, "s12", 0.05)
+    set_at(data, delta_at, "s11", 0.9)
+    set_at(data, delta_at, "s22", -0.9)
+    set_at(data, delta_at, "s12", 0.001)
+    _, figures, _ = measure(tmp_path, data, capsys)
+    assert figures["k_min"] == pytest.approx(1.0636, abs=1e-4)
+    assert figures["delta_max"] == pytest.approx(0.82, abs=1e-4)
+    assert figures["k_min_ghz"] == pytest.approx(k_at / 1e9, rel=1e-6)
+    assert figures["delta_max_ghz"] == pytest.approx(delta_at / 1e9, rel=1e-6)
 
 
 @pytest.mark.parametrize("first, last", [(0.25, 0.2), (0.2, 0.25)])
