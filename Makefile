@@ -7,7 +7,7 @@ CONFIG := signoff/akiden.toml
 BENCH ?= sparam
 CORNER ?= tt
 
-.PHONY: all setup test signoff bench crossings plots clean layout
+.PHONY: all setup test signoff bench crossings plots clean layout trim-yield drift
 
 all: cosim layout
 
@@ -40,6 +40,29 @@ clean:
 crossings: cosim
 	@mkdir -p build
 	signoff sim benches/crossings.toml sparam comp p1db calib -j 2 2>&1 | tee build/crossings.log
+
+# trim code and midpoint error over 40 mismatch samples at the two ends of the code range
+JOBS ?= 2
+TRIM_CORNERS := ss_cold ff_cold
+
+trim-yield: setup cosim
+	@rm -rf build/trim_yield
+	@mkdir -p build
+	for corner in $(TRIM_CORNERS); do \
+	  signoff sim $(CONFIG) calib --corner $$corner --samples 40 -j $(JOBS) \
+	    --out build/trim_yield/$$corner > build/trim_yield.$$corner.log 2>&1 || exit 1; \
+	done
+	python3 -m measure.trim_yield $(foreach corner,$(TRIM_CORNERS),build/trim_yield/$(corner)/spec/calib) \
+	  | tee build/trim_yield.md
+
+# trim at each corner, then hold the code over 1.71 to 1.89 V and -40 to 85 C
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+drift: setup
+	@mkdir -p build
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) drift --corner $$corner --out build/drift/$$corner || exit 1; \
+	done 2>&1 | tee build/drift.log
 
 # drawn cells, one Magic script a cell; each script writes CELL.gds into build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -11,7 +11,7 @@ Vb4 b4 0 0
 Vhalf half 0 0
 .csparam vsup={vdd}
 
-* vbdac as akiden_mirror makes it: 17 uA into ten unit diodes
+* vbdac from ten unit diodes at 17 uA, as in akiden_mirror
 Ibias vdd vbdac 17u
 XD0 vbdac vbdac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD1 vbdac vbdac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

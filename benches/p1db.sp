@@ -7,38 +7,11 @@ Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half akiden_top
 * comparator clock stopped
 Vclk clk 0 0
 
-* 50 ohm source, 30 steps of 5 ns from -35 to -6 dBm available, and 50 ohm load
-.param fin=2.44e9 tstep=5n
-Vamp amp 0 pwl(0 0.01125 5n 0.01125 5.001n 0.01262 10n 0.01262 10.001n 0.01416 15n 0.01416
-+ 15.001n 0.01589 20n 0.01589 20.001n 0.01783 25n 0.01783 25.001n 0.02000 30n 0.02000
-+ 30.001n 0.02244 35n 0.02244 35.001n 0.02518 40n 0.02518 40.001n 0.02825 45n 0.02825
-+ 45.001n 0.03170 50n 0.03170 50.001n 0.03557 55n 0.03557 55.001n 0.03991 60n 0.03991
-+ 60.001n 0.04478 65n 0.04478 65.001n 0.05024 70n 0.05024 70.001n 0.05637 75n 0.05637
-+ 75.001n 0.06325 80n 0.06325 80.001n 0.07097 85n 0.07097 85.001n 0.07963 90n 0.07963
-+ 90.001n 0.08934 95n 0.08934 95.001n 0.10025 100n 0.10025 100.001n 0.11248 105n 0.11248
-+ 105.001n 0.12620 110n 0.12620 110.001n 0.14160 115n 0.14160 115.001n 0.15887 120n 0.15887
-+ 120.001n 0.17826 125n 0.17826 125.001n 0.20001 130n 0.20001 130.001n 0.22441 135n 0.22441
-+ 135.001n 0.25180 140n 0.25180 140.001n 0.28252 145n 0.28252 145.001n 0.31700 150n 0.31700)
-Bemf e1 0 V = v(amp)*sin(6.283185307*fin*time)
-Rs e1 rf_in 50
-Rl rf_out 0 50
-
-.save v(e1) v(rf_out) v(xdut.d1) v(xdut.d2) @m.xdut.xcore.xgain.xm3.msky130_fd_pr__nfet_01v8[id]
-+ @l.xdut.xl3.lind[i] @r.xdut.xcore.xgain.xrl.rsky130_fd_pr__res_generic_po[i] v(xdut.mid)
+.include $ROOT/benches/include/p1db_stimulus.inc
 
 .control
 set num_threads=1
 .include $ROOT/benches/include/trim.inc
-tran 2p 150n 0 4p
-let emf = v(e1)
-let out = v(rf_out)
-let i_stack = @l.xdut.xl3.lind[i]
-let v_co1 = v(xdut.d1) - v(rf_out)
-let v_co2 = v(xdut.d2) - v(rf_out)
-let id_gain = @m.xdut.xcore.xgain.xm3.msky130_fd_pr__nfet_01v8[id]
-let i_load = @r.xdut.xcore.xgain.xrl.rsky130_fd_pr__res_generic_po[i]
-set wr_singlescale
-set wr_vecnames
-wrdata p1db.txt emf out i_stack v_co1 v_co2 id_gain i_load
+.include $ROOT/benches/include/p1db_run.inc
 .endc
 .end

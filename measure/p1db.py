@@ -36,6 +36,16 @@ def load_width(netlist):
     raise MeasureError(f"no width for XRl of akiden_gain in {netlist}")
 
 
+def read_supply(path):
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist")
+    text = path.read_text().strip()
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"{path} holds {text!r}, not a supply voltage")
+
+
 def steps(table, step, freq, window, load_width_um):
     t = table.x
     count = math.floor((t[-1] - t[0]) / step + 1e-6)
@@ -68,9 +78,13 @@ def main(argv=None):
     parser.add_argument("--freq", type=float, default=2.44e9)
     parser.add_argument("--window-ns", type=float, default=3.0)
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--vdd-file", help="a file beside the data that holds the supply")
     parser.add_argument("--load-width-um", type=float)
     args = parser.parse_args(argv)
-    vdd = supply(args.vdd)
+    vdd = args.vdd
+    if args.vdd_file:
+        vdd = read_supply(data_path(args.path, "p1db.txt").parent / args.vdd_file)
+    vdd = supply(vdd)
     table = read_table(data_path(args.path, "p1db.txt"), "time")
     for name in ("v_co1", "v_co2", "id_gain"):
         table.real(name)

@@ -187,3 +187,22 @@ def test_load_width_from_cells(tmp_path):
         p1db.load_width(tmp_path / "cells.spice")
     with pytest.raises(p1db.MeasureError, match="does not exist"):
         p1db.load_width(tmp_path / "none.spice")
+
+
+def test_supply_from_file(tmp_path, capsys):
+    data, output, current = stepped([0, 0, 0.5, 1.5, 3], AVAILABLE[:5])
+    write_table(tmp_path / "p1db.txt", "time", data)
+    (tmp_path / "held_vdd.txt").write_text("1.71\n")
+    status = run(p1db.main, [str(tmp_path / "p1db.txt"), "--load-width-um", "5",
+                             "--vdd-file", "held_vdd.txt"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert status == 0
+    efficiency = 100 * output / (1.71 * current)
+    assert float(figures["drain_eff_pct"]) == pytest.approx((efficiency[2] + efficiency[3]) / 2,
+                                                            rel=1e-3)
+
+    (tmp_path / "held_vdd.txt").write_text("vdd\n")
+    status = run(p1db.main, [str(tmp_path / "p1db.txt"), "--load-width-um", "5",
+                             "--vdd-file", "held_vdd.txt"])
+    assert status == 1
+    assert "not a supply voltage" in capsys.readouterr().err

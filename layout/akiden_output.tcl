@@ -1,0 +1,284 @@
+# akiden_output: current-reuse output stage
+#
+# Wire width rule: at least 1 um of metal width per mA of peak current (DC plus RF peak), on
+# every layer. The stack carries 6 mA and out about 17 mA peak at P1dB, so d1, d2, mid, vss_pa,
+# out and vdd are 10 um wide or more wherever they carry the stack or load current. The gate
+# feeds carry about 3 mA peak and in about 6 mA, so they are 4 um and 6 um wide.
+
+drc off
+cellname rename (UNNAMED) akiden_output
+
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc ring {layer x1 y1 x2 y2 width} {
+    rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
+    rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
+    rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
+    rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
+# one tap ring, 1 um of diffusion with a contact line and li along its middle
+proc tapring {diff contact x1 y1 x2 y2} {
+    ring $diff $x1 $y1 $x2 $y2 1.0
+    ring locali [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}] 0.6
+    ring $contact [expr {$x1 + 0.415}] [expr {$y1 + 0.415}] [expr {$x2 - 0.415}] [expr {$y2 - 0.415}] 0.17
+}
+
+# metal1 over a straight piece of tap ring, with its mcon line
+proc tapmetal {x1 y1 x2 y2} {
+    rect metal1 $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set yc [expr {($y1 + $y2) / 2.0}]
+        rect mcon [expr {$x1 + 0.3}] [expr {$yc - 0.085}] [expr {$x2 - 0.3}] [expr {$yc + 0.085}]
+    } else {
+        set xc [expr {($x1 + $x2) / 2.0}]
+        rect mcon [expr {$xc - 0.085}] [expr {$y1 + 0.3}] [expr {$xc + 0.085}] [expr {$y2 - 0.3}]
+    }
+}
+
+# via stack over one rectangle, from metal1 (1) up to metal4 (4)
+proc stack {x1 y1 x2 y2 from to} {
+    set metals {{} metal1 metal2 metal3 metal4}
+    set vias {{} via1 via2 via3}
+    for {set level $from} {$level <= $to} {incr level} {
+        rect [lindex $metals $level] $x1 $y1 $x2 $y2
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        rect [lindex $vias $level] [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    }
+}
+
+proc port_label {name layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name c $layer
+    port make
+}
+
+# One MIM capacitor as columns x rows of equal units from the kit's generator. The bottom
+# plates are joined by filling the gaps with metal3, and each column of top plates is one
+# metal4 sheet. Returns the x spans of the top-plate sheets and the array's outline.
+proc mimarray {name x y w columns rows} {
+    set pitch_x [expr {$w + 3.06}]
+    set pitch_y [expr {$w + 1.6}]
+    set count 0
+    for {set column 0} {$column < $columns} {incr column} {
+        for {set row 0} {$row < $rows} {incr row} {
+            incr count
+            set ux [expr {$x + $column * $pitch_x}]
+            set uy [expr {$y + $row * $pitch_y}]
+            box [format %.3fum $ux] [format %.3fum $uy] [format %.3fum $ux] [format %.3fum $uy]
+            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${name}_$count w $w l $w
+        }
+    }
+    set x2 [expr {$x + $columns * $pitch_x - 1.2}]
+    set y2 [expr {$y + $rows * $pitch_y - 1.2}]
+    rect metal3 $x $y $x2 $y2
+    set sheets {}
+    for {set column 0} {$column < $columns} {incr column} {
+        set ux [expr {$x + $column * $pitch_x}]
+        rect metal4 [expr {$ux + 0.395}] [expr {$y + 0.395}] [expr {$ux + $w + 0.005}] [expr {$y2 - 0.395}]
+        lappend sheets [list [expr {$ux + 0.395}] [expr {$ux + $w + 0.005}]]
+    }
+    return [list $sheets $x $y $x2 $y2]
+}
+
+# Extend every top-plate sheet of an array to a bar beyond its north or south end. The
+# generator puts each unit's bottom-plate contact in metal4 along its east side, so top plates
+# can only be joined past the ends of the columns.
+proc topbar {array ybar1 ybar2} {
+    lassign $array sheets x1 y1 x2 y2
+    foreach sheet $sheets {
+        lassign $sheet sx1 sx2
+        if {$ybar1 > $y2} {
+            rect metal4 $sx1 [expr {$y2 - 1.0}] $sx2 $ybar2
+        } else {
+            rect metal4 $sx1 $ybar1 $sx2 [expr {$y1 + 1.0}]
+        }
+    }
+}
+
+# One output device in its own deep n-well tub, centred at (cx, cy). Drains go up to metal2
+# over the upper half and leave north, sources over the lower half and leave south; the gate
+# ring leaves on the given side (w or e) in metal1.
+proc tub {name cx cy gate_side} {
+    # isolated p-well and the device
+    rect pwell [expr {$cx - 19.0}] [expr {$cy - 10.4}] [expr {$cx + 19.0}] [expr {$cy + 10.4}]
+    box [format %.3fum [expr {$cx - 14.545}]] [format %.3fum [expr {$cy - 6.44}]] \
+        [format %.3fum [expr {$cx - 14.545}]] [format %.3fum [expr {$cy - 6.44}]]
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w 12 l 0.15 nf 60 guard 0
+
+    # gate ring over the alternate poly contacts
+    rect metal1 [expr {$cx - 16.8}] [expr {$cy + 6.16}] [expr {$cx + 16.8}] [expr {$cy + 8.16}]
+    rect metal1 [expr {$cx - 16.8}] [expr {$cy - 8.16}] [expr {$cx + 16.8}] [expr {$cy - 6.16}]
+    rect metal1 [expr {$cx - 16.8}] [expr {$cy - 8.16}] [expr {$cx - 14.95}] [expr {$cy + 8.16}]
+    rect metal1 [expr {$cx + 14.95}] [expr {$cy - 8.16}] [expr {$cx + 16.8}] [expr {$cy + 8.16}]
+
+    # drain and source strips up to metal2
+    for {set strip 0} {$strip <= 60} {incr strip} {
+        set xs [expr {$cx - 14.4 + 0.48 * $strip}]
+        if {$strip % 2} {
+            rect via1 [expr {$xs - 0.13}] [expr {$cy + 0.25}] [expr {$xs + 0.13}] [expr {$cy + 5.85}]
+        } else {
+            rect via1 [expr {$xs - 0.13}] [expr {$cy - 5.85}] [expr {$xs + 0.13}] [expr {$cy - 0.25}]
+        }
+    }
+    rect metal2 [expr {$cx - 14.8}] [expr {$cy + 0.2}] [expr {$cx + 14.8}] [expr {$cy + 21.0}]
+    rect metal2 [expr {$cx - 14.8}] [expr {$cy - 21.0}] [expr {$cx + 14.8}] [expr {$cy - 0.2}]
+    stack [expr {$cx - 14.8}] [expr {$cy + 16.6}] [expr {$cx + 14.8}] [expr {$cy + 21.0}] 2 3
+    stack [expr {$cx - 14.8}] [expr {$cy - 21.0}] [expr {$cx + 14.8}] [expr {$cy - 16.6}] 2 3
+
+    # body tap, tied to the source along its south side
+    tapring psd psc [expr {$cx - 18.0}] [expr {$cy - 9.4}] [expr {$cx + 18.0}] [expr {$cy + 9.4}]
+    tapmetal [expr {$cx - 16.8}] [expr {$cy - 9.2}] [expr {$cx + 16.8}] [expr {$cy - 8.6}]
+    rect via1 [expr {$cx - 14.5}] [expr {$cy - 9.03}] [expr {$cx + 14.5}] [expr {$cy - 8.77}]
+
+    # n-well ring and deep n-well
+    ring nwell [expr {$cx - 22.0}] [expr {$cy - 13.4}] [expr {$cx + 22.0}] [expr {$cy + 13.4}] 3.0
+    rect dnwell [expr {$cx - 21.2}] [expr {$cy - 12.6}] [expr {$cx + 21.2}] [expr {$cy + 12.6}]
+    tapring nsd nsc [expr {$cx - 21.0}] [expr {$cy - 12.4}] [expr {$cx + 21.0}] [expr {$cy + 12.4}]
+    tapmetal [expr {$cx - 20.8}] [expr {$cy - 12.2}] [expr {$cx + 20.8}] [expr {$cy - 11.6}]
+
+    # substrate tap ring
+    tapring psd psc [expr {$cx - 24.5}] [expr {$cy - 15.9}] [expr {$cx + 24.5}] [expr {$cy + 15.9}]
+    tapmetal [expr {$cx - 24.3}] [expr {$cy - 15.7}] [expr {$cx + 24.3}] [expr {$cy - 15.1}]
+    tapmetal [expr {$cx - 24.3}] [expr {$cy + 15.1}] [expr {$cx + 24.3}] [expr {$cy + 15.7}]
+
+    # metal on the side away from the gate exit, gate exit through the rings in metal1
+    if {$gate_side eq "w"} {
+        set sign 1
+    } else {
+        set sign -1
+    }
+    set far [expr {$cx + $sign * 20.5}]
+    tapmetal [expr {$far - 0.3}] [expr {$cy - 12.2}] [expr {$far + 0.3}] [expr {$cy + 12.2}]
+    set far [expr {$cx + $sign * 24.0}]
+    tapmetal [expr {$far - 0.3}] [expr {$cy - 15.7}] [expr {$far + 0.3}] [expr {$cy + 15.7}]
+    set near [expr {$cx - $sign * 20.5}]
+    tapmetal [expr {$near - 0.3}] [expr {$cy - 12.2}] [expr {$near + 0.3}] [expr {$cy - 3.0}]
+    set near [expr {$cx - $sign * 24.0}]
+    tapmetal [expr {$near - 0.3}] [expr {$cy - 15.7}] [expr {$near + 0.3}] [expr {$cy - 3.0}]
+    tapmetal [expr {$near - 0.3}] [expr {$cy + 3.0}] [expr {$near + 0.3}] [expr {$cy + 15.7}]
+    set xa [expr {$cx - $sign * 16.8}]
+    set xb [expr {$cx - $sign * 25.5}]
+    rect metal1 [expr {min($xa, $xb)}] [expr {$cy - 2.0}] [expr {max($xa, $xb)}] [expr {$cy + 2.0}]
+}
+
+# floorplan, in um from the lower-left corner
+set ty 266.0
+set x1 61.5
+set x2 135.5
+set vdd_x1 198.5
+set vdd_x2 212.5
+set yco 293.5
+
+# decoupling and midpoint capacitors
+# Too large for one MIM of the generator (30 um at most), so each is equal units in parallel.
+set cdec2 [mimarray XCdec2 4.0 2.0 28.61 6 3]
+set cdec1 [mimarray XCdec1 4.0 104.0 28.47 6 1]
+set cmid [mimarray XCmid 4.0 134.47 29.32 6 3]
+rect metal3 4.0 [lindex $cdec1 4] 197.08 [lindex $cmid 2]
+
+# supply bar between the decoupling rows, with Rdamp under it
+topbar $cdec2 92.3 103.4
+topbar $cdec1 92.3 103.4
+rect metal4 4.0 92.3 $vdd_x2 103.4
+box 70.085um 94.16um 70.085um 94.16um
+magic::gencell sky130::sky130_fd_pr__res_generic_po XRdamp w 56.1 l 1.65
+stack 71.3 98.7 126.1 100.6 1 3
+rect metal3 71.3 98.7 126.1 104.2
+stack 71.3 94.8 126.1 96.7 1 3
+rect metal3 71.3 91.2 126.1 96.7
+
+# midpoint bar over Cmid's top plates
+topbar $cmid 227.5 237.5
+rect metal4 4.0 227.5 197.0 237.5
+
+# output devices
+tub XM1 $x1 $ty w
+tub XM2 $x2 $ty e
+
+# sources: vss_pa down into Cmid's bottom plate, mid over to the bar and to Ct1
+rect metal3 [expr {$x1 - 15.0}] 225.0 [expr {$x1 + 15.0}] [expr {$ty - 16.6}]
+rect metal3 88.0 228.0 [expr {$x2 + 15.0}] [expr {$ty - 16.6}]
+rect via3 88.2 228.2 [expr {$x2 + 14.8}] 237.3
+
+# body ties and supply of the two tubs
+rect metal1 [expr {$x1 + 24.3}] [expr {$ty + 7.0}] [expr {$x2 - 24.3}] [expr {$ty + 9.0}]
+stack [expr {$x1 + 20.2}] [expr {$ty - 9.0}] [expr {$x1 + 20.8}] [expr {$ty - 7.0}] 1 2
+stack [expr {$x2 - 20.8}] [expr {$ty - 9.0}] [expr {$x2 - 20.2}] [expr {$ty - 7.0}] 1 2
+rect metal2 [expr {$x1 + 20.2}] [expr {$ty - 9.0}] [expr {$x2 - 20.2}] [expr {$ty - 7.0}]
+stack [expr {$x2 + 20.2}] [expr {$ty - 9.0}] [expr {$x2 + 20.8}] [expr {$ty - 7.0}] 1 2
+rect metal2 [expr {$x2 + 20.2}] [expr {$ty - 9.0}] [expr {$vdd_x1 + 4.0}] [expr {$ty - 7.0}]
+stack [expr {$vdd_x1 + 1.0}] [expr {$ty - 9.0}] [expr {$vdd_x1 + 4.0}] [expr {$ty - 7.0}] 2 4
+
+# d1 tuning capacitor between the tubs
+set ct1 [mimarray XCt1 88.0 256.3 19.0 1 1]
+rect metal3 88.0 240.0 108.86 256.3
+rect metal4 88.395 275.0 100.0 [expr {$yco - 0.5}]
+rect via3 88.6 282.8 99.8 [expr {$yco - 0.7}]
+
+# gate coupling capacitors, their bottom plates joined by the in line
+set cc1 [mimarray XCc1 10.5 242.43 22.57 1 2]
+rect metal3 10.5 238.3 34.93 242.43
+stack 10.8 238.5 34.6 240.5 1 3
+set cc2 [mimarray XCc2 163.0 240.31 24.69 1 2]
+rect metal3 163.0 238.3 189.55 240.31
+stack 163.3 238.5 189.2 240.5 1 3
+rect metal1 10.8 234.5 189.2 240.5
+
+# gate feeds from the gate rings to the bias resistors, stacked up to the top plates
+stack 7.6 [expr {$ty - 2.0}] 9.3 [expr {$ty + 2.0}] 1 4
+rect metal4 7.6 [expr {$ty - 2.0}] 11.0 [expr {$ty + 2.0}]
+rect metal1 5.9 [expr {$ty - 2.0}] 36.0 [expr {$ty + 2.0}]
+stack 160.1 [expr {$ty - 2.0}] 161.8 [expr {$ty + 2.0}] 1 4
+rect metal4 160.1 [expr {$ty - 2.0}] 163.6 [expr {$ty + 2.0}]
+rect metal1 161.0 [expr {$ty - 2.0}] 191.6 [expr {$ty + 2.0}]
+
+# bias resistors centred 4 um below the feed, so their upper contact lands on it
+box 5.29um [format %.3fum [expr {$ty - 9.645}]] 5.29um [format %.3fum [expr {$ty - 9.645}]]
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 XRb1 l 6
+box 190.39um [format %.3fum [expr {$ty - 9.645}]] 190.39um [format %.3fum [expr {$ty - 9.645}]]
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 XRb2 l 6
+
+# output coupling, out bar on top
+set co1 [mimarray XCo1 30.81 $yco 28.23 2 1]
+set co2 [mimarray XCo2 104.81 $yco 28.23 2 1]
+rect metal3 [expr {$x1 - 15.0}] [expr {$ty + 16.6}] 100.0 [expr {$yco + 0.5}]
+rect metal3 [expr {$x2 - 15.0}] [expr {$ty + 16.6}] [expr {$x2 + 15.0}] [expr {$yco + 0.5}]
+set out_y1 [expr {$yco + 29.5}]
+set out_y2 [expr {$yco + 47.5}]
+topbar $co1 $out_y1 $out_y2
+topbar $co2 $out_y1 $out_y2
+rect metal4 30.81 $out_y1 166.19 $out_y2
+
+# d2 tuning capacitor against vdd
+set ct2 [mimarray XCt2 167.5 [expr {$yco + 4.0}] 19.0 1 1]
+rect metal4 165.69 [expr {$yco + 4.4}] 168.0 [expr {$yco + 23.0}]
+rect metal4 187.86 [expr {$yco + 8.0}] $vdd_x2 [expr {$yco + 20.0}]
+rect metal4 $vdd_x1 92.3 $vdd_x2 [expr {$yco + 20.0}]
+
+# vss_pa shield under d1, d2 and out, tied to Cmid's bottom plate along the west edge
+rect metal1 1.0 284.0 167.0 $out_y2
+stack 1.0 284.0 3.0 286.0 1 2
+rect metal2 1.0 180.0 3.0 286.0
+rect metal3 1.0 180.0 4.5 184.0
+stack 1.0 180.0 3.0 184.0 2 3
+
+# ports
+port_label vdd metal4 $vdd_x1 200.0 $vdd_x2 210.0
+port_label vss metal1 [expr {$x1 + 30.0}] [expr {$ty + 7.0}] [expr {$x1 + 34.0}] [expr {$ty + 9.0}]
+port_label vss_pa metal3 [expr {$x1 - 10.0}] 238.0 [expr {$x1 + 10.0}] 242.0
+port_label in metal1 100.0 238.5 104.0 240.5
+port_label vb1 metal1 5.9 [expr {$ty - 9.0}] 6.5 [expr {$ty - 7.0}]
+port_label vg2 metal1 191.0 [expr {$ty - 9.0}] 191.6 [expr {$ty - 7.0}]
+port_label d1 metal3 [expr {$x1 - 10.0}] 284.0 [expr {$x1 + 10.0}] 290.0
+port_label d2 metal3 [expr {$x2 - 10.0}] 284.0 [expr {$x2 + 10.0}] 290.0
+port_label mid metal3 [expr {$x2 - 10.0}] 238.0 [expr {$x2 + 10.0}] 242.0
+port_label out metal4 88.0 [expr {$out_y1 + 4.0}] 109.0 [expr {$out_y2 - 4.0}]
+
+select top cell
+gds write akiden_output.gds
+quit -noprompt
