@@ -2,11 +2,24 @@
 .subckt akiden_mirror vdd vss iref vb1 vbgain vbdac
 
 * reference: a long, wide diode takes iref
-XMr iref iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4
-+ ad=2.9 as=3.6 pd=24.16 ps=29.9
-* 40 um2 for 0.8 mV sigma; W/L 10 keeps Vgs near 0.8 V, so XMc stays in saturation under p1
-XMc p1 iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4
-+ ad=2.9 as=3.6 pd=24.16 ps=29.9
+* XMr and XMc are four 5 um fingers each, drawn a b b a a b b a
+XMr_0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMr_1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMr_2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMr_3 iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 40 um2 in all for 0.8 mV sigma; W/L 10 keeps Vgs near 0.8 V, so XMc stays in saturation under p1
+XMc_0 p1 iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMc_1 p1 iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMc_2 p1 iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMc_3 p1 iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
 * copies 100 uA; a short copy of a short diode spread the DAC's unit current by 9% (design notes)
 
 * PMOS mirror: six diodes share the copy
@@ -45,10 +58,17 @@ XM10 ref ref vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1
 
 * filtered gate feeds to the RF devices
 XRf1 ref vb1 vss sky130_fd_pr__res_high_po w=0.69 l=18
-XCf1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCf1_0 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCf1_1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCf1_2 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCf1_3 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XRf2 ref vbgain vss sky130_fd_pr__res_high_po w=0.69 l=18
-XCf2 vbgain vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-* 9 kohm and 2 pF, a 9 MHz pole well below the band
+XCf2_0 vbgain vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCf2_1 vbgain vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCf2_2 vbgain vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCf2_3 vbgain vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* 9 kohm and 2 pF, a 9 MHz pole well below the band; each capacitor is
+* four 16 um units, since one device stops at 30 um
 
 * DAC reference, one more copy
 XM18 vbdac p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
@@ -78,9 +98,4 @@ XM29 vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 XCbd vbdac vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * 0.2 pF holds vbdac against the switches' kick
 
-* estimated wire loads
-Cw_iref iref vss 20f
-Cw_ref ref vss 20f
-Cw_p1 p1 vss 10f
-Cw_vbdac vbdac vss 20f
 .ends akiden_mirror
