@@ -1,4 +1,4 @@
-akiden_mirror unit current copied into one DAC unit
+akiden_mirror DAC unit current
 
 Xdut vdd 0 iref vb1 vbgain vbdac akiden_mirror
 
@@ -13,11 +13,10 @@ Vunit unit 0 0.6
 .control
 set num_threads=1
 op
-* vbdac carries a sixth of iref into ten diodes
-let unit_ratio = -60 * i(vunit) / 100u
+let unit_ua = -1e6 * i(vunit)
 let vbdac_v = v(vbdac)
 let vb1_v = v(vb1)
-print unit_ratio vbdac_v vb1_v
+print unit_ua vbdac_v vb1_v
 .endc
 
 .end

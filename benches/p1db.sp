@@ -7,6 +7,7 @@ Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half akiden_top
 * comparator clock stopped
 Vclk clk 0 0
 
+.param drive=1
 .include $ROOT/benches/include/p1db_stimulus.inc
 
 .control

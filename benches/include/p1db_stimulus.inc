@@ -1,4 +1,4 @@
-* 50 ohm source, 30 steps of 5 ns from -35 to -6 dBm available, and 50 ohm load
+* 50 ohm source, 30 steps of 5 ns from -35 to -6 dBm available at drive 1, and 50 ohm load
 .param fin=2.44e9 tstep=5n
 Vamp amp 0 pwl(0 0.01125 5n 0.01125 5.001n 0.01262 10n 0.01262 10.001n 0.01416 15n 0.01416
 + 15.001n 0.01589 20n 0.01589 20.001n 0.01783 25n 0.01783 25.001n 0.02000 30n 0.02000
@@ -10,7 +10,7 @@ Vamp amp 0 pwl(0 0.01125 5n 0.01125 5.001n 0.01262 10n 0.01262 10.001n 0.01416 1
 + 105.001n 0.12620 110n 0.12620 110.001n 0.14160 115n 0.14160 115.001n 0.15887 120n 0.15887
 + 120.001n 0.17826 125n 0.17826 125.001n 0.20001 130n 0.20001 130.001n 0.22441 135n 0.22441
 + 135.001n 0.25180 140n 0.25180 140.001n 0.28252 145n 0.28252 145.001n 0.31700 150n 0.31700)
-Bemf e1 0 V = v(amp)*sin(6.283185307*fin*time)
+Bemf e1 0 V = {drive}*v(amp)*sin(6.283185307*fin*time)
 Rs e1 rf_in 50
 Rl rf_out 0 50
 
