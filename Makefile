@@ -22,8 +22,26 @@ test: setup cosim
 	$(MAKE) sar
 	$(MAKE) sar-synth
 
+# every configuration in signoff/, started side by side; the last line of each log is its verdict
+SIGNOFF_CONFIGS := $(CONFIG) $(wildcard signoff/akiden_*.toml)
+
 signoff: setup cosim layout
-	signoff run $(CONFIG)
+	@mkdir -p build
+	@pids=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); jobs=2; \
+	  [ $$config = $(CONFIG) ] && jobs=4; \
+	  signoff run $$config -j $$jobs > build/signoff.$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== $$config"; cat build/signoff.$$name.log; echo; \
+	done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  echo "$$config: $$(tail -n 1 build/signoff.$$(basename $$config .toml).log)"; \
+	done; \
+	exit $$status
 
 # one bench at one corner while designing: make bench BENCH=p1db CORNER=ss_hot
 bench: cosim
@@ -39,11 +57,11 @@ clean:
 # once before the corners count as closed; the log is build/crossings.log
 crossings: cosim
 	@mkdir -p build
-	signoff sim benches/crossings.toml sparam comp p1db calib -j 2 2>&1 | tee build/crossings.log
+	signoff sim benches/crossings.toml sparam comp p1db calib -j $(JOBS) 2>&1 | tee build/crossings.log
 
 # trim code and midpoint error over 40 mismatch samples at the two ends of the code range
 JOBS ?= 2
-TRIM_CORNERS := ss_cold ff_cold
+TRIM_CORNERS := ss_cold ff_cold ff_hot
 
 trim-yield: setup cosim
 	@rm -rf build/trim_yield

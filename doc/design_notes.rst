@@ -79,10 +79,76 @@ The unit current's common error spread the top codes
 Without the offset sink, calib at ff_cold gave codes 22 to 30 over 8 samples. The error common
 to every unit (the copy of the reference in akiden_mirror, the PMOS 5:1 and the bank of DAC
 diodes) was about 8%, which is 2 codes at the top of the range. The unit sinks and the DAC
-diodes went from 1 x 2 um to 2 x 4 um, and Rdac to 5.9 kohm. The codes are now 3 to 6 at
-ss_cold, 22 to 26 at ff_hot and 21 to 28 at ff_cold over 8 samples. The untrimmed error still
-has a 15 mV sigma, mostly from the reference copy, which only a larger reference device would
-reduce.
+diodes went from 1 x 2 um to 2 x 4 um, and Rdac to 5.9 kohm. That gave codes 3 to 6 at
+ss_cold, 22 to 26 at ff_hot and 21 to 28 at ff_cold over 8 samples, still too wide for the
+range (the next two entries).
+
+The output swing reached the gain stage's ground
+------------------------------------------------
+
+Once the package bond wires were in every bench, sparam at tt gave S21 16.9 dB and K 1.13 at
+1.95 GHz, and K at ff_cold was 1.12 at 10 GHz. With the vss bond wire made ideal, K rose to 44,
+so the feedback ran through the gain stage's ground. The end capacitance of L2 and L3 and the
+wire loads of d1, d2 and out sat on the substrate, which is vss. L2 and L3 now lie over a
+patterned shield on vss_pa, and d1, d2 and out run over a vss_pa shield in akiden_output. Ct1
+and Ct2 went to 0.75 pF to retune the tanks with the package. On the schematic that gave S21
+18.2 dB and K 1.52 at tt, and 20.3 dB and K 1.36 at ff_cold.
+
+Substrate bounce reached M3's body
+----------------------------------
+
+With akiden_output drawn and extracted, K at ff_cold fell to 1.03 at 6.5 GHz and S21 at tt to
+16.0 dB. The extraction puts 630 fF between vss_pa and the substrate (mostly the shield and the
+bottom plates of Cmid and Cdec1) and 378 fF between vdd_pa and the substrate (the deep n-wells
+and their rings). With the vss bond wire ideal K was 9.1 at ff_cold, and with the bodies of M3
+and M4 on an ideal ground it was 2.2, so the output stage's ground bounce reached the gain
+stage through M3's body. M3 now sits in its own deep n-well tub with its body on src, and the
+schematic carries the tub's junctions at bias (95 fF src to vdd, 130 fF vdd to vss). K is then
+1.08 at ff_cold and 1.10 to 1.16 at the other corners, all at the 10 GHz edge (sparam on the
+extracted output stage, DAC and mirror). These were tried and not taken:
+
+- M4 in a tub as well: K 1.09 at ff_cold, no better.
+- 10 and 19 ohm in series between the gain stage and the output stage's gates: K 1.10 and 1.16
+  at ff_cold, for 2.4 and 4.4 dB of S21.
+- The vss_pa shield taken out: K 0.81 at ss_hot at 1.85 GHz.
+- Ct1 and Ct2 down to 0.51 pF to bring S21 back: K 0.24 at tt at 1.9 GHz, where S22 came within
+  0.2 dB of total reflection.
+
+The drawn drains carry about 250 fF against the 40 fF estimated for them, which lowered S21 at
+tt to 16.4 dB. It still meets its limit at every corner with 3.7 dB or more to spare.
+
+The reference copy spread the unit current
+------------------------------------------
+
+With the larger units, an operating-point trim over 40 samples at ff_cold (codes 19 to 29, sigma 2.46) showed the unit current spread by
+9.1%, nearly all of it from XM11, a single 12/0.15 finger copying the reference finger (the
+correlation with the code was -0.97). The PMOS 5:1 and the DAC diodes added 1.8% and 1.7%. A
+long 20/2 diode and copy in place of the two short fingers brought the spread to 2.9% and the
+code to 23 to 27 (sigma 0.92).
+
+A copy of iref did not track the need
+-------------------------------------
+
+With the long copy, the operating-point trim at ff_hot came to code 30. The short copy had been
+carrying the top of the range by accident: its drain sat under the PMOS diodes, about 0.6 V above
+the reference finger's, and at ff_hot and 1.89 V its channel-length modulation raised the unit
+current by about a quarter (2.12 uA against 1.74 uA at tt). An exact copy lost that, while the
+need (vdd/2 - Vgs2) grows at ff_hot and Rdac is at its low corner there.
+
+The DAC diodes are now fed from vdd through XRref, a res_high_po of Rdac's width. The unit
+current is (vdd - Vgs)/Rref, so the step Iu Rdac loses the resistor's corner and temperature
+coefficient and grows where Vgs is low, as the need does. An operating-point trim over 40
+samples gives codes 4 to 6 at ss_cold and 24 to 26 at ff_hot (sigma 0.47 and 0.49), and 16 at tt.
+The iref chain is now the reference finger alone, which also saves the 100 uA of the copy.
+Because the step now grows with vdd, the held midpoint follows vdd less: at ff_hot the drift
+fell from 422 to 246 mV per volt in the drift bench.
+
+Gain-stage load resistor ran hot
+--------------------------------
+
+At 1 um wide, the 85 ohm load resistor carried 3.4 mA rms per um at the p1db bench's last step
+at tt. At 10 um it was 0.50 mA/um at ff_cold, on the limit, so it is 12 um wide and 19.92 um
+long, which gives 0.37 mA/um at ff_cold.
 
 ngspice traps met in the benches
 --------------------------------
