@@ -3,13 +3,25 @@
 .subckt akiden_comp vdd vss clk mid cmp
 
 * input filter
-XRF1 mid inp vss sky130_fd_pr__res_high_po w=1.41 l=216 $ 50 kohm unit, two in parallel give the divider's own 25 kohm
-XRF2 mid inp vss sky130_fd_pr__res_high_po w=1.41 l=216 $ same unit
-XCF inp vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ 0.3 pF, 10 ns on 25 kohm with the gate of XM1
+XRF1A mid rf1_1 vss sky130_fd_pr__res_high_po w=1.41 l=54 $ 50 kohm unit in four segments, two units in parallel give the divider's own 25 kohm
+XRF1B rf1_1 rf1_2 vss sky130_fd_pr__res_high_po w=1.41 l=54 $ segment of XRF1
+XRF1C rf1_2 rf1_3 vss sky130_fd_pr__res_high_po w=1.41 l=54 $ segment of XRF1
+XRF1D rf1_3 inp vss sky130_fd_pr__res_high_po w=1.41 l=54 $ segment of XRF1
+XRF2A mid rf2_1 vss sky130_fd_pr__res_high_po w=1.41 l=54 $ same unit
+XRF2B rf2_1 rf2_2 vss sky130_fd_pr__res_high_po w=1.41 l=54 $ segment of XRF2
+XRF2C rf2_2 rf2_3 vss sky130_fd_pr__res_high_po w=1.41 l=54 $ segment of XRF2
+XRF2D rf2_3 inp vss sky130_fd_pr__res_high_po w=1.41 l=54 $ segment of XRF2
+XCF inp vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ 0.3 pF, 11.5 ns on 25 kohm with the gate of XM1 in precharge
 
 * half-supply reference
-XRT vdd inn vss sky130_fd_pr__res_high_po w=1.41 l=216 $ same unit, 18 uA at 1.8 V and 0.7 mV sigma of ratio error
-XRB inn vss vss sky130_fd_pr__res_high_po w=1.41 l=216 $ same unit
+XRTA vdd rt_1 vss sky130_fd_pr__res_high_po w=1.41 l=54 $ same unit, 18 uA at 1.8 V and 0.7 mV sigma of ratio error
+XRTB rt_1 rt_2 vss sky130_fd_pr__res_high_po w=1.41 l=54 $ segment of XRT
+XRTC rt_2 rt_3 vss sky130_fd_pr__res_high_po w=1.41 l=54 $ segment of XRT
+XRTD rt_3 inn vss sky130_fd_pr__res_high_po w=1.41 l=54 $ segment of XRT
+XRBA inn rb_1 vss sky130_fd_pr__res_high_po w=1.41 l=54 $ same unit
+XRBB rb_1 rb_2 vss sky130_fd_pr__res_high_po w=1.41 l=54 $ segment of XRB
+XRBC rb_2 rb_3 vss sky130_fd_pr__res_high_po w=1.41 l=54 $ segment of XRB
+XRBD rb_3 vss vss sky130_fd_pr__res_high_po w=1.41 l=54 $ segment of XRB
 XCB inn vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ equals XCF, so both inputs take the same kickback
 
 * clock inversion
@@ -17,9 +29,9 @@ XMCP clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 XMCN clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XMCP for a mid-rail trip
 
 * StrongARM latch
-XMT tail clkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ switch, far below the pair's resistance
-XM1 drainp inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 8 um2 for 1.5 mV sigma of pair offset
-XM2 drainn inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matched to XM1
+XMT tail clkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ switch, far below the pair's resistance
+XM1 drainp inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 32 um2 at W/L 8, 0.9 mV sigma beside 1.1 from XM3 and XM4 and 0.8 from the divider
+XM2 drainn inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ matched to XM1
 XM3 latchp latchn drainp vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice minimum length for matching
 XM4 latchn latchp drainn vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XM3
 XM5 latchp latchn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice minimum length for matching
@@ -56,23 +68,5 @@ XMOP1 cmpb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 
 XMON1 cmpb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ light load on q
 XMOP2 cmp cmpb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the controller input and its route
 XMON2 cmp cmpb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XMOP2 for a mid-rail trip
-
-* estimated wire loads
-CW1 inp vss 5f
-CW2 inn vss 5f
-CW3 drainp vss 1f
-CW4 drainn vss 1f
-CW5 latchp vss 2f
-CW6 latchn vss 2f
-CW7 tail vss 1f
-CW8 clkb vss 3f
-CW9 bufp vss 1f
-CW10 bufn vss 1f
-CW11 setn vss 1f
-CW12 resetn vss 1f
-CW13 q vss 1.5f
-CW14 qb vss 1.5f
-CW15 cmpb vss 1f
-CW16 cmp vss 10f
 
 .ends akiden_comp
