@@ -3,9 +3,12 @@ Akiden datasheet
 
 Akiden is a 2.4 GHz driver amplifier on SKY130 with a start-up trim of its output stack. The
 main rows, pins and parameters are in the README. This page adds the figures that the benches
-print beside the rows, the crossings outside the sign-off corners and the main curves. Every
-figure is on the schematic with estimated wire loads, from the sign-off run of this revision
-(``signoff run signoff/akiden.toml``) unless a table names another run.
+print beside the rows, the trim yield, the crossings outside the sign-off corners, the main
+curves and the drawn cells. Unless a table names another run, every figure comes from the
+whole-circuit sign-off run of this revision (``signoff run signoff/akiden.toml``, started by
+``make signoff``). In it the output stage, mirror, DAC and comparator are their extracted
+layouts (capacitance only), the gain stage is its schematic with estimated wire loads, and the
+package bond wires sit between the board and the chip.
 
 Main curves
 -----------
@@ -26,13 +29,19 @@ its share of the load current.
 =========================================  =====  =======  ======  =======  ======
 Figure                                     tt     ss_cold  ss_hot  ff_cold  ff_hot
 =========================================  =====  =======  ======  =======  ======
-Small-signal gain, transient (dB)          19.6   20.4     19.5    21.8     18.9
-Drain efficiency at P1dB (%)               33.2   33.7     30.7    27.3     28.4
-Gain stage's least drain current (mA)      1.05   0.90     1.23    1.85     1.58
-M2 to M1 RF drain current                  1.02   1.04     1.04    0.97     1.00
-IM3 below each tone at -30 dBm (dBc)       55.8   53.5     54.5    46.2     54.0
-Trim code on the operating point           15     5        9       25       24
+Small-signal gain, transient (dB)          16.4   16.5     15.7    18.8     16.9
+Drain efficiency at P1dB (%)               44.2   43.3     40.8    44.7     41.8
+Gain stage's least drain current (mA)      0.34   0.21     0.37    0.69     0.80
+M2 to M1 RF current, across Co1 and Co2    0.96   0.97     0.98    0.90     0.93
+Gain load at P1dB (mA rms per um)          0.24   0.20     0.18    0.25     0.26
+Gain load at the last step (mA rms per um) 0.25   0.22     0.19    0.37     0.29
+IM3 below each tone at -30 dBm (dBc)       66.0   64.8     65.9    58.4     63.2
+Trim code on the operating point           16     5        12      20       25
 =========================================  =====  =======  ======  =======  ======
+
+The gain stage's load resistor is held to 0.5 mA rms per um of width at the last step of the
+p1db bench (*Akiden architecture*, Gain stage and passives). K is least at the 10 GHz edge and
+abs(delta) greatest at 0.1 GHz at every corner.
 
 Calibration
 -----------

@@ -52,8 +52,11 @@ The diode driven alone from an ideal source was clean too. We did not find why t
 disturbs the transient, but both junctions stay reverse biased, so akiden_output now carries
 their capacitance at bias (290 fF and 140 fF at tt) as plain capacitors in a labelled group.
 With that, IM3 follows a 3:1 slope from -36 to -30 dBm (2.86 at tt), and 4 ps at reltol 1e-5
-agrees with 1 ps within 0.3 dB. The bench keeps 2 ps and reltol 1e-6. The drawn cell will bring
-the real junctions back through extraction, so this is to be checked again then.
+agrees with 1 ps within 0.3 dB. The bench keeps 2 ps and reltol 1e-6. Magic's extraction of the
+drawn cell gives no diode for the tubs, only their area capacitance (about 95 fF from each
+p-well to its deep n-well and 256 fF from both deep n-wells to the substrate), so the stand-in
+capacitors went out of the schematic with the wire loads. On the extracted cell, ip3 gives IM3
+slopes of 2.99 to 3.00 at every corner.
 
 M2 delivered less RF current than M1
 ------------------------------------

@@ -3,9 +3,11 @@ Design review
 
 The architecture plan (*Akiden architecture*) was reviewed before design work by reviewers who
 had no part in it and who worked concrete cases through it. Each fault they could show is
-listed below with the fix that went into the plan and the test or run that covers it. The
-results quoted are from the sign-off run named in the README, on the schematic (no block is
-drawn yet).
+listed below with the fix that went into the plan and the test or run that covers it. R9 to
+R13 come from a second review, of the first whole circuit. The results quoted are from the
+sign-off run named in the README (output stage, mirror, DAC and comparator extracted, gain
+stage on its schematic) unless a row names another run. R1 to R8 were first closed on the
+schematic, and their figures below are from that same run.
 
 .. list-table::
    :header-rows: 1
@@ -24,10 +26,10 @@ drawn yet).
      - high
      - M2 is its own array in its own deep n-well, body on mid, with an n-well ring on vdd.
        M1 is a separate array with its body on vss. The trim absorbs their mismatch.
-     - The schematic of akiden_output has M1's body on vss and M2's on mid, with the tub's
-       junction capacitance to vdd. calib at ss_cold and ff_hot with 8 samples trims within
-       5.9 and 7.6 mV. LVS of the drawn cell and the extracted calib runs are open, because
-       the cell is not drawn yet.
+     - akiden_output is drawn with each device in its own deep n-well tub (M1's body on
+       vss_pa, M2's on mid). Its LVS matches, and the planted fault that leaves M2's deep
+       n-well out is caught by LVS (signoff/akiden_output.toml). calib at ss_cold and ff_hot
+       with 8 samples trims within 4.8 and 4.3 mV.
    * - R2
      - "mid above vdd/2 keeps the bit" leaves the midpoint 0 to 1 whole step above vdd/2,
        one-sided, which at the slow and hot corner reached the limit.
@@ -36,7 +38,7 @@ drawn yet).
        benches' operating-point trim switches it on too.
      - The controller testbench places the trim point 0.05, 0.2, 0.8 and 0.95 of a step above
        code boundaries and checks the held point is within half a step: no failure. calib at
-       ss_hot with 8 samples: at most 6.4 mV, and 7.6 mV over all corners and samples.
+       ss_hot with 8 samples: at most 4.4 mV, and 4.9 mV over all corners and samples.
    * - R3
      - The trim range is short at ff_hot, because the need is vdd/2 - vb1, not the drop the
        plan had sized.
@@ -45,30 +47,31 @@ drawn yet).
        steps. Here the smallest need (ss_cold) is only about five steps, so the offset sink
        sized to nothing and was left out (design notes), and the unit devices were enlarged
        for the spread at the top.
-     - calib prints the trimmed code: 3 to 28 over 8 samples at every corner, inside 2 to
-       29. sparam prints it on the operating point (5 to 25). A DC bisection of vg2 at every
-       corner is in the design notes. The crossing ff, 85 C, 1.71 V trims to code 19.
+     - calib prints the trimmed code: 5 to 26 over 8 samples at every corner, inside 2 to
+       29. sparam prints it on the operating point (5 to 25). The unit current now tracks the
+       need (R12 and the design notes). The trim yield over 40 samples is under R12.
    * - R4
      - The gain line-up lets the gain stage clip first, and an unloaded chain drives the
        -30 dBm tones past P1dB.
      - high
      - Gain stage at 4 mA (mirror 1:40) with a kit poly resistor across L1 that sets S21.
-     - p1db prints the gain stage's least drain current at P1dB: 0.90 mA at ss_cold and
-       1.23 mA at ss_hot, so the gain stage still conducts when the output stage compresses.
-       ip3 gives 16.8 dBm at ss_hot and 14.9 dBm at ff_cold. S21 at ff_cold is 21.8 dB.
+     - p1db prints the gain stage's least drain current at P1dB: 0.21 mA at ss_cold and
+       0.37 mA at ss_hot, so the gain stage still conducts when the output stage compresses.
+       ip3 gives 18.9 dBm at ss_hot and 18.2 dBm at ff_cold. S21 at ff_cold is 18.9 dB.
    * - R5
      - Cmid carries L2's tank current when d1 is tuned to ground, so M2 delivers much less
        RF current than M1.
      - medium
      - d1's tuning capacitor is across L2 (d1 to mid), and Cmid is 31 pF.
-     - p1db prints the ratio of M2's to M1's RF drain current: 1.02 at tt, 1.04 at ss_hot
-       and 0.97 at ff_cold, after Cc2 was enlarged (design notes). S21 at ff_cold is 21.8 dB.
+     - p1db prints the ratio of M2's to M1's RF current, measured across the equal Co2 and
+       Co1: 0.96 at tt, 0.98 at ss_hot and 0.90 at ff_cold, after Cc2 was enlarged (design
+       notes). akiden_output's own row gives 0.94 to 1.00 on the extracted cell.
    * - R6
      - Settling at ss_cold leaves part of the step at the decision when it comes one clock
        period after the code change.
      - medium
      - The comparator decides on the falling edge 150 ns after the code changes.
-     - calib at ss_cold with 8 samples trims within 6.9 mV. The controller testbench cases at
+     - calib at ss_cold with 8 samples trims within 4.8 mV. The controller testbench cases at
        0.2 and 0.8 of a step pass, and its midpoint model settles with 25 ns, so a decision
        taken too early fails.
    * - R7
@@ -77,8 +80,8 @@ drawn yet).
      - medium
      - reltol 1e-5 or tighter, 4 ps or less, a second level at -36 dBm, and no figure unless
        the IM3 slope is 3 within 0.3.
-     - ip3 runs at reltol 1e-6 and 2 ps at both levels. The slope is 2.86 to 2.98, and
-       OIP3 at ss_hot is 16.8 dBm and at ff_cold 14.9 dBm. A run at 4 ps and 1e-5 agreed with
+     - ip3 runs at reltol 1e-6 and 2 ps at both levels. The slope is 2.99 to 3.00, and
+       OIP3 at ss_hot is 18.9 dBm and at ff_cold 18.2 dBm. A run at 4 ps and 1e-5 agreed with
        1 ps within 0.3 dB. The check once withheld the figure, which led to the tub-diode
        artefact in the design notes.
    * - R8
@@ -86,6 +89,51 @@ drawn yet).
        another, came to about 38 minutes of wall time.
      - medium
      - Faults aimed at short rows, a short calib run, configurations started side by side.
-     - The CI log prints its wall time: 129 to 159 s on 8 cores in the last three clean-clone
-       runs, 110 to 134 s of it in the spec check (report.json). calib runs 1.7 us, slightly longer than the 1.6 us
-       budgeted in *Akiden architecture* (Budgets). No fault or analog configuration exists yet.
+     - The CI log prints its wall time: CI_WALL on 8 cores in the last clean-clone run, with
+       the five configurations started side by side by ``make signoff``. calib runs 1.7 us,
+       slightly longer than the 1.6 us budgeted in *Akiden architecture* (Budgets).
+   * - R9
+     - Every bench tied the chip's vdd and vss to ideal board nodes. At ff_cold, 1 nH in both
+       bond wires took S21 from 21.8 to 12.7 dB and K to -0.43 at 1.23 GHz.
+     - high
+     - Bond wires in akiden_top for vdd (1), vdd_pa (2), vss (2), vss_pa (3) and src (1),
+       the output stage on its own supply and ground with damped MIM decoupling, and damped
+       decoupling in the gain stage. L2, L3 and the output nodes over vss_pa shields, and M3
+       in its own tub with its body on src (design notes).
+     - Every bench feeds the board side of the bond wires. K is 1.08 to 1.16 (least at the
+       10 GHz edge at every corner), abs(delta) at most 0.983, S21 15.7 to 18.9 dB, OP1dB 8.5
+       to 9.6 dBm, OIP3 18.2 to 19.7 dBm and whole 15.7 to 18.8 dB. sparam prints where K and
+       abs(delta) are worst (k_min_ghz, delta_max_ghz).
+   * - R10
+     - The code is held after start-up while the midpoint follows the supply and the
+       temperature. Trimmed at ff_cold and held at 1.71 V and 85 C, mid was 49 mV low.
+     - medium
+     - A drift bench, ``make drift`` and a row of the sign-off run, and the rule to calibrate
+       at every transmit enable (README). The unit current from a resistor (R12) lowered the
+       drift per volt at ff_hot from 422 to 248 mV/V.
+     - drift at every corner: the worst held error is 138 mV (trimmed at ss_cold, held at
+       1.89 V and 85 C), the drift 248 to 419 mV/V and 0.36 to 0.49 mV/K, and OP1dB at the
+       worst held point 8.4 dBm or more.
+   * - R11
+     - The gain stage's load resistor was 1 um wide and carried 4.7 mA rms at the p1db
+       bench's last step.
+     - medium
+     - 12 um wide and 19.92 um long, the same 1.66 squares, for at most 0.5 mA rms per um.
+     - p1db prints load_rms_ma_um and load_rms_last_ma_um: at most 0.26 at P1dB and 0.37
+       mA/um at the last step (ff_cold).
+   * - R12
+     - The trimmed code spread by about 2.5 codes at ff_cold over 8 samples, so code 29 was
+       1.8 sigma away.
+     - medium
+     - A long-channel reference copy took the unit current's spread from 9.1% to 2.9%. That
+       exposed ff_hot at code 30, so the unit current now comes from a resistor of Rdac's
+       kind (design notes).
+     - ``make trim-yield``, calib with 40 samples at ss_cold, ff_cold and ff_hot: TRIM_YIELD.
+       akiden_mirror's row holds the unit current's spread to 4.5% (2.1% at ss_cold).
+   * - R13
+     - The plan's comparator pair of 2.5 um2 gave about 10.4 mV at 3 sigma.
+     - medium
+     - An input pair of at least 8 um2 a device (32 um2 as drawn) and latch devices of
+       2.4 um2.
+     - akiden_comp's configuration: offset within 6 mV at 3 sigma over 40 samples on the
+       extracted cell, COMP_RESULT.

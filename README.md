@@ -28,33 +28,46 @@ the load current on the same bias.
 
 ## Results
 
-Figures are on the schematic with estimated wire loads (no block is drawn yet), from
-`signoff run signoff/akiden.toml` on this revision, the run that CI repeats. Rows judged over
-mismatch give the worst of 8 fixed-seed samples. A dash means the row gave no figure.
+The figures below come from `make signoff` on this revision, which starts `signoff run` on
+every configuration in signoff/ side by side; CI repeats it. In the whole-circuit runs
+(signoff/akiden.toml) the output stage, mirror, DAC and comparator are their extracted
+layouts (capacitance only) and the gain stage is its schematic with estimated wire loads,
+so signoff labels those figures schematic. The package bond wires are in every bench. Rows
+judged over mismatch give the worst of 8 fixed-seed samples. A dash means the row gave no figure.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | at least 12 | 19.6 | 20.4 | 19.5 | 21.8 | 18.9 |
-| Output P1dB at 2.44 GHz (dBm) | at least 0 | 7.2 | 7.0 | 6.5 | 6.4 | 6.7 |
-| OIP3, -30 dBm tones at 2.42 and 2.46 GHz (dBm) | at least 9 | 17.6 | 17.3 | 16.8 | 14.9 | 15.9 |
-| IM3 slope from -36 to -30 dBm | 3 within 0.3 | 2.86 | 2.98 | 2.96 | 2.93 | 2.90 |
-| Rollett K, least from 0.1 to 10 GHz | above 1 | 13.1 | 9.7 | 8.6 | 10.6 | 13.4 |
-| Rollett \|delta\|, greatest from 0.1 to 10 GHz | below 1 | 0.982 | 0.980 | 0.980 | 0.984 | 0.984 |
-| Midpoint error after trim, 8 samples (mV) | at most 50 | 6.4 | 5.9 | 6.4 | 5.5 | 7.6 |
+| S21 at 2.44 GHz (dB) | at least 12 | 16.4 | 16.5 | 15.7 | 18.9 | 16.9 |
+| Output P1dB at 2.44 GHz (dBm) | at least 0 | 9.3 | 9.0 | 8.5 | 9.6 | 9.1 |
+| OIP3, -30 dBm tones at 2.42 and 2.46 GHz (dBm) | at least 9 | 19.7 | 19.1 | 18.9 | 18.2 | 18.7 |
+| Rollett K, least from 0.1 to 10 GHz | above 1 | 1.13 | 1.10 | 1.11 | 1.08 | 1.16 |
+| Rollett \|delta\|, greatest from 0.1 to 10 GHz | below 1 | 0.981 | 0.979 | 0.979 | 0.983 | 0.983 |
+| Midpoint error after trim, 8 samples (mV) | at most 50 | 4.9 | 4.8 | 4.4 | 4.9 | 4.3 |
 | Clock cycles from reset release to done, 8 samples | at most 16 | 13 | 13 | 13 | 13 | 13 |
-| Trim code, 8 samples | 2 to 29 | 13 to 17 | 3 to 6 | 7 to 10 | 21 to 28 | 22 to 26 |
-| Midpoint error before trim, 8 samples (mV) | reported | 21 | 118 | 96 | 86 | 97 |
-| Whole circuit, gain after calibration (dB) | at least 12 | 19.5 | 20.3 | 19.4 | 21.7 | 18.9 |
-| Supply current, RF off (mA) | at most 14 | 11.7 | | | | |
-| Output-stage drain efficiency at P1dB (%) | at least 15 (stretch) | 33.2 | | | | |
-| S11, greatest from 2.40 to 2.48 GHz (dB) | at most -10 (stretch) | -19.1 | | | | |
+| Midpoint error before trim, 8 samples (mV) | reported | 18 | 82 | 25 | 52 | 97 |
+| Whole circuit, gain after calibration (dB) | at least 12 | 16.4 | 16.4 | 15.7 | 18.8 | 16.8 |
+| OP1dB at the worst held point of supply and temperature (dBm) | at least 0 | 9.5 | 9.4 | 9.5 | 8.6 | 8.4 |
+| Worst held midpoint error over supply and temperature (mV) | reported | 61 | 138 | 69 | 50 | 90 |
+| Supply current, RF off (mA) | at most 14 | 11.6 | | | | |
+| Output-stage drain efficiency at P1dB (%) | at least 15 (stretch) | 44.2 | | | | |
+| S11, greatest from 2.40 to 2.48 GHz (dB) | at most -10 (stretch) | -16.8 | | | | |
 | Model P1dB against the transistors | within 1 dB | - | - | - | - | - |
 | Controller testbench failures, unknowns after reset | 0, 0 | 0, 0 | | | | |
 
-The controller's stock flow and the Verilog-A model are not built yet, so their rows give no
-figure. The extracted figures will follow when the blocks are drawn. The last three CI runs on
-clean clones (8 cores) took 129 to 159 s of wall time, of which the spec check took 110 to
-134 s.
+Each drawn cell has its own configuration, judged on its extracted netlist at tt and two
+extremes. DRC (KLayout and Magic) is clean and LVS matches for all four.
+
+| Cell | Row | Limit | tt | Extremes | Area (um2) | Run |
+|---|---|---|---|---|---|---|
+| akiden_output | M2 to M1 RF current at 2.44 GHz | 0.9 to 1.1 | 0.985 | 0.999 (ss_hot), 0.939 (ff_cold) | 71,699 | signoff/akiden_output.toml |
+| akiden_mirror | DAC unit current, sigma/mean over 30 samples | at most 0.045 | 0.016 | 0.021 (ss_cold), 0.014 (ff_hot) | 3,229 | signoff/akiden_mirror.toml |
+| akiden_dac | worst step error over 20 samples (LSB) | at most 0.5 | 0.18 | 0.21 (ss_cold), 0.16 (ff_hot) | 2,780 | signoff/akiden_dac.toml |
+| akiden_comp | offset, mean plus and minus 3 sigma over 40 samples (mV) | within 6 | COMP_TT | COMP_EXT | COMP_AREA | signoff/akiden_comp.toml |
+
+The planted layout fault (M2's deep n-well left out) is caught by LVS in akiden_output's run.
+The trim yield and the held drift are longer sweeps, recorded in the datasheet from their make
+targets. The controller's stock flow and the Verilog-A model are not built yet, so their rows
+give no figure.
 
 The rows still open, each with its reason, are listed in signoff/pending, which CI prints.
 
@@ -62,7 +75,11 @@ The rows still open, each with its reason, are listed in signoff/pending, which 
 
 | Pin | Direction | Description |
 |---|---|---|
-| vdd, vss | supply | 1.71 to 1.89 V, ground |
+| vdd | supply | 1.71 to 1.89 V for the gain stage, bias, DAC, comparator and logic, 1 bond wire |
+| vdd_pa | supply | 1.71 to 1.89 V for the output stage alone, 2 bond wires |
+| vss | supply | ground and substrate, 2 bond wires |
+| vss_pa | supply | the output stage's ground, 3 bond wires |
+| src | ground | M3's source, the degeneration bond wire (1 nH) to board ground |
 | rf_in | input | 50 ohm source, through the board inductor Lg |
 | rf_out | output | 50 ohm load, AC coupled on chip |
 | iref | input | 100 uA reference current into the mirror |
@@ -74,13 +91,32 @@ The rows still open, each with its reason, are listed in signoff/pending, which 
 
 | Parameter | Value |
 |---|---|
-| Output stack | M1, M2 nfet_01v8 720/0.15 um (60 fingers), 6.7 mA at tt |
-| Gain stage | M3, M4 nfet_01v8 480/0.15 um, 4 mA, 85 ohm poly resistor across L1 |
-| Inductors (lumped, outside the core) | L1 1.8 nH, L2 and L3 2.8 nH, Q 8; Lg 4.3 nH, Q 30; bond wire 1 nH |
+| Output stack | M1, M2 nfet_01v8 720/0.15 um (60 fingers), each in its own deep n-well tub, 6.7 mA at tt |
+| Gain stage | M3, M4 nfet_01v8 480/0.15 um, 4 mA, M3 in its own tub with its body on src, 85 ohm poly resistor (12 um wide) across L1 |
+| Inductors (lumped, outside the core) | L1 1.8 nH, L2 and L3 2.8 nH, Q 8; Lg 4.3 nH, Q 30 |
+| Package | bond wires of 1 nH and 0.1 ohm each, n wires of one pad as 1 nH (1 + 0.3 (n - 1)) / n |
+| Decoupling | output stage 10 pF plus 30 pF through 1.4 ohm, gain stage 5 pF plus 15 pF through 3 ohm (MIM) |
 | Cmid | 31 pF MIM |
-| DAC | 5 bits, 1.7 uA unit at tt, half unit on done, Rdac 5.9 kohm, about 10 mV a step |
+| DAC | 5 bits, half unit on done, Rdac 5.9 kohm; unit current (vdd - Vgs)/Rref from a 90 kohm poly resistor, 1.6 uA and about 10 mV a step at tt |
 | Comparator | StrongARM with an 8 um2 input pair, decides on the falling clock edge 150 ns after each code change |
 | Calibration time | 13 clock cycles from rst_n release to done |
+
+## Held code and recalibration
+
+The trimmed code is held until the next reset, while the midpoint keeps moving with the supply
+and the temperature. The drift bench trims at each corner, then holds the code over 1.71, 1.8
+and 1.89 V and -40, 27 and 85 C (`make drift`, and the rows above in the sign-off run):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Midpoint error per volt of supply, at 27 C (mV/V) | 324 | 419 | 363 | 287 | 248 |
+| Midpoint error per kelvin, at 1.8 V (mV/K) | 0.48 | 0.49 | 0.47 | 0.37 | 0.36 |
+| Worst held midpoint error (mV) | 61 | 138 | 69 | 50 | 90 |
+| OP1dB at that point (dBm) | 9.5 | 9.4 | 9.5 | 8.6 | 8.4 |
+
+A calibration takes 13 clock cycles (1.3 us at 10 MHz), so the rule is to calibrate at every
+transmit enable: pulse rst_n low for at least one clock period, and start RF once done is high.
+Held without recalibration, the output stage still keeps OP1dB above 8 dBm.
 
 ## Running it
 
@@ -89,42 +125,55 @@ runs the benches at every corner and judges each figure against the specificatio
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item is on the pending list.
 
-It also needs ngspice 45 with Icarus Verilog support for d_cosim, Icarus Verilog, Yosys, the
-sky130A kit under PDK_ROOT, and Python 3.11 with the packages in requirements.txt. On a fresh
+It also needs ngspice 45 with Icarus Verilog support for d_cosim, Icarus Verilog, Yosys, Magic,
+Netgen and KLayout, the sky130A kit under PDK_ROOT, and Python 3.11 with the packages in
+requirements.txt. On a fresh
 machine of the project's kind, one command installs the Python packages and runs the whole
 sign-off, and one installs them and runs the tests:
 
     make signoff
     make test
 
-CI runs `bash .ci/run`, which also installs any missing tool from Debian's packages, runs
-`make test` and `make signoff`, prints signoff/pending and its own wall time.
+`make signoff` builds the drawn cells from their Magic scripts (`make layout`), then runs
+`signoff run` on signoff/akiden.toml and on each cell's configuration at once, and prints every
+log and the verdicts. CI runs `bash .ci/run`, which also installs any missing tool from Debian's
+packages, runs `make test` and `make signoff`, prints signoff/pending and its own wall time.
+
+Two longer sweeps are make targets whose results are recorded in the datasheet:
+
+    make trim-yield    # calib with 40 mismatch samples at ss_cold, ff_cold and ff_hot
+    make drift         # trim at each corner, then the code held over supply and temperature
 
 While designing, one bench runs at one corner with `make bench BENCH=p1db CORNER=ss_hot`
 (that is, `signoff sim signoff/akiden.toml p1db --corner ss_hot`).
 
 | Folder | Contents |
 |---|---|
-| spice/ | one cell a file, akiden_core, akiden_top and the lumped inductors |
+| spice/ | one cell a file, akiden_core, akiden_top, the lumped inductors and bond wires |
+| layout/ | one Magic script for each drawn cell |
 | rtl/ | the calibration controller |
 | benches/ | ngspice decks and their includes |
 | logic/ | controller testbenches, the d_cosim wrapper and their make rules |
 | measure/ | Python reduction of the benches' waveforms, run as post scripts |
-| signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
-| tests/ | tests of measure/, with their inputs in tests/cases/ |
-| doc/ | design review, design notes, block notes |
+| signoff/ | the whole-circuit configuration, one for each drawn cell, the copy of the locked limits, the pending list |
+| tests/ | tests of measure/, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | datasheet, design review, design notes, block notes, plots and layout pictures |
 
 ## Benches
 
 | Bench | What it does |
 |---|---|
 | sparam | trims on the operating point, then S-parameters from 0.1 to 10 GHz (ngspice sp analysis) |
-| p1db | trims, then 30 steps of 5 ns from -35 to -6 dBm available at 2.44 GHz |
+| p1db | trims, then 30 steps of 5 ns from -35 to -6 dBm available at 2.44 GHz; also prints the gain load's rms current per um of width |
 | ip3 | trims, then tones at 2.42 and 2.46 GHz at -30 and -36 dBm each, 70 ns at a 2 ps step and reltol 1e-6 |
 | idd | trims, then 300 ns with the clock running and RF off, mean supply current over the last 200 ns |
 | calib | controller in d_cosim and the comparator in the loop, reset released at 225 ns, 1.7 us |
 | whole | supply ramp from 0 with rst_n low, calibration, then a -30 dBm tone at 2.44 GHz from 1.66 us |
-| comp | comparator offset, decision time and current (no row judges it) |
+| drift | trims, holds the code over 1.71 to 1.89 V and -40 to 85 C, then the p1db steps 3 dB higher at the worst point |
+| comp | comparator offset, decision time and current, judged in akiden_comp's configuration |
+| output_ratio | akiden_output alone with ideal L2 and L3, ratio of the two devices' RF currents |
+| mirror_copy | akiden_mirror alone, current of one DAC unit fed from vbdac |
+| dac_step | akiden_dac alone, vg2 at every code and the worst step error |
 | sar | controller testbench and reset test in Icarus |
 
 The RF benches trim with the controller's own rule, MSB first with the comparison made on the
