@@ -44,26 +44,29 @@ signoff: setup cosim layout
 	exit $$status
 
 # one bench at one corner while designing: make bench BENCH=p1db CORNER=ss_hot
-bench: cosim
+bench: cosim layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH).$(CORNER)
 
-# datasheet plots from the last sign-off run
-plots: setup
+# datasheet plots from the last sign-off run, and a picture of each drawn cell
+PYTHON_EXE ?= python3
+
+plots: setup layout
 	python3 doc/plots.py
+	$(PYTHON_EXE) doc/layout_png.py
 
 clean:
 	rm -rf build
 
 # once before the corners count as closed; the log is build/crossings.log
-crossings: cosim
+crossings: cosim layout
 	@mkdir -p build
 	signoff sim benches/crossings.toml sparam comp p1db calib -j $(JOBS) 2>&1 | tee build/crossings.log
 
-# trim code and midpoint error over 40 mismatch samples at the two ends of the code range
+# trim code and midpoint error over 40 mismatch samples at the ends of the code range
 JOBS ?= 2
 TRIM_CORNERS := ss_cold ff_cold ff_hot
 
-trim-yield: setup cosim
+trim-yield: setup cosim layout
 	@rm -rf build/trim_yield
 	@mkdir -p build
 	for corner in $(TRIM_CORNERS); do \
@@ -76,7 +79,7 @@ trim-yield: setup cosim
 # trim at each corner, then hold the code over 1.71 to 1.89 V and -40 to 85 C
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-drift: setup
+drift: setup layout
 	@mkdir -p build
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) drift --corner $$corner --out build/drift/$$corner || exit 1; \

@@ -184,3 +184,59 @@ Comparator: Pulse on cmp near metastability
 -------------------------------------------
 
 At ff_cold, a decision at zero input put a 0.6 ns pulse on cmp while clk was low. Both StrongARM outputs dip together before they separate, and at zero input the dip crossed the trip point of minimum-length buffer inverters. Lengthening their pull-ups to 0.5 um removed it, for about 0.3 ns of delay.
+
+Layout: Port labels inside generated cells
+------------------------------------------
+
+The first DAC layout labelled vdd on the resistor's contact, which lies inside the
+generator's subcell, and signoff extract reported that the port vdd had no label on a drawn
+shape of the top cell. Every port is now labelled on metal painted in the top cell.
+
+Layout: Small metal islands
+---------------------------
+
+Unused gate contacts of the DAC switches (0.067 um2 of metal1) and the metal3 pads under the
+via stacks in the mirror (0.4 x 0.4 um) were under the minimum areas (met1.6, met3.6). They
+were widened to 0.6 x 0.23 um and 0.4 x 0.7 um.
+
+Layout: MIM spacing
+-------------------
+
+In the output stage, one coupling-capacitor unit came 0.71 um from the next array (capm.2a
+asks 0.84 um), and gate via stacks and a plate via in the mirror sat 0.6 to 1.3 um from a MIM
+(capm.11 asks 1.34 um to unrelated metal3). The arrays and vias were moved apart.
+
+Layout: MIM arrays with loose bottom plates
+-------------------------------------------
+
+The generator's nx and ny array of MIM units joins the units within a column but leaves the
+columns' bottom plates apart, so three of the four columns of each mirror filter capacitor
+floated and LVS failed. A metal3 sheet under each array now joins the bottom plates. The output
+stage's arrays are built the same way from single units.
+
+Layout: Rdamp shorter than the generator draws
+----------------------------------------------
+
+The kit's res_generic_po generator draws nothing shorter than 1.65 um, so Rdamp (w 34, l 1)
+came out 1.65 um long. It is now 56.1 by 1.65 um, the same 1/34 of a square (about 1.4 ohm),
+and the schematic follows.
+
+Layout: n-well painted over a p+ tap
+------------------------------------
+
+In Magic's sky130 technology, n-well painted over p+ tap diffusion turns the tap into n+. Each
+output tub's n-well is therefore a ring drawn outside its p-well tap.
+
+Layout: Wide-metal spacing
+--------------------------
+
+Widening the output devices' gate exits to 4 um made the gate ring wide metal next to the
+outer source strip, 0.27 um away where met1.3b asks 0.28 um. The ring's side bars were pulled
+back.
+
+Layout: A via enclosure check that only Magic's build caught
+------------------------------------------------------------
+
+A vss line in the DAC started exactly at a guard ring's mcon (met1.4). Magic's DRC on the cell
+while it was built found it, and a full-rules check of the GDS read back did not, so the DAC
+and mirror scripts print Magic's own DRC count into their build logs.

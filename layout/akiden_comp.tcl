@@ -171,7 +171,8 @@ set yshield [expr {$ytail + 1.5}]
 set yvss [expr {$ytail + 2.0}]
 set ybridge [expr {$yvss + 0.35}]
 set ylow [expr {$yvss + 0.75}]
-set ntop [expr {$ylow + 2.35}]
+# the n row is as tall as XM3 and XM4 (4 um) with 0.35 um to the ylow stacks
+set ntop [expr {$ylow + 4.35}]
 
 # Tracks between the rows: clkb, q, latchp, latchn, qb, the buffers, clk.
 # The latch nodes lie between q and qb for the same reason, and clk runs
@@ -295,7 +296,7 @@ track $tinn [rx 2] $dev(XM2B,x)
 set west {
     1 1.3  XM9 1 0.15 1      XMTW 2 0.15 -1
     2 2.4  XM7 1 0.15 1      {} 0 0 0
-    3 3.75 XM5 2 0.3 -1      XM3 2 0.3 -1
+    3 3.75 XM5 2 0.3 -1      XM3 4 0.6 -1
     4 5.1  XMBP1 0.42 0.5 -1 XMBN1 0.84 0.15 -1
     5 6.4  XMBP2 0.84 0.15 1 XMBN2 0.42 0.15 1
     6 7.6  XMSP1 0.84 0.15 -1 XMSN1 0.84 0.15 -1
@@ -306,7 +307,7 @@ set west {
 set east {
     1 1.3  XM10 1 0.15 1     XMTE 2 0.15 -1
     2 2.4  XM8 1 0.15 1      {} 0 0 0
-    3 3.75 XM6 2 0.3 -1      XM4 2 0.3 -1
+    3 3.75 XM6 2 0.3 -1      XM4 4 0.6 -1
     4 5.1  XMBP3 0.42 0.5 -1 XMBN3 0.84 0.15 -1
     5 6.4  XMBP4 0.84 0.15 1 XMBN4 0.42 0.15 1
     6 7.6  XMRP1 0.84 0.15 -1 XMRN1 0.84 0.15 -1

@@ -30,10 +30,10 @@ XMCN clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 
 * StrongARM latch
 XMT tail clkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ switch, far below the pair's resistance
-XM1 drainp inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 32 um2 at W/L 8, 0.9 mV sigma beside 1.1 from XM3 and XM4 and 0.8 from the divider
+XM1 drainp inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 32 um2 at W/L 8, 0.9 mV sigma of pair offset
 XM2 drainn inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ matched to XM1
-XM3 latchp latchn drainp vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice minimum length for matching
-XM4 latchn latchp drainn vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XM3
+XM3 latchp latchn drainp vss sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.4 um2, because their 1.1 mV sigma at W 2 L 0.3 was the largest part of the offset left
+XM4 latchn latchp drainn vss sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XM3
 XM5 latchp latchn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice minimum length for matching
 XM6 latchn latchp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XM5
 XM7 latchp clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge within a few ns
