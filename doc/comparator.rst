@@ -23,7 +23,7 @@ The positive input is mid through a low-pass filter (XRF1 and XRF2 in parallel, 
 
 That symmetry is what keeps kickback out of the decision. Each time the input pair turns on, its channels take charge from the gates, and they give it back at precharge. This moves inp and inn together by about 50 mV at tt (70 mV at ff_hot). Because both nodes have the same impedance, they recover together, and the kick stays common mode. For 20 samples at tt and at ss_cold we compared the cell with a copy whose inputs were driven directly, and the RC networks moved the decision by 0.1 to 0.5 mV. The 25 kohm in front of XCF keeps this charge off mid itself.
 
-The filter time constant, counted with the gate of XM1 and the capacitance of the poly to substrate, is 9 ns during precharge and 10 ns during evaluation at tt. At ss_cold it is 11 and 12.4 ns. Of the 25 ns (tt) and 30 ns (ss_cold) that the time constants from a DAC switch to the comparator may add up to, this leaves 15 ns and 17.6 ns for the DAC output node.
+The filter time constant, counted with the gate of XM1 and the capacitance of the poly to substrate, is 11.5 ns during precharge at tt and 14.1 ns at ss_cold on the extracted cell, with the 32 um2 pair. Of the 25 ns (tt) and 30 ns (ss_cold) that the time constants from a DAC switch to the comparator may add up to, this leaves 13.5 ns and 15.9 ns for the DAC output node. A larger pair would slow it further, which is why the latch devices grew instead when the offset needed it.
 
 Each StrongARM output passes through two inverters before the set-reset latch. The first one has a long, weak pull-up, so it trips well below the dip that both outputs make together before they separate.
 
@@ -33,16 +33,30 @@ Sizes
 ==========================  ========================  ==================================================
 Devices                     Size (um)                 Reason
 ==========================  ========================  ==================================================
-XM1, XM2                    W 8, L 1, 2 fingers       8 um2 each, the pair sets the offset
-XM3, XM4, XM5, XM6          W 2, L 0.3                regeneration, their mismatch did not show
+XM1, XM2                    W 16, L 2, 2 fingers      32 um2 each, 0.9 mV sigma of pair offset
+XM3, XM4                    W 4, L 0.6                2.4 um2, their mismatch was the largest part left
+XM5, XM6                    W 2, L 0.3                regeneration
 XMT                         W 4, L 0.15, 2 fingers    tail switch
 XM7 to XM10                 W 1, L 0.15               precharge of the outputs and the pair's drains
 XMBP1, XMBP3                W 0.42, L 0.5             low trip point of the first buffer inverter
-XRF1, XRF2, XRT, XRB        W 1.41, L 216             one 50 kohm unit, 0.7 mV sigma at the divider tap
+XRF1, XRF2, XRT, XRB        W 1.41, 4 x L 54          one 50 kohm unit of four segments, 0.7 mV sigma at the divider tap
 XCF, XCB                    12.2 x 12.2               0.3 pF, 10 ns on 25 kohm
 ==========================  ========================  ==================================================
 
-The estimated wire loads are CW1 to CW16 (1 to 10 fF) and are removed once the cell is drawn.
+Layout
+------
+
+layout/akiden_comp.tcl draws the cell in 35 by 86 um. The sixteen resistor segments lie in one
+row in the order ABCDDCBAABCDDCBA, with a dummy at each end and a guard ring, and XCF and XCB
+sit side by side above them in the same orientation. The input pair is placed as dummy, XM1,
+XM2, XM2, XM1, dummy, and the latch, precharge and buffer devices are mirrored about the cell's
+vertical axis. The tracks are ordered the same way on both sides (tail, drainp, drainn, tail,
+vss, and q, latchp, latchn, qb), and clk runs across the full width with clkb on the axis. The
+first drawn version had 13.4 mV of offset from its own routing, because the two drains and the
+two latch nodes ran beside different neighbours. With the symmetric order the extracted cell
+gives -0.03 mV at every corner without mismatch.
+
+.. image:: akiden_comp_layout.png
 
 Testbench
 ---------
@@ -57,36 +71,36 @@ decide_ns               clk falling to cmp at half supply, at 1 mV, slower of bo
 icomp_ua                mean vdd current over ten periods, divider included
 ======================  ==============================================================
 
-One corner takes about 2.5 s of CPU.
+One run takes about 4 s of CPU on the extracted cell.
 
 Results
 -------
 
-Nominal devices:
+The figures below are from signoff/akiden_comp.toml (``make signoff``) on the extracted cell.
+Nominal devices (``signoff sim signoff/akiden_comp.toml comp --samples 0``):
 
-=========  =========  =========  ========
-Corner     offset_mv  decide_ns  icomp_ua
-=========  =========  =========  ========
-tt         0.03       1.53       19.7
-ss_cold    0.03       2.32       17.0
-ss_hot     0.03       2.00       16.3
-ff_cold    0.03       1.16       24.4
-ff_hot     0.03       1.13       23.6
-=========  =========  =========  ========
+=========  =========  =========
+Corner     offset_mv  decide_ns
+=========  =========  =========
+tt         -0.03      3.48
+ss_cold    -0.03      5.19
+ff_hot     -0.03      2.63
+=========  =========  =========
 
-With mismatch:
+With mismatch, 40 fixed-seed samples at each corner:
 
-=========  =======  ================  =====  ===============
-Corner     Samples  offset_mv         Sigma  Worst decide_ns
-=========  =======  ================  =====  ===============
-tt         8        -2.66 to 1.91     1.57   1.55
-ss_cold    8        -3.03 to 2.66     1.85   2.36
-tt         40       -4.34 to 5.09     2.00   1.56
-ss_cold    40       -4.16 to 4.28     1.90   2.37
-=========  =======  ================  =====  ===============
+=========  ==========  ===========  ===================
+Corner     Mean (mV)   Sigma (mV)   Mean -/+ 3 sigma
+=========  ==========  ===========  ===================
+tt         0.33        1.15         -3.13 to 3.80
+ss_cold    0.33        1.01         -2.70 to 3.35
+ff_hot     0.31        1.23         -3.38 to 3.99
+=========  ==========  ===========  ===================
 
-Three sigma over 40 samples is 6.0 mV at tt and 5.7 mV at ss_cold, against 10 mV in the error budget, and this already includes the ratio error of the divider and the kickback. At ss_cold the delay is 2.0 ns at 10 mV and 3.4 ns at 0.1 mV, so regeneration is far inside the 50 ns to the sampling edge. The supply crossings give 1.57 ns at ss, -40 C and 1.89 V, and 1.46 ns at ff, 85 C and 1.71 V.
-
-In the waveforms of all five corners every cmp edge comes 0.9 to 7.7 ns after a falling clock edge. The slowest is the first decision of a run, which is made at exactly zero input. The one edge while clk is high is the set-reset latch leaving the operating point in the first 5 ns of a run, which only happens in simulation.
+The row holds mean plus and minus 3 sigma within 6 mV, the comparator's share of the midpoint
+error budget (*Akiden architecture*, Budgets), which includes the ratio error of the divider and
+the kickback. With 300 samples at ff_hot (``signoff sim signoff/akiden_comp.toml comp --corner
+ff_hot --samples 300``) the sigma was 1.24 mV. The decision takes at most
+5.2 ns (ss_cold), far inside the 50 ns to the sampling edge.
 
 The failures met while designing the cell are in the design notes.

@@ -30,7 +30,7 @@ its share of the load current.
 Figure                                     tt     ss_cold  ss_hot  ff_cold  ff_hot
 =========================================  =====  =======  ======  =======  ======
 Small-signal gain, transient (dB)          16.4   16.5     15.7    18.8     16.9
-Drain efficiency at P1dB (%)               44.2   43.3     40.8    44.7     41.8
+Drain efficiency at P1dB (%)               44.3   43.3     40.8    44.7     41.8
 Gain stage's least drain current (mA)      0.34   0.21     0.37    0.69     0.80
 M2 to M1 RF current, across Co1 and Co2    0.96   0.97     0.98    0.90     0.93
 Gain load at P1dB (mA rms per um)          0.24   0.20     0.18    0.25     0.26
@@ -48,9 +48,26 @@ Calibration
 
 The calibration loop runs the controller in d_cosim under Icarus, with the comparator and the
 DAC as transistors. Over 8 fixed-seed samples at each corner, done rises 13 clock cycles after
-rst_n is released, and the trim codes stay between 3 and 28. The worst midpoint error after
-trim is 7.6 mV (ff_hot), against 50 mV. Before trim, at the reset code 10000, the midpoint is
-up to 118 mV from vdd/2 (ss_cold). The comparator's own figures are in the comparator note.
+rst_n is released, and the trim codes stay between 5 and 26. The worst midpoint error after
+trim is 6.6 mV (ss_hot), against 50 mV. Before trim, at the reset code 10000, the midpoint is
+up to 97 mV from vdd/2 (ff_hot). The comparator's own figures are in the comparator note.
+
+Trim yield
+----------
+
+``make trim-yield`` runs calib with 40 fixed-seed mismatch samples at the ends of the code range
+and prints the code and the midpoint error after trim (mid minus vdd/2) as mean, sigma and
+extremes. The code's mean plus and minus 3 sigma must stay within 2 to 29.
+
+TRIM_TABLE
+
+Held drift
+----------
+
+The drift bench trims at the corner, then holds the code over 1.71, 1.8 and 1.89 V and -40, 27
+and 85 C, and runs the p1db steps 3 dB higher at the worst held point. Its figures and the
+recalibration rule are in the README (Held code and recalibration). The worst held error is
+138 mV, trimmed at ss_cold and held at 1.89 V and 85 C, where OP1dB is still 9.4 dBm.
 
 Crossings
 ---------
@@ -82,4 +99,33 @@ Stability margin
 
 Rollett's abs(delta) is about 0.98 at every corner, just inside its limit of 1. It peaks at
 0.1 GHz, where both ports are nearly open (the input and output coupling capacitors), so
-abs(S11 S22) is close to 1 while S21 and S12 are small. K stays above 6.5 everywhere.
+abs(S11 S22) is close to 1 while S21 and S12 are small. K is least at the 10 GHz edge, 1.08 at
+ff_cold and up to 1.16 at ff_hot. There the amplifier is close to a lossless passive two-port
+(S11 and S22 near total reflection, S12 about -20 dB), so K approaches 1 from above. The design
+notes record what set this margin and what was tried to widen it.
+
+Drawn cells
+-----------
+
+The output stage, mirror, DAC and comparator are drawn by the Magic scripts in layout/ and
+built by ``make layout``, and the figures are from their own sign-off runs (``make signoff``).
+About 4 pF of akiden_output's wiring is the metal3 to metal4 overlap inside its MIM units,
+which Magic counts beside the MIM devices (about 4.5% of each). The pictures are made from
+those layouts by doc/layout_png.py (``make plots``).
+
+================  ==========  ===========  ===============================================
+Cell              Area (um2)  Wiring (fF)  Matching
+================  ==========  ===========  ===============================================
+akiden_output     71,699      6,366        M1 and M2 side by side in own tubs, MIM units
+akiden_mirror     3,228       264          diodes in a row with end dummies, Rref in 4 bars
+akiden_dac        2,780       213          5 x 7 common centroid, ring of 30 dummies
+akiden_comp       3,031       166          mirrored about the axis, ABCDDCBA resistors
+================  ==========  ===========  ===============================================
+
+.. image:: akiden_output_layout.png
+
+.. image:: akiden_mirror_layout.png
+
+.. image:: akiden_dac_layout.png
+
+.. image:: akiden_comp_layout.png

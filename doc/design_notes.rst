@@ -118,7 +118,12 @@ extracted output stage, DAC and mirror). These were tried and not taken:
   0.2 dB of total reflection.
 
 The drawn drains carry about 250 fF against the 40 fF estimated for them, which lowered S21 at
-tt to 16.4 dB. It still meets its limit at every corner with 3.7 dB or more to spare.
+tt to 16.4 dB. It still meets its limit at every corner with 3.7 dB or more to spare. The
+response peaks near 2.0 GHz, about 5 dB above the in-band gain at tt (sparam plot in the
+datasheet), and the peak did not follow L1: at 1.5 and 1.6 nH instead of 1.8 nH, S21 at
+2.44 GHz rose by only 0.4 and 0.3 dB (tt). The output tanks carry Co and the drain loading as
+well as Ct, and retuning them (Ct down to 0.51 pF, above) cost the stability margin, so the
+tuning is left as it is.
 
 The reference copy spread the unit current
 ------------------------------------------

@@ -38,7 +38,7 @@ schematic, and their figures below are from that same run.
        benches' operating-point trim switches it on too.
      - The controller testbench places the trim point 0.05, 0.2, 0.8 and 0.95 of a step above
        code boundaries and checks the held point is within half a step: no failure. calib at
-       ss_hot with 8 samples: at most 4.4 mV, and 4.9 mV over all corners and samples.
+       ss_hot with 8 samples: at most 6.6 mV, and 6.6 mV over all corners and samples.
    * - R3
      - The trim range is short at ff_hot, because the need is vdd/2 - vb1, not the drop the
        plan had sized.
@@ -136,4 +136,4 @@ schematic, and their figures below are from that same run.
      - An input pair of at least 8 um2 a device (32 um2 as drawn) and latch devices of
        2.4 um2.
      - akiden_comp's configuration: offset within 6 mV at 3 sigma over 40 samples on the
-       extracted cell, COMP_RESULT.
+       extracted cell: -3.4 to 4.0 mV at ff_hot, the worst corner.

@@ -28,7 +28,7 @@ def sparam_plot(folder):
     ax.set_ylim(-40, 30)
     ax.set_xlabel("frequency (GHz)")
     ax.set_ylabel("dB")
-    ax.set_title("S-parameters after trim, tt, schematic")
+    ax.set_title("S-parameters after trim, tt, drawn cells extracted")
     ax.grid(True, which="both", lw=0.3)
     ax.legend()
     fig.tight_layout()
@@ -36,8 +36,9 @@ def sparam_plot(folder):
 
 
 def p1db_plot(folder):
-    table = read_table(folder / "p1db" / "tt" / "p1db.txt", "time")
-    rows = p1db.steps(table, 5e-9, 2.44e9, 3e-9)
+    run = folder / "p1db" / "tt"
+    table = read_table(run / "p1db.txt", "time")
+    rows = p1db.steps(table, 5e-9, 2.44e9, 3e-9, p1db.load_width(run / "cells.spice"))
     pin = np.array([dbm(row[2]) for row in rows])
     pout = np.array([dbm(row[3]) for row in rows])
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
@@ -45,7 +46,7 @@ def p1db_plot(folder):
     ax.plot(pin, pout - pin, "s-", ms=3, label="gain")
     ax.set_xlabel("available input power (dBm)")
     ax.set_ylabel("dBm, dB")
-    ax.set_title("Compression at 2.44 GHz, tt, schematic")
+    ax.set_title("Compression at 2.44 GHz, tt, drawn cells extracted")
     ax.grid(True, lw=0.3)
     ax.legend()
     fig.tight_layout()

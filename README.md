@@ -42,14 +42,14 @@ judged over mismatch give the worst of 8 fixed-seed samples. A dash means the ro
 | OIP3, -30 dBm tones at 2.42 and 2.46 GHz (dBm) | at least 9 | 19.7 | 19.1 | 18.9 | 18.2 | 18.7 |
 | Rollett K, least from 0.1 to 10 GHz | above 1 | 1.13 | 1.10 | 1.11 | 1.08 | 1.16 |
 | Rollett \|delta\|, greatest from 0.1 to 10 GHz | below 1 | 0.981 | 0.979 | 0.979 | 0.983 | 0.983 |
-| Midpoint error after trim, 8 samples (mV) | at most 50 | 4.9 | 4.8 | 4.4 | 4.9 | 4.3 |
+| Midpoint error after trim, 8 samples (mV) | at most 50 | 5.1 | 4.8 | 6.6 | 6.4 | 4.3 |
 | Clock cycles from reset release to done, 8 samples | at most 16 | 13 | 13 | 13 | 13 | 13 |
 | Midpoint error before trim, 8 samples (mV) | reported | 18 | 82 | 25 | 52 | 97 |
 | Whole circuit, gain after calibration (dB) | at least 12 | 16.4 | 16.4 | 15.7 | 18.8 | 16.8 |
-| OP1dB at the worst held point of supply and temperature (dBm) | at least 0 | 9.5 | 9.4 | 9.5 | 8.6 | 8.4 |
+| OP1dB at the worst held point of supply and temperature (dBm) | at least 0 | 9.6 | 9.4 | 9.5 | 8.6 | 8.4 |
 | Worst held midpoint error over supply and temperature (mV) | reported | 61 | 138 | 69 | 50 | 90 |
 | Supply current, RF off (mA) | at most 14 | 11.6 | | | | |
-| Output-stage drain efficiency at P1dB (%) | at least 15 (stretch) | 44.2 | | | | |
+| Output-stage drain efficiency at P1dB (%) | at least 15 (stretch) | 44.3 | | | | |
 | S11, greatest from 2.40 to 2.48 GHz (dB) | at most -10 (stretch) | -16.8 | | | | |
 | Model P1dB against the transistors | within 1 dB | - | - | - | - | - |
 | Controller testbench failures, unknowns after reset | 0, 0 | 0, 0 | | | | |
@@ -62,7 +62,7 @@ extremes. DRC (KLayout and Magic) is clean and LVS matches for all four.
 | akiden_output | M2 to M1 RF current at 2.44 GHz | 0.9 to 1.1 | 0.985 | 0.999 (ss_hot), 0.939 (ff_cold) | 71,699 | signoff/akiden_output.toml |
 | akiden_mirror | DAC unit current, sigma/mean over 30 samples | at most 0.045 | 0.016 | 0.021 (ss_cold), 0.014 (ff_hot) | 3,229 | signoff/akiden_mirror.toml |
 | akiden_dac | worst step error over 20 samples (LSB) | at most 0.5 | 0.18 | 0.21 (ss_cold), 0.16 (ff_hot) | 2,780 | signoff/akiden_dac.toml |
-| akiden_comp | offset, mean plus and minus 3 sigma over 40 samples (mV) | within 6 | COMP_TT | COMP_EXT | COMP_AREA | signoff/akiden_comp.toml |
+| akiden_comp | offset, mean plus and minus 3 sigma over 40 samples (mV) | within 6 | -3.1 to 3.8 | -2.7 to 3.4 (ss_cold), -3.4 to 4.0 (ff_hot) | 3,031 | signoff/akiden_comp.toml |
 
 The planted layout fault (M2's deep n-well left out) is caught by LVS in akiden_output's run.
 The trim yield and the held drift are longer sweeps, recorded in the datasheet from their make
@@ -98,7 +98,7 @@ The rows still open, each with its reason, are listed in signoff/pending, which 
 | Decoupling | output stage 10 pF plus 30 pF through 1.4 ohm, gain stage 5 pF plus 15 pF through 3 ohm (MIM) |
 | Cmid | 31 pF MIM |
 | DAC | 5 bits, half unit on done, Rdac 5.9 kohm; unit current (vdd - Vgs)/Rref from a 90 kohm poly resistor, 1.6 uA and about 10 mV a step at tt |
-| Comparator | StrongARM with an 8 um2 input pair, decides on the falling clock edge 150 ns after each code change |
+| Comparator | StrongARM with a 32 um2 input pair, decides on the falling clock edge 150 ns after each code change |
 | Calibration time | 13 clock cycles from rst_n release to done |
 
 ## Held code and recalibration
@@ -112,7 +112,7 @@ and 1.89 V and -40, 27 and 85 C (`make drift`, and the rows above in the sign-of
 | Midpoint error per volt of supply, at 27 C (mV/V) | 324 | 419 | 363 | 287 | 248 |
 | Midpoint error per kelvin, at 1.8 V (mV/K) | 0.48 | 0.49 | 0.47 | 0.37 | 0.36 |
 | Worst held midpoint error (mV) | 61 | 138 | 69 | 50 | 90 |
-| OP1dB at that point (dBm) | 9.5 | 9.4 | 9.5 | 8.6 | 8.4 |
+| OP1dB at that point (dBm) | 9.6 | 9.4 | 9.5 | 8.6 | 8.4 |
 
 A calibration takes 13 clock cycles (1.3 us at 10 MHz), so the rule is to calibrate at every
 transmit enable: pulse rst_n low for at least one clock period, and start RF once done is high.
