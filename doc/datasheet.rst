@@ -26,18 +26,18 @@ These come from the p1db bench. The gain stage's least drain current shows that 
 still conducts when the output stage compresses, and the current ratio shows that M2 carries
 its share of the load current.
 
-=========================================  =====  =======  ======  =======  ======
-Figure                                     tt     ss_cold  ss_hot  ff_cold  ff_hot
-=========================================  =====  =======  ======  =======  ======
-Small-signal gain, transient (dB)          16.4   16.5     15.7    18.8     16.9
-Drain efficiency at P1dB (%)               44.3   43.3     40.8    44.7     41.8
-Gain stage's least drain current (mA)      0.34   0.21     0.37    0.69     0.80
-M2 to M1 RF current, across Co1 and Co2    0.96   0.97     0.98    0.90     0.93
-Gain load at P1dB (mA rms per um)          0.24   0.20     0.18    0.25     0.26
-Gain load at the last step (mA rms per um) 0.25   0.22     0.19    0.37     0.29
-IM3 below each tone at -30 dBm (dBc)       66.0   64.8     65.9    58.4     63.2
-Trim code on the operating point           16     5        12      20       25
-=========================================  =====  =======  ======  =======  ======
+============================================  =====  =======  ======  =======  ======
+Figure                                        tt     ss_cold  ss_hot  ff_cold  ff_hot
+============================================  =====  =======  ======  =======  ======
+Small-signal gain, transient (dB)             16.4   16.5     15.7    18.8     16.9
+Drain efficiency at P1dB (%)                  44.3   43.3     40.8    44.7     41.8
+Gain stage's least drain current (mA)         0.34   0.21     0.37    0.69     0.80
+M2 to M1 RF current, across Co1 and Co2       0.96   0.97     0.98    0.90     0.93
+Gain load at P1dB (mA rms per um)             0.24   0.20     0.18    0.25     0.26
+Gain load at the last step (mA rms per um)    0.25   0.22     0.19    0.37     0.29
+IM3 below each tone at -30 dBm (dBc)          66.0   64.8     65.9    58.4     63.2
+Trim code on the operating point              16     5        12      20       25
+============================================  =====  =======  ======  =======  ======
 
 The gain stage's load resistor is held to 0.5 mA rms per um of width at the last step of the
 p1db bench (*Akiden architecture*, Gain stage and passives). K is least at the 10 GHz edge and
@@ -59,7 +59,18 @@ Trim yield
 and prints the code and the midpoint error after trim (mid minus vdd/2) as mean, sigma and
 extremes. The code's mean plus and minus 3 sigma must stay within 2 to 29.
 
-TRIM_TABLE
+=======  =======  =====  =====  ========  ======  ======  ======  ========
+Corner   Samples  Code   Code   Code      Error   Error   Error   Error
+                  mean   sigma  range     mean    sigma   least   greatest
+=======  =======  =====  =====  ========  ======  ======  ======  ========
+ss_cold  40       5.18   0.59   4 to 6    0.10    2.51    -4.76   5.53
+ff_cold  40       20.18  0.50   19 to 21  0.99    2.68    -4.93   6.41
+ff_hot   40       25.10  0.44   24 to 26  0.29    2.81    -6.16   7.61
+=======  =======  =====  =====  ========  ======  ======  ======  ========
+
+The midpoint error is mid minus vdd/2 in mV. The code's mean minus 3 sigma is 3.4 at ss_cold and its mean plus 3 sigma 26.4 at ff_hot, both
+inside 2 to 29. ff_hot, not ff_cold, is the top of the range since the DAC's unit current comes
+from a resistor (design notes).
 
 Held drift
 ----------
@@ -73,7 +84,10 @@ Crossings
 ---------
 
 Each block's shortest bench was run once at the crossings of the specification's ranges
-outside the sign-off corners (``make crossings``, nominal devices, on this revision).
+outside the sign-off corners (``make crossings``, nominal devices, on this revision), with the
+drawn cells extracted as in the sign-off run. OP1dB comes from the p1db steps 3 dB higher
+(benches/p1db_wide.sp), because at ff_rc_high the p1db bench's last step compressed by only
+0.996 dB and gave no figure.
 
 ==============================  ==========  =========  =========  ==========
 Figure                          ss_cold_hv  ff_hot_lv  ss_rc_low  ff_rc_high
@@ -81,15 +95,15 @@ Figure                          ss_cold_hv  ff_hot_lv  ss_rc_low  ff_rc_high
 Process                         ss          ff         ss         ff
 Supply (V), temperature (C)     1.89, -40   1.71, 85   1.71, -40  1.89, 85
 Resistors and capacitors        high        low        low        high
-S21 (dB)                        21.1        17.9       19.4       20.1
-Rollett K, least                7.96        16.1       23.1       6.53
-Rollett abs(delta), greatest    0.980       0.984      0.984      0.981
-S11 in band, greatest (dB)      -20.3       -17.1      -18.4      -17.8
-OP1dB (dBm)                     8.0         6.0        6.8        7.1
-M2 to M1 RF drain current       1.04        1.00       1.00       1.04
-Trim code, calibration loop     12          19         6          18
-Midpoint error after trim (mV)  0.7         1.4        1.5        2.3
-Comparator decision (ns)        1.57        1.46       2.37       1.12
+S21 (dB)                        17.0        16.2       17.0       16.4
+Rollett K, least                1.09        1.18       1.11       1.14
+Rollett abs(delta), greatest    0.979       0.983      0.983      0.980
+S11 in band, greatest (dB)      -15.7       -19.1      -22.6      -14.7
+OP1dB (dBm)                     9.9         8.3        8.9        9.4
+M2 to M1 RF current             0.97        0.93       0.93       0.97
+Trim code, calibration loop     13          19         5          24
+Midpoint error after trim (mV)  0.8         3.9        1.4        4.3
+Comparator decision (ns)        3.44        3.48       5.46       2.54
 ==============================  ==========  =========  =========  ==========
 
 No block stopped working or missed a row there.

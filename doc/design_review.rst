@@ -128,7 +128,9 @@ schematic, and their figures below are from that same run.
      - A long-channel reference copy took the unit current's spread from 9.1% to 2.9%. That
        exposed ff_hot at code 30, so the unit current now comes from a resistor of Rdac's
        kind (design notes).
-     - ``make trim-yield``, calib with 40 samples at ss_cold, ff_cold and ff_hot: TRIM_YIELD.
+     - ``make trim-yield``, calib with 40 samples at ss_cold, ff_cold and ff_hot: codes
+       5.18, 20.18 and 25.10 with sigmas 0.59, 0.50 and 0.44, so mean minus 3 sigma is 3.4
+       (ss_cold) and mean plus 3 sigma 26.4 (ff_hot). Midpoint errors -6.2 to 7.6 mV.
        akiden_mirror's row holds the unit current's spread to 4.5% (2.1% at ss_cold).
    * - R13
      - The plan's comparator pair of 2.5 um2 gave about 10.4 mV at 3 sigma.

@@ -4,7 +4,8 @@ Akiden is a 2.4 GHz ISM driver amplifier for the transmit chain of a sensor-node
 A cascode gain stage drives a current-reuse output stage into 50 ohm, and a start-up calibration
 centres the output stack's midpoint at half the supply, so both stacked devices keep equal
 headroom from 1.71 to 1.89 V and from -40 to 85 C. Every block is hand-written SPICE on the
-kit's devices. The calibration controller is synthesisable SystemVerilog.
+kit's devices, and the output stage, mirror, DAC and comparator are drawn by short Magic scripts
+from the kit's device generators. The calibration controller is synthesisable SystemVerilog.
 
 ```
               Lg (board)          L1                  L2, L3, Cmid
