@@ -89,7 +89,7 @@ schematic, and their figures below are from that same run.
        another, came to about 38 minutes of wall time.
      - medium
      - Faults aimed at short rows, a short calib run, configurations started side by side.
-     - The CI log prints its wall time: CI_WALL on 8 cores in the last clean-clone run, with
+     - The CI log prints its wall time: 981 s on 8 cores in the last clean-clone run, with
        the five configurations started side by side by ``make signoff``. calib runs 1.7 us,
        slightly longer than the 1.6 us budgeted in *Akiden architecture* (Budgets).
    * - R9

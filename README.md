@@ -33,27 +33,28 @@ The figures below come from `make signoff` on this revision, which starts `signo
 every configuration in signoff/ side by side; CI repeats it. In the whole-circuit runs
 (signoff/akiden.toml) the output stage, mirror, DAC and comparator are their extracted
 layouts (capacitance only) and the gain stage is its schematic with estimated wire loads,
-so signoff labels those figures schematic. The package bond wires are in every bench. Rows
-judged over mismatch give the worst of 8 fixed-seed samples. A dash means the row gave no figure.
+so signoff labels those figures schematic. In the Netlist column below, "extracted" means
+exactly that mix. The package bond wires are in every bench. Rows judged over mismatch give
+the worst of 8 fixed-seed samples. A dash means the row gave no figure.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | at least 12 | 16.4 | 16.5 | 15.7 | 18.9 | 16.9 |
-| Output P1dB at 2.44 GHz (dBm) | at least 0 | 9.3 | 9.0 | 8.5 | 9.6 | 9.1 |
-| OIP3, -30 dBm tones at 2.42 and 2.46 GHz (dBm) | at least 9 | 19.7 | 19.1 | 18.9 | 18.2 | 18.7 |
-| Rollett K, least from 0.1 to 10 GHz | above 1 | 1.13 | 1.10 | 1.11 | 1.08 | 1.16 |
-| Rollett \|delta\|, greatest from 0.1 to 10 GHz | below 1 | 0.981 | 0.979 | 0.979 | 0.983 | 0.983 |
-| Midpoint error after trim, 8 samples (mV) | at most 50 | 5.1 | 4.8 | 6.6 | 6.4 | 4.3 |
-| Clock cycles from reset release to done, 8 samples | at most 16 | 13 | 13 | 13 | 13 | 13 |
-| Midpoint error before trim, 8 samples (mV) | reported | 18 | 82 | 25 | 52 | 97 |
-| Whole circuit, gain after calibration (dB) | at least 12 | 16.4 | 16.4 | 15.7 | 18.8 | 16.8 |
-| OP1dB at the worst held point of supply and temperature (dBm) | at least 0 | 9.6 | 9.4 | 9.5 | 8.6 | 8.4 |
-| Worst held midpoint error over supply and temperature (mV) | reported | 61 | 138 | 69 | 50 | 90 |
-| Supply current, RF off (mA) | at most 14 | 11.6 | | | | |
-| Output-stage drain efficiency at P1dB (%) | at least 15 (stretch) | 44.3 | | | | |
-| S11, greatest from 2.40 to 2.48 GHz (dB) | at most -10 (stretch) | -16.8 | | | | |
-| Model P1dB against the transistors | within 1 dB | - | - | - | - | - |
-| Controller testbench failures, unknowns after reset | 0, 0 | 0, 0 | | | | |
+| Row | Limit | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| S21 at 2.44 GHz (dB) | at least 12 | extracted | 16.4 | 16.5 | 15.7 | 18.9 | 16.9 |
+| Output P1dB at 2.44 GHz (dBm) | at least 0 | extracted | 9.3 | 9.0 | 8.5 | 9.6 | 9.1 |
+| OIP3, -30 dBm tones at 2.42 and 2.46 GHz (dBm) | at least 9 | extracted | 19.7 | 19.1 | 18.9 | 18.2 | 18.7 |
+| Rollett K, least from 0.1 to 10 GHz | above 1 | extracted | 1.13 | 1.10 | 1.11 | 1.08 | 1.16 |
+| Rollett \|delta\|, greatest from 0.1 to 10 GHz | below 1 | extracted | 0.981 | 0.979 | 0.979 | 0.983 | 0.983 |
+| Midpoint error after trim, 8 samples (mV) | at most 50 | extracted | 5.1 | 4.8 | 6.6 | 6.4 | 4.3 |
+| Clock cycles from reset release to done, 8 samples | at most 16 | extracted | 13 | 13 | 13 | 13 | 13 |
+| Midpoint error before trim, 8 samples (mV) | reported | extracted | 18 | 82 | 25 | 52 | 97 |
+| Whole circuit, gain after calibration (dB) | at least 12 | extracted | 16.4 | 16.4 | 15.7 | 18.8 | 16.8 |
+| OP1dB at the worst held point of supply and temperature (dBm) | at least 0 | extracted | 9.6 | 9.4 | 9.5 | 8.6 | 8.4 |
+| Worst held midpoint error over supply and temperature (mV) | reported | extracted | 61 | 138 | 69 | 50 | 90 |
+| Supply current, RF off (mA) | at most 14 | extracted | 11.6 | | | | |
+| Output-stage drain efficiency at P1dB (%) | at least 15 (stretch) | extracted | 44.3 | | | | |
+| S11, greatest from 2.40 to 2.48 GHz (dB) | at most -10 (stretch) | extracted | -16.8 | | | | |
+| Model P1dB against the transistors | within 1 dB | model, not built | - | - | - | - | - |
+| Controller testbench failures, unknowns after reset | 0, 0 | RTL | 0, 0 | | | | |
 
 Each drawn cell has its own configuration, judged on its extracted netlist at tt and two
 extremes. DRC (KLayout and Magic) is clean and LVS matches for all four.
@@ -70,7 +71,9 @@ The trim yield and the held drift are longer sweeps, recorded in the datasheet f
 targets. The controller's stock flow and the Verilog-A model are not built yet, so their rows
 give no figure.
 
-The rows still open, each with its reason, are listed in signoff/pending, which CI prints.
+The last CI run on a clean clone (8 cores, empty HOME) took 981 s of wall time, nearly all of
+it in the whole-circuit run. The rows still open, each with its reason, are listed in
+signoff/pending, which CI prints.
 
 ## Pins
 
