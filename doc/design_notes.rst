@@ -190,6 +190,31 @@ Comparator: Pulse on cmp near metastability
 
 At ff_cold, a decision at zero input put a 0.6 ns pulse on cmp while clk was low. Both StrongARM outputs dip together before they separate, and at zero input the dip crossed the trip point of minimum-length buffer inverters. Lengthening their pull-ups to 0.5 um removed it, for about 0.3 ns of delay.
 
+Comparator: Offset over 6 mV at 3 sigma
+---------------------------------------
+
+Once the cell had its own row (mean plus and minus 3 sigma within 6 mV over 40 samples), the
+schematic with the 8 um2 pair gave -7.0 to 6.1 mV at ff_hot. The pair went to 18 and then
+32 um2 at the same W/L, and the extracted cell still gave 6.4 mV at ff_hot. The latch devices
+XM3 and XM4 (1.1 mV sigma) and the divider (0.8 mV) were then the larger part, and a bigger
+pair would have slowed the input filter past 14 ns at ss_cold. XM3 and XM4 went from W 2, L 0.3
+to W 4, L 0.6, which gives -3.4 to 4.0 mV at ff_hot and adds 1.1 ns to the decision at ss_cold.
+
+Comparator: Offset from the routing
+-----------------------------------
+
+The first drawn comparator had 13.4 mV of offset with no mismatch at all. drainp ran beside
+vss and drainn beside tail, latchp beside clkb and latchn beside q, and clk crossed only one
+half of the cell. The tracks are now in the same order on both sides of the axis, and the
+extracted cell gives -0.03 mV without mismatch.
+
+Comparator: LVS across the mirror axis
+--------------------------------------
+
+The east half of the first drawn comparator reused the west half's routing, which put XM4's
+source and XM10's drain on drainp and merged XM9 with XM10. Each side now has its own drain
+track.
+
 Layout: Port labels inside generated cells
 ------------------------------------------
 
