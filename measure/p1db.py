@@ -81,17 +81,18 @@ def main(argv=None):
     parser.add_argument("--vdd-file", help="a file beside the data that holds the supply")
     parser.add_argument("--load-width-um", type=float)
     args = parser.parse_args(argv)
+    data = data_path(args.path, "p1db.txt")
     vdd = args.vdd
     if args.vdd_file:
-        vdd = read_supply(data_path(args.path, "p1db.txt").parent / args.vdd_file)
+        vdd = read_supply(data.parent / args.vdd_file)
     vdd = supply(vdd)
-    table = read_table(data_path(args.path, "p1db.txt"), "time")
+    table = read_table(data, "time")
     for name in ("v_co1", "v_co2", "id_gain"):
         table.real(name)
 
     width = args.load_width_um
     if width is None:
-        width = load_width(data_path(args.path, "p1db.txt").parent / "cells.spice")
+        width = load_width(data.parent / "cells.spice")
     rows = steps(table, args.step_ns * 1e-9, args.freq, args.window_ns * 1e-9, width)
     available = np.array([row[2] for row in rows])
     flat = np.diff(10 * np.log10(available)) < MIN_RISE_DB

@@ -55,11 +55,11 @@ def main(argv=None):
     for folder in args.folders:
         samples = corner_samples(folder)
         corner = next(Path(folder).glob("*_sample_*")).name.split("_sample_")[0]
-        for name in FIGURES:
-            mean, sigma, least, greatest = summary(samples, name)
+        stats = {name: summary(samples, name) for name in FIGURES}
+        for name, (mean, sigma, least, greatest) in stats.items():
             print(f"| {corner} | {len(samples)} | {name} | {mean:.3f} | {sigma:.3f} "
                   f"| {least:g} | {greatest:g} |")
-        mean, sigma, _, _ = summary(samples, "code")
+        mean, sigma, _, _ = stats["code"]
         low, high = mean - 3 * sigma, mean + 3 * sigma
         if low < CODE_RANGE[0] or high > CODE_RANGE[1]:
             outside.append(f"{corner} code {low:.2f} to {high:.2f}")
