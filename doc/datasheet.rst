@@ -79,6 +79,10 @@ The drift bench trims at the corner, then holds the code over 1.71, 1.8 and 1.89
 and 85 C, and runs the p1db steps 3 dB higher at the worst held point. Its figures and the
 recalibration rule are in the README (Held code and recalibration). The worst held error is
 138 mV, trimmed at ss_cold and held at 1.89 V and 85 C, where OP1dB is still 9.4 dBm.
+The bench's last step, 3 dB above the p1db bench's, puts 0.59 mA rms per um into the gain
+stage's load resistor at ff_cold and ff_hot (0.32 to 0.38 at the other corners, drift bench of
+the sign-off run on this revision). That is over the 0.5 mA per um that the architecture (Gain stage
+and passives) sets at the p1db bench's last step, and the resistor was sized for that step alone.
 
 Crossings
 ---------
