@@ -12,6 +12,8 @@ CORNER ?= tt
 all: cosim layout
 
 include logic/Makefile.inc
+include model/Makefile.inc
+include benches/Makefile.inc
 
 # Python packages that measure/ imports
 setup:
@@ -25,7 +27,7 @@ test: setup cosim
 # every configuration in signoff/, started side by side; the last line of each log is its verdict
 SIGNOFF_CONFIGS := $(CONFIG) $(wildcard signoff/akiden_*.toml)
 
-signoff: setup cosim layout
+signoff: setup cosim sar-gates layout
 	@mkdir -p build
 	@pids=""; \
 	for config in $(SIGNOFF_CONFIGS); do \
@@ -44,7 +46,7 @@ signoff: setup cosim layout
 	exit $$status
 
 # one bench at one corner while designing: make bench BENCH=p1db CORNER=ss_hot
-bench: cosim layout
+bench: cosim sar-gates layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH).$(CORNER)
 
 # datasheet plots from the last sign-off run, and a picture of each drawn cell

@@ -1,6 +1,6 @@
 Akiden whole circuit: supply ramp, calibration after reset, then a -30 dBm tone at 2.44 GHz
 .include $ROOT/spice/akiden_top.spice
-.include $ROOT/benches/include/sar_cosim.inc
+.include $ROOT/benches/include/sar_gates.inc
 
 Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half akiden_top
 
@@ -21,6 +21,11 @@ Vamp amp 0 pwl(0 0 1.66u 0 1.6601u 0.02)
 Bemf e1 0 V = v(amp)*sin(6.283185307*fin*time)
 Rs e1 rf_in 50
 Rl rf_out 0 50
+
+* The gain window needs 16 points a period, and with the controller in kit cells the solver
+* steps up to 36 ps there. A spare source with a corner every 20 ps from the burst on sets the step.
+Vtick tick 0 pwl(0 0 20p 1 40p 0) r=0 td=1.66u
+Rtick tick 0 1k
 
 .save v(vdd) v(clk) v(rst_n) v(half) v(xdut.mid) v(b0) v(b1) v(b2) v(b3) v(b4) v(e1) v(rf_out)
 

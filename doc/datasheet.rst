@@ -1,14 +1,58 @@
 Akiden datasheet
 ================
 
-Akiden is a 2.4 GHz driver amplifier on SKY130 with a start-up trim of its output stack. The
-main rows, pins and parameters are in the README. This page adds the figures that the benches
-print beside the rows, the trim yield, the crossings outside the sign-off corners, the main
-curves and the drawn cells. Unless a table names another run, every figure comes from the
-whole-circuit sign-off run of this revision (``signoff run signoff/akiden.toml``, started by
-``make signoff``). In it the output stage, mirror, DAC and comparator are their extracted
-layouts (capacitance only), the gain stage is its schematic with estimated wire loads, and the
-package bond wires sit between the board and the chip.
+Akiden is a 2.4 GHz driver amplifier on SKY130 with a start-up trim of its output stack. A
+cascode gain stage drives a current-reuse output stage into 50 ohm, and after reset a
+successive-approximation controller sets a 5-bit DAC so that the stack's midpoint sits at half
+the supply. The README gives the block diagram, the bench list and how to run everything.
+
+Every figure below is tagged by the netlist that made it:
+
+* **extracted**: the output stage, mirror, DAC and comparator are their extracted layouts
+  (capacitance only), the gain stage is its schematic with estimated wire loads, and the
+  package bond wires sit between the board and the chip. signoff itself labels these runs
+  schematic, because the gain stage is not drawn.
+* **schematic**: every block is its schematic.
+* **model**: the Verilog-A model, with its terms fitted from block runs at the same corner.
+
+Unless a table names another run, a figure comes from the sign-off run {RUN}.
+
+Pins
+----
+
+=======  =========  ==================================================================
+Pin      Direction  Description
+=======  =========  ==================================================================
+vdd      supply     1.71 to 1.89 V for the gain stage, bias, DAC, comparator and logic
+vdd_pa   supply     1.71 to 1.89 V for the output stage alone
+vss      supply     ground and substrate
+vss_pa   supply     the output stage's ground
+src      ground     M3's source, through the 1 nH degeneration bond wire to board ground
+rf_in    input      50 ohm source, through the board inductor Lg (4.3 nH)
+rf_out   output     50 ohm load, AC coupled on chip
+iref     input      100 uA reference current into the mirror
+clk      input      10 MHz calibration clock
+rst_n    input      active-low reset; the calibration starts at its release
+done     output     high once the trim code is held
+=======  =========  ==================================================================
+
+Operating conditions
+--------------------
+
+===========================  ===================================================
+Condition                    Value
+===========================  ===================================================
+Supply                       1.71 to 1.89 V (1.8 V typical)
+Temperature                  -40 to 85 C (27 C typical)
+Band                         2.40 to 2.48 GHz, figures at 2.44 GHz
+Source and load              50 ohm
+Reference current            100 uA, with 500 kohm of source resistance
+Clock                        10 MHz, driven through 50 ohm with 1 ns edges
+===========================  ===================================================
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss devices, high resistors
+and capacitors, 1.71 V at -40 and 85 C), and ff_cold and ff_hot (ff devices, low resistors
+and capacitors, 1.89 V at -40 and 85 C).
 
 Main curves
 -----------

@@ -270,3 +270,27 @@ Layout: A via enclosure check that only Magic's build caught
 A vss line in the DAC started exactly at a guard ring's mcon (met1.4). Magic's DRC on the cell
 while it was built found it, and a full-rules check of the GDS read back did not, so the DAC
 and mirror scripts print Magic's own DRC count into their build logs.
+
+Whole bench: time step too coarse with the controller in kit cells
+------------------------------------------------------------------
+
+With the controller as the stock flow's synthesised cells, the solver took up to 36 ps steps
+in the whole bench's gain window, and measure.whole, which needs 16 points a period of the
+2.44 GHz tone, refused the run (whole, tt). A spare PWL source with a corner every 20 ps from
+the start of the tone now bounds the step there. A 20 ps limit for the whole run would have
+cost the calibration part several times its time.
+
+Gain-stage mirror fault on the wrong side of the mirror
+-------------------------------------------------------
+
+The first planted mirror fault gave the mirror's reference finger XM10 ten fingers. That lowers
+the ratio to 1:4, the gain stage falls to 0.5 mA and idd reads 1.6 mA, so no row fails. The
+fault now gives M3, the gain stage's side of the same mirror, ten times its fingers, which
+raises idd to 45 mA (fault gain_mirror_x10, tt).
+
+ngspice notes split the model bench's printed lines
+---------------------------------------------------
+
+A "Starting dynamic gmin stepping" note, written to stderr unbuffered, landed in the middle of
+a midpoint value printed on stdout, and the midpoint fit read 0.9 V as 0. The model bench now
+keeps ngspice's stderr in a file of its own.

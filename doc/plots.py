@@ -1,4 +1,4 @@
-"""Datasheet plots at tt from a sign-off run's data: python3 doc/plots.py [RUN_SPEC_FOLDER]."""
+"""Datasheet plots from a sign-off run's data: python3 doc/plots.py [RUN_SPEC_FOLDER]."""
 
 import sys
 from pathlib import Path
@@ -35,28 +35,59 @@ def sparam_plot(folder):
     fig.savefig(HERE / "sparam_tt.png")
 
 
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+
+
 def p1db_plot(folder):
-    run = folder / "p1db" / "tt"
-    table = read_table(run / "p1db.txt", "time")
-    rows = p1db.steps(table, 5e-9, 2.44e9, 3e-9, p1db.load_width(run / "cells.spice"))
-    pin = np.array([dbm(row[2]) for row in rows])
-    pout = np.array([dbm(row[3]) for row in rows])
-    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
-    ax.plot(pin, pout, "o-", ms=3, label="output power")
-    ax.plot(pin, pout - pin, "s-", ms=3, label="gain")
-    ax.set_xlabel("available input power (dBm)")
-    ax.set_ylabel("dBm, dB")
-    ax.set_title("Compression at 2.44 GHz, tt, drawn cells extracted")
-    ax.grid(True, lw=0.3)
-    ax.legend()
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.4), dpi=100, sharex=True)
+    for corner in CORNERS:
+        run = folder / "p1db" / corner
+        table = read_table(run / "p1db.txt", "time")
+        rows = p1db.steps(table, 5e-9, 2.44e9, 3e-9, p1db.load_width(run / "cells.spice"))
+        pin = np.array([dbm(row[2]) for row in rows])
+        pout = np.array([dbm(row[3]) for row in rows])
+        top.plot(pin, pout, "o-", ms=2, label=corner)
+        bottom.plot(pin, pout - pin, "o-", ms=2, label=corner)
+    top.set_ylabel("output power (dBm)")
+    top.set_title("Compression at 2.44 GHz after trim, drawn cells extracted")
+    bottom.set_xlabel("available input power (dBm)")
+    bottom.set_ylabel("gain (dB)")
+    for ax in (top, bottom):
+        ax.grid(True, lw=0.3)
+    top.legend(fontsize=8)
     fig.tight_layout()
-    fig.savefig(HERE / "p1db_tt.png")
+    fig.savefig(HERE / "p1db_corners.png")
+
+
+def calibration_plot(folder):
+    table = read_table(folder / "whole" / "tt" / "whole.txt", "time")
+    t = table.x * 1e6
+    vdd = table.real("vdd")
+    bits = [table.real(f"b{k}") > vdd / 2 for k in range(5)]
+    code = sum(bit * 2 ** k for k, bit in enumerate(bits))
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.4), dpi=100, sharex=True)
+    top.plot(t, table.real("mid"), label="mid")
+    top.plot(t, vdd / 2, "--", label="vdd/2")
+    top.plot(t, table.real("rst_n"), lw=0.8, label="rst_n")
+    top.plot(t, table.real("done"), lw=0.8, label="done")
+    top.set_ylabel("V")
+    top.set_title("Supply ramp, reset and calibration, whole circuit at tt")
+    top.legend(fontsize=8, loc="lower right")
+    bottom.step(t, code, where="post")
+    bottom.set_ylabel("code")
+    bottom.set_xlabel("time (us)")
+    bottom.set_xlim(0, 1.65)
+    for ax in (top, bottom):
+        ax.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(HERE / "calibration_tt.png")
 
 
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/signoff/akiden/spec")
     sparam_plot(folder)
     p1db_plot(folder)
+    calibration_plot(folder)
 
 
 if __name__ == "__main__":

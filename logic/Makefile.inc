@@ -29,3 +29,25 @@ sar:
 
 sar-synth:
 	yosys -q -p "read_slang rtl/akiden_sar.sv; synth -top akiden_sar; check -assert"
+
+# stock flow on sky130hd, and the flow's synthesised netlist as kit cells for the whole-circuit bench
+FLOW_WORK := build/flow
+GATES_SYNTH := build/logic/synth
+GATES_NETLIST := $(GATES_SYNTH)/results/sky130hd/akiden_sar/base/1_2_yosys.v
+GATES_JSON := build/logic/akiden_sar_gates.json
+GATES_SPICE := build/logic/akiden_sar_gates.spice
+KIT_CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.PHONY: flow sar-gates
+
+flow:
+	logic/flow.sh $(FLOW_WORK)
+
+sar-gates: $(GATES_SPICE)
+
+$(GATES_NETLIST): rtl/akiden_sar.sv logic/flow.sh logic/flow/config.mk logic/flow/constraint.sdc
+	logic/flow.sh --synth $(GATES_SYNTH)
+
+$(GATES_SPICE): $(GATES_NETLIST) logic/gates_spice.py
+	yosys -q -p "read_verilog $<; write_json $(GATES_JSON)"
+	python3 logic/gates_spice.py $(GATES_JSON) $(KIT_CELLS_SPICE) $@

@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+"""Write the synthesised akiden_sar as a SPICE subcircuit of sky130_fd_sc_hd cells."""
+
+import argparse
+import json
+import re
+import sys
+
+TOP = "akiden_sar"
+
+# subcircuit pins after vdd and vss, in this order whatever the netlist's order
+PINS = ["clk", "rst_n", "cmp", "code[4]", "code[3]", "code[2]", "code[1]", "code[0]", "done"]
+
+POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
+CONSTANTS = {"0": "vss", "1": "vdd"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def kit_pins(path):
+    """Pin order of every .subckt in the kit's SPICE netlist."""
+    pins = {}
+    with open(path) as stream:
+        for line in stream:
+            fields = line.split()
+            if len(fields) > 1 and fields[0].lower() == ".subckt":
+                pins[fields[1]] = fields[2:]
+    return pins
+
+
+def node_name(name):
+    name = re.sub(r"\[(\d+)\]", r"\1", name.lstrip("\\"))
+    return re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
+def bit_names(module):
+    """Signal name of every bit, as 'name[index]' for vectors."""
+    names = {}
+    for name, net in module["netnames"].items():
+        bits = net["bits"]
+        offset = net.get("offset", 0)
+        for position, bit in enumerate(bits):
+            if isinstance(bit, str):
+                continue
+            index = offset + (len(bits) - 1 - position if net.get("upto") else position)
+            label = f"{name}[{index}]" if len(bits) > 1 or "offset" in net else name
+            names.setdefault(bit, []).append(label)
+    return names
+
+
+def port_bits(module):
+    bits = {}
+    for name, port in module["ports"].items():
+        offset = port.get("offset", 0)
+        width = len(port["bits"])
+        for position, bit in enumerate(port["bits"]):
+            index = offset + (width - 1 - position if port.get("upto") else position)
+            bits[f"{name}[{index}]" if width > 1 else name] = bit
+    return bits
+
+
+def convert(netlist, kit):
+    module = netlist["modules"].get(TOP)
+    if module is None:
+        raise NetlistError(f"no module {TOP} in the netlist")
+
+    ports = port_bits(module)
+    if sorted(ports) != sorted(PINS):
+        raise NetlistError(f"ports {sorted(ports)} differ from {sorted(PINS)}")
+
+    # node of every bit, the ports' own names first
+    nodes = {bit: node_name(name) for name, bit in ports.items()}
+    taken = set(nodes.values()) | {"vdd", "vss"}
+    for bit, labels in sorted(bit_names(module).items()):
+        if bit in nodes:
+            continue
+        labels.sort(key=lambda label: (label.startswith("_"), label))
+        name = node_name(labels[0])
+        while name in taken:
+            name += "_"
+        nodes[bit] = name
+        taken.add(name)
+
+    def node(bit):
+        if isinstance(bit, str):
+            if bit not in CONSTANTS:
+                raise NetlistError(f"undefined bit '{bit}' in the netlist")
+            return CONSTANTS[bit]
+        return nodes.setdefault(bit, f"n{bit}")
+
+    lines = []
+    instances = set()
+    for name, cell in sorted(module["cells"].items()):
+        kind = cell["type"]
+        if kind not in kit:
+            raise NetlistError(f"{name}: cell {kind} is not in the kit's SPICE netlist")
+        connections = cell["connections"]
+        unknown = set(connections) - set(kit[kind])
+        if unknown:
+            raise NetlistError(f"{name}: {kind} has no pins {sorted(unknown)}")
+        instance = node_name(name)
+        if instance in instances:
+            raise NetlistError(f"two cells are named X{instance} in SPICE")
+        instances.add(instance)
+        fields = []
+        for pin in kit[kind]:
+            if pin in POWER:
+                fields.append(POWER[pin])
+            elif pin in connections:
+                bits = connections[pin]
+                if len(bits) != 1:
+                    raise NetlistError(f"{name}: pin {pin} has {len(bits)} bits")
+                fields.append(node(bits[0]))
+            else:
+                # an unused output, such as LO of a tie cell
+                fields.append(f"open_{instance}_{pin}")
+        lines.append(f"X{instance} {' '.join(fields)} {kind}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 logic/gates_spice.py")
+    parser.add_argument("netlist", help="yosys JSON of the flow's 1_2_yosys.v")
+    parser.add_argument("kit", help="the kit's sky130_fd_sc_hd.spice")
+    parser.add_argument("output")
+    args = parser.parse_args(argv)
+
+    with open(args.netlist) as stream:
+        netlist = json.load(stream)
+    try:
+        lines = convert(netlist, kit_pins(args.kit))
+    except NetlistError as error:
+        print(f"gates_spice: {error}", file=sys.stderr)
+        return 1
+
+    pins = " ".join(["vdd", "vss"] + [node_name(pin) for pin in PINS])
+    with open(args.output, "w") as stream:
+        stream.write(f"* {TOP} in sky130_fd_sc_hd cells, generated by logic/gates_spice.py "
+                     "from the stock flow's synthesis (1_2_yosys.v)\n\n")
+        stream.write(f".subckt {TOP} {pins}\n")
+        stream.write("\n".join(lines) + "\n")
+        stream.write(f".ends {TOP}\n")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

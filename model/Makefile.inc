@@ -1,0 +1,28 @@
+# behavioural model
+
+MODEL_OSDI := build/model/akiden.osdi
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+.PHONY: model model-fits model-records model-plots
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/akiden.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# model bench at each corner; the fitted terms stay in build/model/CORNER
+model-fits: setup layout
+	@mkdir -p build/model
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner \
+	    > build/model/$$corner.log 2>&1 || { tail -n 20 build/model/$$corner.log; exit 1; }; \
+	  tail -n 3 build/model/$$corner.log; \
+	done
+
+# AM-AM and AM-PM to 5 dB past P1dB, two-tone sweep and midpoint against code, from the model
+model-records: model model-fits
+	python3 -m model.records build/model $(MODEL_CORNERS) | tee build/model/records.md
+
+model-plots: setup
+	python3 -m model.plots build/model $(MODEL_CORNERS)

@@ -1,0 +1,81 @@
+// Akiden behavioural model: gain stage, current-reuse output stage and midpoint against trim code
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module akiden(in, out, mid, vdd, vss);
+    inout in, out, mid, vdd, vss;
+    electrical in, out, mid, vdd, vss;
+
+    // ports
+    parameter real rin = 50 from (0:inf);
+    parameter real rout = 50 from (0:inf);
+    parameter real freq = 2.44e9 from (0:inf);
+
+    // gain stage, in to gout
+    parameter real gain_db = 6;
+    parameter real gain_lift = 0 from (-1:inf);
+    parameter real gain_sat_v = 1 from (0:inf);
+    parameter real gain_smooth = 2 from (0:inf);
+    parameter real gain_pm_deg = 0;
+
+    // output stage, gout to out, at mid = vdd/2 and per volt of midpoint above it
+    parameter real out_gain_db = 10;
+    parameter real out_gain_db_per_v = 0;
+    parameter real out_sat_v = 0.9 from (0:inf);
+    parameter real out_sat_per_v = 0;
+    parameter real out_smooth = 2 from (0:inf);
+    parameter real out_slope = 0 from [0:1);
+    parameter real out_pm_deg = 0;
+
+    // midpoint against code
+    parameter real mid0_v = 1.05;
+    parameter real step_mv = -9;
+    (* type="instance" *) parameter real code = 16 from [0:31];
+    (* type="instance" *) parameter real half = 1 from [0:1];
+
+    real omega, x, xq, amp, in_gain, lifted, ratio, phase, y1, y1q, amp1, y;
+    real mid_v, offset, out_small, out_sat, squeeze;
+
+    analog begin
+        omega = 2 * `M_PI * freq;
+
+        // Midpoint line, and the output stage's gain and knee. Over the whole code range M1
+        // runs out of headroom first, so the knee follows mid itself rather than vdd - mid.
+        mid_v = mid0_v + 1e-3 * step_mv * (code + half / 2);
+        offset = mid_v - V(vdd, vss) / 2;
+        out_small = pow(10, (out_gain_db + out_gain_db_per_v * offset) / 20);
+        out_sat = max(out_sat_v + out_sat_per_v * offset, 1e-3);
+
+        // The envelope comes from the input and its quadrature (ddt over omega), so both
+        // stages compress the RF amplitude and make no harmonics. The 1 uV floor keeps the
+        // derivative of the square root finite at the operating point.
+        x = V(in, vss);
+        xq = ddt(x) / omega;
+        amp = sqrt(x * x + xq * xq + 1e-12);
+
+        // gain stage: its load lifts and turns as the output stage compresses, then Rapp saturation
+        in_gain = pow(10, gain_db / 20);
+        squeeze = pow(1 + pow(out_small * in_gain * amp / out_sat, 2 * out_smooth),
+                      -(1 - out_slope) / (2 * out_smooth));
+        lifted = in_gain * (1 + gain_lift * (1 - squeeze));
+        ratio = lifted / pow(1 + pow(lifted * amp / gain_sat_v, 2 * gain_smooth),
+                             0.5 / gain_smooth);
+        amp1 = ratio * amp;
+        phase = `M_PI / 180 * gain_pm_deg * (1 - squeeze);
+        y1 = ratio * (x * cos(phase) - xq * sin(phase));
+        y1q = ratio * (xq * cos(phase) + x * sin(phase));
+
+        // output stage: Rapp knee with a residual large-signal slope
+        ratio = out_small * pow(1 + pow(out_small * amp1 / out_sat, 2 * out_smooth),
+                                -(1 - out_slope) / (2 * out_smooth));
+        phase = `M_PI / 180 * out_pm_deg * pow(ratio * amp1 / out_sat, 2)
+                / (1 + pow(ratio * amp1 / out_sat, 2));
+        y = ratio * (y1 * cos(phase) - y1q * sin(phase));
+
+        // terminals
+        I(in, vss) <+ V(in, vss) / rin;
+        I(out, vss) <+ (V(out, vss) - 2 * y) / rout;
+        I(mid, vss) <+ (V(mid, vss) - mid_v) / 1e3;
+    end
+endmodule

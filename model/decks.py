@@ -1,0 +1,237 @@
+"""ngspice decks of the model bench, and the runner that checks them."""
+
+import re
+import subprocess
+from pathlib import Path
+
+from measure.wave import MeasureError
+from model.steps import FREQ, STEP, emf_of_dbm, stepped_pwl
+
+ROOT = Path(__file__).resolve().parents[1]
+INCLUDE = ROOT / "benches" / "include"
+SOURCE_OHM = 85
+
+SPICE_INIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+# Output stage with its bias, package and tanks; L1 stays as the gain stage's end of the drive.
+OUTPUT_BLOCK = """.subckt model_output_block vdd vss gin rf_out iref b0 b1 b2 b3 b4 half
+Xoutput vdd_pa vssc vss_pa gin vb1 vg2 d1 d2 mid rf_out akiden_output
+Xmirror vddc vssc iref vb1 vbgain vbdac akiden_mirror
+Xdac vddc vssc vbdac b0 b1 b2 b3 b4 half vg2 akiden_dac
+XWvdd vdd vddc akiden_bondwire n=1
+XWvdd_pa vdd vdd_pa akiden_bondwire n=2
+XWvss vssc vss akiden_bondwire n=2
+XWvss_pa vss_pa vss akiden_bondwire n=3
+XL1 vddc gin vssc akiden_ind_onchip l=1.8n
+XL2 d1 mid vss_pa akiden_ind_onchip l=2.8n
+XL3 vdd_pa d2 vss_pa akiden_ind_onchip l=2.8n
+.ends model_output_block
+"""
+
+WRITE = "set wr_singlescale\nset wr_vecnames\n"
+
+
+def kit(header, netlist):
+    return f".include {header}\n.include {netlist}\n"
+
+
+def transient(steps):
+    return f"tran 2p {steps * STEP * 1e9:g}n 0 4p\n"
+
+
+def p1db_deck(header, netlist):
+    """benches/p1db.sp as it stands, with gout saved beside its own table."""
+    lines = (ROOT / "benches" / "p1db.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
+    stimulus = [i for i, line in enumerate(lines) if "p1db_stimulus.inc" in line]
+    run = [i for i, line in enumerate(lines) if "p1db_run.inc" in line]
+    if len(stimulus) != 1 or len(run) != 1:
+        raise MeasureError("benches/p1db.sp no longer includes p1db_stimulus.inc and "
+                           "p1db_run.inc once each")
+    lines.insert(run[0] + 1, "let gout = v(xdut.gout)\nwrdata gout.txt emf gout out")
+    lines.insert(stimulus[0] + 1, ".save v(xdut.gout)")
+    lines.insert(1, kit(header, netlist).rstrip())
+    return "\n".join(lines) + "\n"
+
+
+def gain_deck(header, netlist, levels_dbm):
+    """Gain stage in akiden_top, loaded by the trimmed output stage, driven in steps."""
+    return f"""Akiden model fit, gain stage into the output stage at 2.44 GHz
+{kit(header, netlist)}.include {ROOT}/spice/akiden_top.spice
+.include {INCLUDE}/sources.inc
+
+Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half akiden_top
+
+* comparator clock stopped
+Vclk clk 0 0
+
+* 50 ohm source and load
+Vamp amp 0 {stepped_pwl([emf_of_dbm(level) for level in levels_dbm])}
+Bemf e1 0 V = v(amp)*sin(6.283185307*{FREQ:g}*time)
+Rs e1 rf_in 50
+Rl rf_out 0 50
+
+.save v(e1) v(rf_out) v(xdut.gout) v(xdut.mid)
+
+.control
+set num_threads=1
+.include {INCLUDE}/trim.inc
+{transient(len(levels_dbm))}let emf = v(e1)
+let gout = v(xdut.gout)
+let out = v(rf_out)
+{WRITE}wrdata gain.txt emf gout out
+.endc
+.end
+"""
+
+
+def output_deck(header, netlist, levels_v, codes):
+    """Output stage alone: trim, midpoint at every code, then stepped drive at each code.
+
+    levels_v are the small-signal peak amplitudes wanted at gin. The source sits
+    behind the gain stage's load resistance and L1, and its scale comes from an
+    AC run at the trimmed code.
+    """
+    runs = []
+    for code in codes:
+        runs.append(f"""
+* drive at code {code}
+let setcode = {code}
+.include {INCLUDE}/set_code.inc
+alter vhalf dc = $&vsup
+alter vscale dc = $scale
+{transient(len(levels_v))}let emf = v(e1) - v(vdd)
+let vin = v(gin)
+let out = v(rf_out)
+{WRITE}wrdata output_{code}.txt emf vin out
+destroy all
+""")
+    return f"""Akiden model fit, output stage alone at 2.44 GHz
+{kit(header, netlist)}.include {ROOT}/spice/akiden_inductors.spice
+.include {INCLUDE}/sources.inc
+
+{OUTPUT_BLOCK}
+Xdut vdd 0 gin rf_out iref b0 b1 b2 b3 b4 half model_output_block
+
+* drive behind the gain stage's load resistance, and 50 ohm load
+Vamp amp 0 {stepped_pwl(levels_v)}
+Vscale scale 0 1
+Bemf e1 vdd V = v(scale)*v(amp)*sin(6.283185307*{FREQ:g}*time)
+Vtest e2 e1 dc 0 ac 1
+Rsrc e2 gin {SOURCE_OHM}
+Rl rf_out 0 50
+
+.save v(e1) v(vdd) v(gin) v(rf_out) v(xdut.mid)
+
+.control
+set num_threads=1
+.include {INCLUDE}/trim.inc
+
+* midpoint against code, half-unit off and on
+setplot const
+let sweep = 0
+repeat 32
+  let setcode = sweep
+.include {INCLUDE}/set_code.inc
+  alter vhalf dc = 0
+  op
+  let level = v(xdut.mid)
+  set level = $&level
+  setplot const
+  echo "mid_sweep $&sweep 0 $level"
+  alter vhalf dc = $&vsup
+  op
+  let level = v(xdut.mid)
+  set level = $&level
+  setplot const
+  echo "mid_sweep $&sweep 1 $level"
+  destroy all
+  let sweep = sweep + 1
+end
+
+* drive scale from the small-signal transfer to gin at the trimmed code
+let setcode = code
+.include {INCLUDE}/set_code.inc
+alter vhalf dc = $&vsup
+ac lin 1 {FREQ:g} {FREQ:g}
+let transfer = 1/mag(v(gin))
+set scale = $&transfer
+setplot const
+destroy all
+{"".join(runs)}.endc
+.end
+"""
+
+
+def model_deck(osdi, card, vdd, levels_v, code, half=1):
+    """The model between a 50 ohm source and load, driven by the p1db bench's steps."""
+    return f"""Akiden model P1dB at 2.44 GHz
+Vdd vdd 0 {vdd:g}
+
+* 50 ohm source and load
+Vamp amp 0 {stepped_pwl(levels_v)}
+Bemf e1 0 V = v(amp)*sin(6.283185307*{FREQ:g}*time)
+Rs e1 rf_in 50
+Rl rf_out 0 50
+
+Ndut rf_in rf_out mid vdd 0 akiden_fit code={code} half={half}
+{card}
+.control
+pre_osdi {osdi}
+set num_threads=1
+{transient(len(levels_v))}let emf = v(e1)
+let out = v(rf_out)
+{WRITE}wrdata model_p1db.txt emf out
+.endc
+.end
+"""
+
+
+def p1db_levels(extra=0):
+    """Peak emf of each step of benches/include/p1db_stimulus.inc, and extra steps beyond.
+
+    The extra steps go on at the include's own ratio, for a model that compresses
+    later than the transistors.
+    """
+    text = (INCLUDE / "p1db_stimulus.inc").read_text()
+    found = re.search(r"^Vamp\s+amp\s+0\s+pwl\((.*?)\)", text, re.MULTILINE | re.DOTALL)
+    if not found:
+        raise MeasureError("no Vamp pwl in p1db_stimulus.inc")
+    numbers = found.group(1).replace("\n+", " ").split()
+    values = [float(word) for word in numbers[1::2]]
+    levels = [values[0]]
+    for value in values[1:]:
+        if value != levels[-1]:
+            levels.append(value)
+    if len(levels) < 3 or len(values) != 2 * len(levels):
+        raise MeasureError("p1db_stimulus.inc does not hold two points a step")
+    ratio = (levels[-1] / levels[0]) ** (1 / (len(levels) - 1))
+    for _ in range(extra):
+        levels.append(levels[-1] * ratio)
+    return levels
+
+
+def run_ngspice(deck_text, name, folder):
+    """Write and run one deck in folder. A non-zero exit, an error or a warning fails."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    errors = folder / f"{name}.err"
+    with open(log, "w") as stdout, open(errors, "w") as stderr:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stdout,
+                                stderr=stderr, text=True)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited with {result.returncode} on {deck} (see {errors})")
+    for line in (text + errors.read_text(errors="replace")).splitlines():
+        if (re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
+                or re.search(r"no such vector|not available|could not find|unknown|singular"
+                             r"|aborted|timestep too small|warning", line, re.IGNORECASE)):
+            raise MeasureError(f"{deck}: {line.strip()} (see {log} and {errors})")
+    return text

@@ -1,0 +1,204 @@
+"""Amplitude response of model/akiden.va, and the fits of its terms to block runs."""
+
+import math
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from measure.wave import MeasureError
+
+CODES = 32
+
+
+def db(ratio):
+    return 20 * np.log10(ratio)
+
+
+# midpoint against code
+
+def mid_line(codes, halves, mids):
+    """Least-squares mid0 (V) and step (V a code) of mid = mid0 + step (code + half/2)."""
+    codes, halves, mids = (np.asarray(values, dtype=float) for values in (codes, halves, mids))
+    if len(mids) < 3 or len(set(codes)) < 2:
+        raise MeasureError("the midpoint sweep holds fewer than three points or one code")
+    position = codes + halves / 2
+    step, mid0 = np.polyfit(position, mids, 1)
+    residual = mids - (mid0 + step * position)
+    return mid0, step, float(np.max(np.abs(residual)))
+
+
+def half_step(codes, halves, mids):
+    """Mean change of mid (V) when the half-unit is switched on, over codes swept both ways."""
+    table = {(int(code), int(half)): mid for code, half, mid in zip(codes, halves, mids)}
+    changes = [table[(code, 1)] - table[(code, 0)] for code in range(CODES)
+               if (code, 0) in table and (code, 1) in table]
+    if not changes:
+        raise MeasureError("no code was swept with the half-unit both off and on")
+    return float(np.mean(changes))
+
+
+def trim_code(mid_of_code, vdd):
+    """The controller's search: MSB first, a trial bit is kept while mid stays above vdd/2."""
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        if mid_of_code(code + bit) > vdd / 2:
+            code += bit
+    return code
+
+
+# output stage
+
+def output_terms_at(terms, offset):
+    """Small-signal gain (V/V) and saturation (V) at a midpoint offset from vdd/2 (V)."""
+    gain = 10 ** ((terms["out_gain_db"] + terms["out_gain_db_per_v"] * offset) / 20)
+    saturation = max(terms["out_sat_v"] + terms["out_sat_per_v"] * offset, 1e-3)
+    return gain, saturation
+
+
+def output_compression(amplitude, terms, offset):
+    """Output stage's gain over its small-signal gain, from 1 down towards 0."""
+    gain, saturation = output_terms_at(terms, offset)
+    smooth = terms["out_smooth"]
+    return (1 + (gain * amplitude / saturation) ** (2 * smooth)) ** (
+        -(1 - terms["out_slope"]) / (2 * smooth))
+
+
+def output_amplitude(amplitude, terms, offset):
+    gain, _ = output_terms_at(terms, offset)
+    return gain * amplitude * output_compression(amplitude, terms, offset)
+
+
+def fit_output(runs, vdd):
+    """Output stage's terms from stepped runs at several codes.
+
+    runs is a list of (mid, input amplitudes, output amplitudes), peak volts at
+    gin and at the 50 ohm load. Gain and knee move linearly with the midpoint's
+    offset from vdd/2; smoothness and large-signal slope are shared.
+    """
+    if len(runs) < 2:
+        raise MeasureError("the output stage needs runs at two codes at least")
+    offsets = [mid - vdd / 2 for mid, _, _ in runs]
+    if max(offsets) - min(offsets) < 0.02:
+        raise MeasureError("the output stage's codes span less than 20 mV of midpoint")
+    first = runs[0]
+    start_gain = float(db(first[2][0] / first[1][0]))
+    start_sat = float(max(np.max(run[2]) for run in runs))
+    names = ["out_gain_db", "out_gain_db_per_v", "out_sat_v", "out_sat_per_v",
+             "out_smooth", "out_slope"]
+
+    def unpack(vector):
+        return dict(zip(names, vector))
+
+    def residual(vector):
+        terms = unpack(vector)
+        parts = [db(output_amplitude(inputs, terms, offset) / outputs)
+                 for offset, (_, inputs, outputs) in zip(offsets, runs)]
+        return np.concatenate(parts)
+
+    result = least_squares(residual, [start_gain, 0.0, start_sat, 0.0, 2.0, 0.1],
+                           bounds=([-40, -40, 0.05, -20, 0.3, 0.0], [60, 40, 20, 20, 20, 0.9]))
+    if not result.success:
+        raise MeasureError(f"output stage fit failed: {result.message}")
+    terms = unpack(result.x)
+    return terms, float(np.max(np.abs(residual(result.x))))
+
+
+# gain stage
+
+def gain_amplitude(amplitude, terms, offset):
+    """Gain stage's output (peak V at gout) for a peak input amplitude at the matched input.
+
+    The stage's load lightens as the output stage compresses, because the Miller part
+    of the output gates' capacitance falls with that stage's gain, so the gain rises by
+    up to gain_lift before the stage's own Rapp saturation.
+    """
+    small = 10 ** (terms["gain_db"] / 20)
+    squeeze = output_compression(small * amplitude, terms, offset)
+    lifted = small * (1 + terms["gain_lift"] * (1 - squeeze))
+    smooth = terms["gain_smooth"]
+    knee = (lifted * amplitude / terms["gain_sat_v"]) ** (2 * smooth)
+    return lifted * amplitude / (1 + knee) ** (1 / (2 * smooth))
+
+
+def fit_gain(inputs, outputs, output_terms, offset, smooth=2.0):
+    """Gain stage's terms from its stepped run, with the output stage's terms already fitted.
+
+    The stage's own saturation lies at or past the top of the run, so its smoothness
+    is held at a plain Rapp's rather than fitted.
+    """
+    inputs, outputs = np.asarray(inputs), np.asarray(outputs)
+    if len(inputs) < 5:
+        raise MeasureError("the gain stage fit needs five steps at least")
+    names = ["gain_db", "gain_lift", "gain_sat_v"]
+    peak = float(np.max(outputs))
+
+    def unpack(vector):
+        return dict(output_terms, gain_smooth=smooth, **dict(zip(names, vector)))
+
+    def residual(vector):
+        return db(gain_amplitude(inputs, unpack(vector), offset) / outputs)
+
+    result = least_squares(residual, [float(db(outputs[0] / inputs[0])), 0.5, 2 * peak],
+                           bounds=([-40, -0.9, peak], [60, 10, 50 * peak]))
+    if not result.success:
+        raise MeasureError(f"gain stage fit failed: {result.message}")
+    terms = {name: unpack(result.x)[name] for name in names + ["gain_smooth"]}
+    return terms, float(np.max(np.abs(residual(result.x))))
+
+
+# AM-PM
+
+def saturation_shape(amplitude, saturation):
+    """Output stage's AM-PM shape, (a/sat)^2 / (1 + (a/sat)^2) of its output amplitude."""
+    ratio = (np.asarray(amplitude) / saturation) ** 2
+    return ratio / (1 + ratio)
+
+
+def lift_shape(amplitude, terms, offset):
+    """Gain stage's AM-PM shape, 1 - the output stage's compression at the small-signal drive."""
+    small = 10 ** (terms["gain_db"] / 20)
+    return 1 - output_compression(small * np.asarray(amplitude), terms, offset)
+
+
+def fit_phase(shape, phases_deg):
+    """Phase lag (deg) at full shape, from lag = pm shape.
+
+    phases_deg are the measured angles of output over input; the lag is their fall
+    from the first step, so a phase lead fits a negative pm.
+    """
+    phases_deg = np.asarray(phases_deg)
+    lag = -(phases_deg - phases_deg[0])
+    lag = (lag + 180) % 360 - 180
+    shape = np.asarray(shape) - shape[0]
+    weight = float(np.sum(shape ** 2))
+    if not weight > 0:
+        raise MeasureError("no drive to fit the AM-PM to")
+    pm = float(np.sum(shape * lag) / weight)
+    return pm, float(np.max(np.abs(lag - pm * shape)))
+
+
+# whole model
+
+def chain_amplitude(amplitude, terms, offset):
+    """Model's output amplitude (peak V into 50 ohm) for a peak input amplitude at in."""
+    return output_amplitude(gain_amplitude(amplitude, terms, offset), terms, offset)
+
+
+def midpoint(terms, code, half):
+    return terms["mid0_v"] + 1e-3 * terms["step_mv"] * (code + half / 2)
+
+
+def model_card(terms, name="akiden_fit"):
+    """SPICE .model line of the fitted terms."""
+    order = ["gain_db", "gain_lift", "gain_sat_v", "gain_smooth", "gain_pm_deg",
+             "out_gain_db", "out_gain_db_per_v", "out_sat_v", "out_sat_per_v", "out_smooth",
+             "out_slope", "out_pm_deg", "mid0_v", "step_mv"]
+    missing = [key for key in order if key not in terms]
+    if missing:
+        raise MeasureError(f"terms missing from the model card: {', '.join(missing)}")
+    for key in order:
+        if not math.isfinite(terms[key]):
+            raise MeasureError(f"term {key} is {terms[key]}")
+    lines = [f".model {name} akiden"]
+    lines += [f"+ {key}={terms[key]:.8g}" for key in order]
+    return "\n".join(lines) + "\n"

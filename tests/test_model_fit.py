@@ -1,0 +1,175 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.wave import MeasureError
+from model import fit
+from model.bench import mid_sweep, output_codes
+from model.records import read_terms
+
+CASES = Path(__file__).parent / "cases"
+
+TERMS = {
+    "gain_db": 6.2, "gain_lift": 1.3, "gain_sat_v": 1.7, "gain_smooth": 2.0,
+    "out_gain_db": 10.0, "out_gain_db_per_v": 2.5, "out_sat_v": 0.9, "out_sat_per_v": 0.15,
+    "out_smooth": 2.1, "out_slope": 0.18,
+}
+
+
+def output_runs(terms, offsets, vdd=1.8):
+    inputs = 0.4 * 10 ** (np.arange(-14, 8, 3) / 20)
+    return [(vdd / 2 + offset, inputs, fit.output_amplitude(inputs, terms, offset))
+            for offset in offsets]
+
+
+# midpoint line
+
+def test_mid_line_of_the_typed_sweep():
+    codes, halves, mids = mid_sweep((CASES / "model_mid_sweep.txt").read_text())
+    mid0, step, error = fit.mid_line(codes, halves, mids)
+    assert mid0 == pytest.approx(1.0495, abs=1e-3)
+    assert 1e3 * step == pytest.approx(-8.77, abs=0.05)
+    assert error < 1e-3
+    assert 1e3 * fit.half_step(codes, halves, mids) == pytest.approx(-4.03, abs=0.02)
+
+
+def test_short_sweep_fails():
+    with pytest.raises(MeasureError, match="64 were expected"):
+        mid_sweep((CASES / "model_mid_sweep_short.txt").read_text())
+
+
+def test_mid_line_exact():
+    codes = np.repeat(np.arange(32), 2)
+    halves = np.tile([0, 1], 32)
+    mids = 0.95 - 0.01 * (codes + halves / 2)
+    mid0, step, error = fit.mid_line(codes, halves, mids)
+    assert (mid0, step) == pytest.approx((0.95, -0.01), abs=1e-12)
+    assert error < 1e-12
+
+
+def test_mid_line_needs_two_codes():
+    with pytest.raises(MeasureError):
+        fit.mid_line([4, 4, 4], [0, 1, 0], [0.9, 0.89, 0.9])
+
+
+# controller's search on the line
+
+@pytest.mark.parametrize("vdd", [1.71, 1.8, 1.89])
+def test_trim_code_is_the_last_code_above_half(vdd):
+    def line(code):
+        return 1.05 - 0.0088 * code
+
+    expected = max(code for code in range(32) if line(code) > vdd / 2)
+    assert fit.trim_code(line, vdd) == expected
+
+
+def test_trim_code_at_the_ends():
+    assert fit.trim_code(lambda code: 0.5, 1.8) == 0
+    assert fit.trim_code(lambda code: 1.5, 1.8) == 31
+    # a line that rises with code, the wrong sign, keeps every bit
+    assert fit.trim_code(lambda code: 0.8 + 0.01 * code, 1.8) == 31
+
+
+def test_output_codes_cover_the_range():
+    assert output_codes(16) == [1, 16, 31]
+    assert output_codes(5) == [1, 5, 16, 31]
+    assert output_codes(28) == [1, 16, 28, 31]
+
+
+# output stage
+
+def test_output_fit_recovers_terms():
+    runs = output_runs(TERMS, [-0.13, 0.0, 0.12])
+    terms, error = fit.fit_output(runs, 1.8)
+    assert error < 1e-3
+    for name in ("out_gain_db", "out_sat_v", "out_smooth", "out_slope"):
+        assert terms[name] == pytest.approx(TERMS[name], rel=1e-2)
+    assert terms["out_gain_db_per_v"] == pytest.approx(TERMS["out_gain_db_per_v"], abs=0.05)
+    assert terms["out_sat_per_v"] == pytest.approx(TERMS["out_sat_per_v"], abs=0.01)
+
+
+def test_output_knee_sign():
+    # the knee rises with the midpoint; reversed order of the runs must not matter
+    runs = output_runs(TERMS, [0.12, 0.0, -0.13])
+    terms, _ = fit.fit_output(runs, 1.8)
+    assert terms["out_sat_per_v"] > 0.1
+
+
+def test_output_fit_needs_spread_of_midpoint():
+    with pytest.raises(MeasureError, match="20 mV"):
+        fit.fit_output(output_runs(TERMS, [0.0, 0.005]), 1.8)
+
+
+def test_output_compression_limits():
+    assert fit.output_compression(1e-6, TERMS, 0.0) == pytest.approx(1, abs=1e-9)
+    # far past the knee the output grows as the input to the power out_slope
+    low, high = fit.output_amplitude(np.array([20.0, 40.0]), TERMS, 0.0)
+    assert np.log2(high / low) == pytest.approx(TERMS["out_slope"], abs=0.01)
+
+
+# gain stage
+
+def test_gain_fit_recovers_terms():
+    inputs = 0.02 * 10 ** (np.arange(0, 31, 3) / 20)
+    outputs = fit.gain_amplitude(inputs, TERMS, 0.01)
+    terms, error = fit.fit_gain(inputs, outputs, TERMS, 0.01)
+    assert error < 1e-3
+    for name in ("gain_db", "gain_lift", "gain_sat_v"):
+        assert terms[name] == pytest.approx(TERMS[name], rel=1e-2)
+
+
+def test_gain_lift_raises_gain():
+    small = 10 ** (TERMS["gain_db"] / 20)
+    plain = dict(TERMS, gain_lift=0.0, gain_sat_v=1e3)
+    lifted = dict(TERMS, gain_sat_v=1e3)
+    amplitude = 0.3
+    assert fit.gain_amplitude(amplitude, plain, 0.0) == pytest.approx(small * amplitude, rel=1e-4)
+    assert fit.gain_amplitude(amplitude, lifted, 0.0) > 1.5 * small * amplitude
+
+
+# AM-PM
+
+@pytest.mark.parametrize("pm", [-6.0, 4.0])
+def test_phase_fit_sign(pm):
+    amplitudes = np.linspace(0.05, 2.0, 9)
+    shape = fit.saturation_shape(amplitudes, 0.9)
+    # a lag of pm times the shape shows as a falling angle of output over input
+    angles = 150.0 - pm * shape
+    found, error = fit.fit_phase(shape, angles)
+    assert found == pytest.approx(pm, abs=0.05)
+    assert error < 0.05
+
+
+def test_phase_fit_across_the_wrap():
+    shape = np.linspace(0.0, 1.0, 6)
+    angles = 178.0 + 5.0 * shape
+    angles = (angles + 180) % 360 - 180
+    found, _ = fit.fit_phase(shape, angles)
+    assert found == pytest.approx(-5.0, abs=1e-6)
+
+
+def test_phase_fit_needs_drive():
+    with pytest.raises(MeasureError):
+        fit.fit_phase(np.zeros(5), np.zeros(5))
+
+
+# model card and kept terms
+
+def test_model_card_refuses_missing_or_nan():
+    terms = dict(TERMS, gain_pm_deg=0.0, out_pm_deg=0.0, mid0_v=1.0, step_mv=-9.0)
+    assert ".model akiden_fit akiden" in fit.model_card(terms)
+    with pytest.raises(MeasureError, match="step_mv"):
+        fit.model_card({key: value for key, value in terms.items() if key != "step_mv"})
+    with pytest.raises(MeasureError, match="gain_db"):
+        fit.model_card(dict(terms, gain_db=float("nan")))
+
+
+def test_read_terms():
+    terms = read_terms(CASES / "model_terms.txt")
+    assert terms["model_code"] == 17
+    assert terms["step_mv"] == pytest.approx(-8.7721)
+    with pytest.raises(MeasureError, match="line 3"):
+        read_terms(CASES / "model_terms_garbled.txt")
+    with pytest.raises(MeasureError, match="does not exist"):
+        read_terms(CASES / "model_terms_missing.txt")

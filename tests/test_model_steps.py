@@ -1,0 +1,116 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.wave import MeasureError, read_table, write_table
+from model import decks, fit
+from model.steps import (FREQ, STEP, emf_of_dbm, p1db, p1db_point, step_tones,
+                         stepped_pwl)
+
+CASES = Path(__file__).parent / "cases"
+
+
+def typed_steps():
+    data = np.genfromtxt(CASES / "model_p1db_steps.csv", delimiter=",", skip_header=2)
+    available, output = data[:, 0], data[:, 1]
+    emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (available / 10))
+    out = np.sqrt(2 * 50 * 1e-3 * 10 ** (output / 10))
+    return emf, out
+
+
+def stepped_table(path, amplitudes, gain, phase_deg=30.0):
+    steps = len(amplitudes)
+    t = np.arange(0, steps * STEP + 1e-15, 2e-12)
+    index = np.clip(np.ceil(t / STEP - 1e-9).astype(int) - 1, 0, steps - 1)
+    emf = np.asarray(amplitudes)[index] * np.sin(2 * np.pi * FREQ * t)
+    out = (gain * np.asarray(amplitudes))[index] * np.sin(2 * np.pi * FREQ * t
+                                                         + np.radians(phase_deg))
+    write_table(path, "time", {"time": t, "emf": emf, "out": out})
+    return read_table(path, "time")
+
+
+def test_p1db_of_the_typed_steps():
+    emf, out = typed_steps()
+    lower, fraction, input_1db, output_1db = p1db_point(emf, out)
+    assert lower == 28
+    # by hand from the typed steps 28 and 29: 8.781 + (1 - 0.648) / (1.045 - 0.648) * 0.603
+    assert output_1db == pytest.approx(9.3157, abs=5e-4)
+    assert input_1db == pytest.approx(-6.1, abs=0.05)
+
+
+def test_p1db_needs_compression():
+    emf, out = typed_steps()
+    with pytest.raises(MeasureError, match="no step compresses"):
+        p1db(emf[:20], out[:20])
+
+
+def test_p1db_right_after_the_first_step():
+    emf = np.array([0.1, 0.2, 0.4])
+    # gains 10, 8 and 5: 1.94 dB down at the second step, so a quarter of the way up
+    fraction = (1 - 0) / (20 * np.log10(10 / 8))
+    expected = 10 * np.log10(1e3 * 1.0 ** 2 / 100) + fraction * 20 * np.log10(1.6)
+    assert p1db(emf, np.array([1.0, 1.6, 2.0])) == pytest.approx(expected, abs=1e-9)
+
+
+def test_p1db_refuses_a_falling_source():
+    emf, out = typed_steps()
+    with pytest.raises(MeasureError, match="does not rise"):
+        p1db(emf[::-1], out[::-1])
+
+
+def test_stepped_source_levels():
+    assert emf_of_dbm(-35) == pytest.approx(0.011247, rel=1e-4)
+    text = stepped_pwl([0.1, 0.2])
+    assert text == "pwl(0.0000n 0.1 5.0000n 0.1 5.0010n 0.2 10.0000n 0.2)"
+
+
+def test_step_tones_amplitude_and_phase(tmp_path):
+    amplitudes = [0.1, 0.2, 0.4]
+    table = stepped_table(tmp_path / "steps.txt", amplitudes, gain=3.0)
+    tones = step_tones(table, ["out"])
+    assert np.abs(tones["emf"]) == pytest.approx(amplitudes, rel=1e-4)
+    assert np.abs(tones["out"] / tones["emf"]) == pytest.approx([3.0] * 3, rel=1e-4)
+    assert np.degrees(np.angle(tones["out"] / tones["emf"])) == pytest.approx([30.0] * 3,
+                                                                            abs=0.01)
+
+
+def test_step_tones_refuse_a_late_start(tmp_path):
+    table = stepped_table(tmp_path / "steps.txt", [0.1, 0.2, 0.4], gain=1.0)
+    table.columns["time"] = table.columns["time"] + 1e-9
+    with pytest.raises(MeasureError, match="starts at"):
+        step_tones(table, ["out"])
+
+
+def test_p1db_levels_follow_the_include():
+    levels = decks.p1db_levels()
+    assert len(levels) == 30
+    assert levels[0] == pytest.approx(0.01125)
+    assert levels[-1] == pytest.approx(0.317)
+    extended = decks.p1db_levels(extra=3)
+    assert extended[:30] == levels
+    assert extended[30] / extended[29] == pytest.approx(10 ** (1 / 20), rel=1e-3)
+
+
+def test_model_in_ngspice_follows_the_fit(tmp_path):
+    """The compiled model and model/fit.py give the same tone at every step."""
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is not on the PATH"
+    terms = {"gain_db": 6.2, "gain_lift": 1.3, "gain_sat_v": 1.7, "gain_smooth": 2.0,
+             "gain_pm_deg": -20.0, "out_gain_db": 10.0, "out_gain_db_per_v": 2.5,
+             "out_sat_v": 0.9, "out_sat_per_v": 0.15, "out_smooth": 2.1, "out_slope": 0.18,
+             "out_pm_deg": -5.0, "mid0_v": 1.05, "step_mv": -8.8}
+    vdd, code = 1.8, 17
+    osdi = tmp_path / "akiden.osdi"
+    subprocess.run(["openvaf", str(decks.ROOT / "model" / "akiden.va"), "-o", str(osdi)],
+                   check=True, capture_output=True)
+    levels = [emf_of_dbm(level) for level in range(-30, 4, 3)]
+    decks.run_ngspice(decks.model_deck(osdi, fit.model_card(terms), vdd, levels, code),
+                      "model", tmp_path)
+    tones = step_tones(read_table(tmp_path / "model_p1db.txt", "time"), ["out"])
+    offset = fit.midpoint(terms, code, 1) - vdd / 2
+    expected = fit.chain_amplitude(np.array(levels) / 2, terms, offset)
+    assert 20 * np.log10(np.abs(tones["out"]) / expected) == pytest.approx(
+        np.zeros(len(levels)), abs=0.02)

@@ -129,8 +129,9 @@ runs the benches at every corner and judges each figure against the specificatio
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item is on the pending list.
 
-It also needs ngspice 45 with Icarus Verilog support for d_cosim, Icarus Verilog, Yosys, Magic,
-Netgen and KLayout, the sky130A kit under PDK_ROOT, and Python 3.11 with the packages in
+It also needs ngspice 45 with Icarus Verilog support for d_cosim, Icarus Verilog, Yosys with
+read_slang, OpenROAD with the stock OpenROAD flow scripts (FLOW_HOME, by default /opt/orfs/flow),
+OpenVAF, Magic, Netgen and KLayout, the sky130A kit under PDK_ROOT, and Python 3.11 with the packages in
 requirements.txt. On a fresh
 machine of the project's kind, one command installs the Python packages and runs the whole
 sign-off, and one installs them and runs the tests:
@@ -157,7 +158,7 @@ While designing, one bench runs at one corner with `make bench BENCH=p1db CORNER
 | layout/ | one Magic script for each drawn cell |
 | rtl/ | the calibration controller |
 | benches/ | ngspice decks and their includes |
-| logic/ | controller testbenches, the d_cosim wrapper and their make rules |
+| logic/ | controller testbenches, the d_cosim wrapper, the stock-flow script and its configuration, and their make rules |
 | measure/ | Python reduction of the benches' waveforms, run as post scripts |
 | signoff/ | the whole-circuit configuration, one for each drawn cell, the copy of the locked limits, the pending list |
 | tests/ | tests of measure/, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
@@ -172,19 +173,25 @@ While designing, one bench runs at one corner with `make bench BENCH=p1db CORNER
 | ip3 | trims, then tones at 2.42 and 2.46 GHz at -30 and -36 dBm each, 70 ns at a 2 ps step and reltol 1e-6 |
 | idd | trims, then 300 ns with the clock running and RF off, mean supply current over the last 200 ns |
 | calib | controller in d_cosim and the comparator in the loop, reset released at 225 ns, 1.7 us |
-| whole | supply ramp from 0 with rst_n low, calibration, then a -30 dBm tone at 2.44 GHz from 1.66 us |
+| whole | supply ramp from 0 with rst_n low, calibration with the controller as kit cells, then a -30 dBm tone at 2.44 GHz from 1.66 us |
 | drift | trims, holds the code over 1.71 to 1.89 V and -40 to 85 C, then the p1db steps 3 dB higher at the worst point |
 | comp | comparator offset, decision time and current, judged in akiden_comp's configuration |
+| noise | trims, then .noise at 2.44 GHz with noiseless terminations; the noise figure is an estimate, judged by no row |
 | output_ratio | akiden_output alone with ideal L2 and L3, ratio of the two devices' RF currents |
 | mirror_copy | akiden_mirror alone, current of one DAC unit fed from vbdac |
 | dac_step | akiden_dac alone, vg2 at every code and the worst step error |
 | sar | controller testbench and reset test in Icarus |
+| flow | the controller through the stock OpenROAD flow on sky130hd, then violations and the worst slack at the slow and fast Liberty corners with a 5% derate |
 
 The RF benches trim with the controller's own rule, MSB first with the comparison made on the
 operating point, and then switch the half-unit on. In calib and whole, every pin of the
 controller passes through a kit sky130_fd_sc_hd__buf_2 at transistor level, so the DAC switches
-see real CMOS edges. The clock, reset and RF source each come through a 50 ohm source
+see real CMOS edges. In whole the controller itself is the netlist of the stock flow's
+synthesis (14 flip-flops and 21 other sky130_fd_sc_hd cells) at transistor level, so the run is
+transistors from the supply ramp to the RF tone. calib keeps the controller in d_cosim, which
+is about five times faster, for its mismatch samples. The clock, reset and RF source each come through a 50 ohm source
 impedance, and the reference current is a 100 uA source with 500 kohm in parallel.
 
 Note that ngspice hangs when the controller's Icarus image is missing, so the make targets
-build it first (`make cosim`).
+build it first (`make cosim`). The whole bench needs the synthesised controller as SPICE,
+which `make sar-gates` writes from the stock flow's synthesis.
