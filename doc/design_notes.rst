@@ -294,3 +294,22 @@ ngspice notes split the model bench's printed lines
 A "Starting dynamic gmin stepping" note, written to stderr unbuffered, landed in the middle of
 a midpoint value printed on stdout, and the midpoint fit read 0.9 V as 0. The model bench now
 keeps ngspice's stderr in a file of its own.
+
+Model: a plain Rapp gain stage missed the P1dB
+----------------------------------------------
+
+Measured in place, the gain stage's gain rises from 6.2 to 10.5 dB (tt) as the output stage
+compresses, because the Miller capacitance of the output gates falls and the gain stage's load
+lifts. A gain stage with only its own Rapp saturation cannot rise, and the model compressed
+early. The model now carries gain_lift, which raises the gain stage's gain in step with the
+output stage's compression, and the model's P1dB is within 0.09 dB of the transistors' at
+every corner (model bench). The output stage's knee was first made to follow the smaller of
+mid and vdd - mid, but its saturation rises with mid over the whole code range, since M1 runs
+out of headroom first, so the knee follows mid.
+
+CI wall time with the Rdac fault
+--------------------------------
+
+The Rdac fault fails mid_error, and signoff reruns that row's 40 calib samples for it one after
+another, about 40 s each, so the fault alone adds close to half an hour to CI. Aiming it at a
+shorter row was not possible: no other row measures the trim's range.

@@ -178,7 +178,7 @@ def main(argv=None):
     lines = ["Model records (python3 -m model.records), with the terms that the model bench "
              f"fitted in {base}/CORNER", "",
              "| Corner | Model code | OP1dB model (dBm) | OP1dB transistors (dBm) "
-             "| Gain (dB) | AM-PM at P1dB (deg) | Input P1dB (dBm) | Drive reached (dBm) "
+             "| Gain (dB) | AM-PM at P1dB (deg) | Input P1dB (dBm) | Last drive (dBm, compression) "
              "| OIP3 at -30 dBm (dBm) | IM3 slope | Mid, code 0 to 31 (V) "
              "| Mid against transistors (mV) |",
              "|" + "---|" * 12]

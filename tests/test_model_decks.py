@@ -27,11 +27,14 @@ def test_output_deck_runs_each_code_once():
 
 
 def test_error_lines_fail_the_run(tmp_path):
-    deck = "broken deck\nV1 a 0 1\nR1 a 0 1\n.control\nset num_threads=1\nop\nprint v(nowhere)\n.endc\n.end\n"
+    # a missing vector is only a warning to ngspice
+    deck = ("broken deck\nV1 a 0 1\nR1 a 0 1\n.control\nset num_threads=1\nop\n"
+            "print v(nowhere)\n.endc\n.end\n")
     with pytest.raises(MeasureError):
         decks.run_ngspice(deck, "broken", tmp_path)
 
 
 def test_clean_run_passes(tmp_path):
-    deck = "clean deck\nV1 a 0 1\nR1 a 0 1\n.control\nset num_threads=1\nop\nprint v(a)\n.endc\n.end\n"
+    deck = ("clean deck\nV1 a 0 1\nR1 a 0 1\n.control\nset num_threads=1\nop\n"
+            "print v(a)\n.endc\n.end\n")
     assert "v(a) = 1" in decks.run_ngspice(deck, "clean", tmp_path)

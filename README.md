@@ -29,8 +29,8 @@ the load current on the same bias.
 
 ## Results
 
-The figures below come from `make signoff` on this revision, which starts `signoff run` on
-every configuration in signoff/ side by side; CI repeats it. In the whole-circuit runs
+The figures below come from `make signoff` in the CI run on commit c6191d1, which starts
+`signoff run` on every configuration in signoff/ side by side. In the whole-circuit runs
 (signoff/akiden.toml) the output stage, mirror, DAC and comparator are their extracted
 layouts (capacitance only) and the gain stage is its schematic with estimated wire loads,
 so signoff labels those figures schematic. In the Netlist column below, "extracted" means
@@ -47,14 +47,15 @@ the worst of 8 fixed-seed samples. A dash means the row gave no figure.
 | Midpoint error after trim, 8 samples (mV) | at most 50 | extracted | 5.1 | 4.8 | 6.6 | 6.4 | 4.3 |
 | Clock cycles from reset release to done, 8 samples | at most 16 | extracted | 13 | 13 | 13 | 13 | 13 |
 | Midpoint error before trim, 8 samples (mV) | reported | extracted | 18 | 82 | 25 | 52 | 97 |
-| Whole circuit, gain after calibration (dB) | at least 12 | extracted | 16.4 | 16.4 | 15.7 | 18.8 | 16.8 |
+| Whole circuit, controller as kit cells, gain after calibration (dB) | at least 12 | extracted | 16.4 | 16.4 | 15.7 | 18.8 | 16.8 |
 | OP1dB at the worst held point of supply and temperature (dBm) | at least 0 | extracted | 9.6 | 9.4 | 9.5 | 8.6 | 8.4 |
 | Worst held midpoint error over supply and temperature (mV) | reported | extracted | 61 | 138 | 69 | 50 | 90 |
 | Supply current, RF off (mA) | at most 14 | extracted | 11.6 | | | | |
 | Output-stage drain efficiency at P1dB (%) | at least 15 (stretch) | extracted | 44.3 | | | | |
 | S11, greatest from 2.40 to 2.48 GHz (dB) | at most -10 (stretch) | extracted | -16.8 | | | | |
-| Model P1dB against the transistors | within 1 dB | model, not built | - | - | - | - | - |
+| Model P1dB against the transistors (dB) | at most 1 | model against extracted | 0.01 | 0.04 | 0.09 | 0.07 | 0.07 |
 | Controller testbench failures, unknowns after reset | 0, 0 | RTL | 0, 0 | | | | |
+| Controller in the stock flow: violations, worst setup and hold slack (ns) | 0, above 0, above 0 | routed sky130hd | 0, 9.48, 0.159 | | | | |
 
 Each drawn cell has its own configuration, judged on its extracted netlist at tt and two
 extremes. DRC (KLayout and Magic) is clean and LVS matches for all four.
@@ -66,14 +67,26 @@ extremes. DRC (KLayout and Magic) is clean and LVS matches for all four.
 | akiden_dac | worst step error over 20 samples (LSB) | at most 0.5 | 0.18 | 0.21 (ss_cold), 0.16 (ff_hot) | 2,780 | signoff/akiden_dac.toml |
 | akiden_comp | offset, mean plus and minus 3 sigma over 40 samples (mV) | within 6 | -3.1 to 3.8 | -2.7 to 3.4 (ss_cold), -3.4 to 4.0 (ff_hot) | 3,031 | signoff/akiden_comp.toml |
 
-The planted layout fault (M2's deep n-well left out) is caught by LVS in akiden_output's run.
-The trim yield and the held drift are longer sweeps, recorded in the datasheet from their make
-targets. The controller's stock flow and the Verilog-A model are not built yet, so their rows
-give no figure.
+Four faults are planted by the sign-off run, each a patch in tests/faults/ applied to a copy
+of the project, and each must turn its row from met to failed:
 
-The last CI run on a clean clone (8 cores, empty HOME) took 981 s of wall time, nearly all of
-it in the whole-circuit run. The rows still open, each with its reason, are listed in
-signoff/pending, which CI prints.
+| Fault | Slip | Row it fails | Result |
+|---|---|---|---|
+| m2_no_dnw | M2's tub drawn without its deep n-well | LVS of akiden_output | LVS mismatch (CI run on c6191d1) |
+| rdac_tenth_length | Rdac at a tenth of its length, schematic and layout | mid_error | 32 of 40 samples over 50 mV, worst 205 mV (ff_hot) |
+| gain_mirror_x10 | M3, the gain stage's side of the bias mirror, with ten times its fingers | idd | 45.3 mA against 14 |
+| sar_polarity | the controller keeps the trial bit when cmp is low | sar_bench | 33 failures |
+
+The last three results come from signoff's faults check run while the faults were built, on
+the same patches and circuits as c6191d1, and the CI run repeats them. The Rdac fault also
+moves the model's fitted step from -8.77 to -1.24 mV a code at tt (model bench on a patched
+copy of c6191d1, which trims to code 31), while the model still agrees with the transistors'
+P1dB within 0.21 dB there.
+
+The trim yield, the held drift, the model's long records and the clock spur are longer runs,
+recorded in the datasheet from their make targets. The last CI run on a clean clone (8 cores,
+empty HOME) took 3930 s of wall time on c6191d1, over the 30 minutes that CI aims at: the Rdac fault alone reruns mid_error's 40 calib samples one after another in 1833 s. Every configuration gave SIGNOFF PASS. The items still open, each with its reason, are
+listed in signoff/pending, which CI prints.
 
 ## Pins
 
@@ -96,7 +109,7 @@ signoff/pending, which CI prints.
 | Parameter | Value |
 |---|---|
 | Output stack | M1, M2 nfet_01v8 720/0.15 um (60 fingers), each in its own deep n-well tub, 6.7 mA at tt |
-| Gain stage | M3, M4 nfet_01v8 480/0.15 um, 4 mA, M3 in its own tub with its body on src, 85 ohm poly resistor (12 um wide) across L1 |
+| Gain stage | M3, M4 nfet_01v8 480/0.15 um, 4.7 mA at tt, M3 in its own tub with its body on src, 85 ohm poly resistor (12 um wide) across L1 |
 | Inductors (lumped, outside the core) | L1 1.8 nH, L2 and L3 2.8 nH, Q 8; Lg 4.3 nH, Q 30 |
 | Package | bond wires of 1 nH and 0.1 ohm each, n wires of one pad as 1 nH (1 + 0.3 (n - 1)) / n |
 | Decoupling | output stage 10 pF plus 30 pF through 1.4 ohm, gain stage 5 pF plus 15 pF through 3 ohm (MIM) |
@@ -144,10 +157,14 @@ sign-off, and one installs them and runs the tests:
 log and the verdicts. CI runs `bash .ci/run`, which also installs any missing tool from Debian's
 packages, runs `make test` and `make signoff`, prints signoff/pending and its own wall time.
 
-Two longer sweeps are make targets whose results are recorded in the datasheet:
+The longer sweeps are make targets whose results are recorded in the datasheet:
 
-    make trim-yield    # calib with 40 mismatch samples at ss_cold, ff_cold and ff_hot
-    make drift         # trim at each corner, then the code held over supply and temperature
+    make trim-yield      # calib with 40 mismatch samples at ss_cold, ff_cold and ff_hot
+    make drift           # trim at each corner, then the code held over supply and temperature
+    make model-records   # model bench at every corner, then AM-AM, AM-PM, two tones and mid against code
+    make model-plots     # the datasheet's model plots from those runs
+    make spur            # whole circuit at tt with the clock running after done, spur at 10 MHz
+    make flow            # the controller through the stock flow into build/flow
 
 While designing, one bench runs at one corner with `make bench BENCH=p1db CORNER=ss_hot`
 (that is, `signoff sim signoff/akiden.toml p1db --corner ss_hot`).
@@ -160,8 +177,9 @@ While designing, one bench runs at one corner with `make bench BENCH=p1db CORNER
 | benches/ | ngspice decks and their includes |
 | logic/ | controller testbenches, the d_cosim wrapper, the stock-flow script and its configuration, and their make rules |
 | measure/ | Python reduction of the benches' waveforms, run as post scripts |
+| model/ | the Verilog-A model, its bench, fits, records and plots |
 | signoff/ | the whole-circuit configuration, one for each drawn cell, the copy of the locked limits, the pending list |
-| tests/ | tests of measure/, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| tests/ | tests of measure/ and model/, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design notes, block notes, plots and layout pictures |
 
 ## Benches
@@ -181,6 +199,7 @@ While designing, one bench runs at one corner with `make bench BENCH=p1db CORNER
 | mirror_copy | akiden_mirror alone, current of one DAC unit fed from vbdac |
 | dac_step | akiden_dac alone, vg2 at every code and the worst step error |
 | sar | controller testbench and reset test in Icarus |
+| model | fits the Verilog-A model's terms from block runs at the corner, runs the model's stepped P1dB and compares it with the transistors' |
 | flow | the controller through the stock OpenROAD flow on sky130hd, then violations and the worst slack at the slow and fast Liberty corners with a 5% derate |
 
 The RF benches trim with the controller's own rule, MSB first with the comparison made on the
