@@ -21,8 +21,8 @@ set ngbehavior=hsa
 # Output stage with its bias, package and tanks; L1 stays as the gain stage's end of the drive.
 OUTPUT_BLOCK = """.subckt model_output_block vdd vss gin rf_out iref b0 b1 b2 b3 b4 half
 Xoutput vdd_pa vssc vss_pa gin vb1 vg2 d1 d2 mid rf_out akiden_output
-Xmirror vddc vssc iref vb1 vbgain vbdac akiden_mirror
-Xdac vddc vssc vbdac b0 b1 b2 b3 b4 half vg2 akiden_dac
+Xmirror vddc vssc iref vb1 vbgain akiden_mirror
+Xdac vddc vssc b0 b1 b2 b3 b4 half vg2 akiden_dac
 XWvdd vdd vddc akiden_bondwire n=1
 XWvdd_pa vdd vdd_pa akiden_bondwire n=2
 XWvss vssc vss akiden_bondwire n=2

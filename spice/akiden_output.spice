@@ -4,7 +4,17 @@
 * lower device in its own deep n-well, body on vss_pa
 XM1 d1 g1 vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=720 l=0.15 nf=60
 + ad=104.4 as=107.88 pd=737.4 ps=761.98
-* 60 fingers of 12 um: 1:60 to the mirror's reference finger for 6 mA; wide fingers keep Vgs low for vg2 headroom
+* 60 fingers of 12 um, 1:60 to its own diode finger for 6 mA; wide fingers keep Vgs low for vg2 headroom
+
+* M1's diode, one finger at the centre of M1's array, fed 100 uA by akiden_mirror
+XMd1 vb1 vb1 vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCd1_1 vb1 vss_pa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCd1_2 vb1 vss_pa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCd1_3 vb1 vss_pa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCd1_4 vb1 vss_pa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* 2 pF to M1's own source. Referred to vss_pa, the diode sees none of the ground's RF
+* bounce, which it would otherwise rectify and so lower M1's current.
 
 * upper device in its own deep n-well, body on mid
 XM2 d2 g2 mid mid sky130_fd_pr__nfet_01v8 w=720 l=0.15 nf=60
