@@ -62,7 +62,7 @@ clean:
 # once before the corners count as closed; the log is build/crossings.log
 crossings: cosim layout
 	@mkdir -p build
-	signoff sim benches/crossings.toml sparam comp p1db_wide calib -j $(JOBS) 2>&1 | tee build/crossings.log
+	signoff sim benches/crossings.toml sparam comp p1db calib -j $(JOBS) 2>&1 | tee build/crossings.log
 
 # trim code and midpoint error over 40 mismatch samples at the ends of the code range
 JOBS ?= 2

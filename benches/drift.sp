@@ -7,9 +7,7 @@ Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half akiden_top
 * comparator clock stopped
 Vclk clk 0 0
 
-* The held point can sit at 1.89 V, where the stack has more headroom than the p1db steps
-* reach, so the drive is scaled 3 dB up (-32 to -3 dBm available).
-.param drive=1.4125
+.param drive=1
 .include $ROOT/benches/include/p1db_stimulus.inc
 
 .control

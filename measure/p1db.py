@@ -139,6 +139,7 @@ def main(argv=None):
     figure("m2_m1_ratio", m2 / m1)
     figure("load_rms_ma_um", density_p1db)
     figure("load_rms_last_ma_um", density[-1])
+    figure("last_compression_db", compression[-1])
 
 
 if __name__ == "__main__":

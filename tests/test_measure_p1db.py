@@ -97,6 +97,7 @@ def test_known_compression(tmp_path, capsys, upper_compression, fraction, neares
     assert figures["m2_m1_ratio"] == pytest.approx(0.9, abs=1e-3)
     assert figures["load_rms_ma_um"] == pytest.approx(0.2 * (7 + fraction), rel=2e-3)
     assert figures["load_rms_last_ma_um"] == pytest.approx(2.0, rel=2e-3)
+    assert figures["last_compression_db"] == pytest.approx(5.0, abs=0.005)
 
 
 def test_expansion_before_compression(tmp_path, capsys):
@@ -168,7 +169,7 @@ def test_command_line(tmp_path):
     assert "load_rms_last_ma_um = 0.9999" in result.stdout
     assert [line.split(" = ")[0] for line in lines] == [
         "op1db_dbm", "gain_ss_db", "drain_eff_pct", "gain_id_min_ma", "m2_m1_ratio",
-        "load_rms_ma_um", "load_rms_last_ma_um"]
+        "load_rms_ma_um", "load_rms_last_ma_um", "last_compression_db"]
 
     text = (tmp_path / "p1db.txt").read_text().splitlines()
     text[100] = text[100][:30]

@@ -1,5 +1,5 @@
 * stepped-amplitude transient and the columns that measure.p1db reads
-tran 2p 150n 0 4p
+tran 2p 170n 0 4p
 let emf = v(e1)
 let out = v(rf_out)
 let i_stack = @l.xdut.xl3.lind[i]
