@@ -25,14 +25,16 @@ test: setup cosim
 	$(MAKE) sar-synth
 
 # every configuration in signoff/, started side by side; the last line of each log is its verdict
+# The whole-circuit configuration sets the wall time, so it takes all 8 cores, and the drawn
+# cells' short configurations run beside it on one core each.
 SIGNOFF_CONFIGS := $(CONFIG) $(wildcard signoff/akiden_*.toml)
 
 signoff: setup cosim sar-gates layout
 	@mkdir -p build
 	@pids=""; \
 	for config in $(SIGNOFF_CONFIGS); do \
-	  name=$$(basename $$config .toml); jobs=2; \
-	  [ $$config = $(CONFIG) ] && jobs=4; \
+	  name=$$(basename $$config .toml); jobs=1; \
+	  [ $$config = $(CONFIG) ] && jobs=8; \
 	  signoff run $$config -j $$jobs > build/signoff.$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \

@@ -31,7 +31,7 @@ Rtick tick 0 1k
 
 .control
 set num_threads=1
-tran 0.5n 1.68u 0 50p
+tran 0.5n 1.68u
 let mid = v(xdut.mid)
 let done = v(half)
 let emf = v(e1)

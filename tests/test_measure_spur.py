@@ -18,7 +18,7 @@ STOP = 2100 * NS
 CARRIER = 0.2
 
 
-def spur_run(upper_dbc=-60.0, lower_dbc=-66.0, step=4e-12):
+def spur_run(upper_dbc=-60.0, lower_dbc=-66.0, step=4e-12, floor=None):
     slow = np.linspace(0, RF_START, 6241)
     fast = RF_START + step * np.arange(1, int(round((STOP - RF_START) / step)) + 1)
     t = np.concatenate((slow, fast))
@@ -32,6 +32,9 @@ def spur_run(upper_dbc=-60.0, lower_dbc=-66.0, step=4e-12):
            + CARRIER * 10 ** (upper_dbc / 20) * np.cos(phase + offset + 0.4)
            + CARRIER * 10 ** (lower_dbc / 20) * np.cos(phase - offset - 1.1)
            + CARRIER * 1e-2 * np.cos(phase + 2 * offset))
+    if floor is not None:
+        floor_hz, floor_dbc = floor
+        out = out + CARRIER * 10 ** (floor_dbc / 20) * np.cos(phase + 2 * np.pi * floor_hz * t)
     columns["emf"] = np.where(burst, 0.02 * np.sin(phase), 0)
     columns["out"] = np.where(burst, out, 0)
     return columns
@@ -64,6 +67,21 @@ def test_known_run(run_file, capsys):
     # the 20 MHz pair and the carrier stay out of the bins between
     assert figures["floor_dbc"] < -100
     assert figures["max_step_ps"] == pytest.approx(4.0, abs=1e-3)
+
+
+# the worse sideband and the worst floor bin count, on whichever side of the carrier
+@pytest.mark.parametrize("upper, lower, floor", [
+    (-66.0, -60.0, (-5e6, -90.0)),
+    (-60.0, -66.0, (7.5e6, -90.0)),
+    (-63.0, -61.0, (-2.5e6, -85.0)),
+])
+def test_worst_side(tmp_path, capsys, upper, lower, floor):
+    path = tmp_path / "spur.txt"
+    write_table(path, "time", spur_run(upper_dbc=upper, lower_dbc=lower, floor=floor))
+    status, figures, error = measure(path, capsys)
+    assert status == 0, error
+    assert figures["spur_dbc"] == pytest.approx(max(upper, lower), abs=0.05)
+    assert figures["floor_dbc"] == pytest.approx(floor[1], abs=0.2)
 
 
 def test_window_of_broken_periods_fails(run_file, capsys):
