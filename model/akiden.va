@@ -12,12 +12,20 @@ module akiden(in, out, mid, vdd, vss);
     parameter real rout = 50 from (0:inf);
     parameter real freq = 2.44e9 from (0:inf);
 
-    // gain stage, in to gout
-    parameter real gain_db = 6;
-    parameter real gain_lift = 0 from (-1:inf);
-    parameter real gain_sat_v = 1 from (0:inf);
+    // gain stage, in to the short-circuit current at gout, and its own admittance there
+    parameter real gain_gm_ms = 60 from (0:inf);
+    parameter real gain_expand_per_v2 = 0;
+    parameter real gain_sat_ma = 20 from (0:inf);
     parameter real gain_smooth = 2 from (0:inf);
     parameter real gain_pm_deg = 0;
+    parameter real gain_g_ms = 15;
+    parameter real gain_b_ms = -25;
+
+    // output stage's input admittance at gout, small-signal and its move at full compression
+    parameter real in_g_ms = 6;
+    parameter real in_b_ms = 34;
+    parameter real in_dg_ms = 0;
+    parameter real in_db_ms = 0;
 
     // output stage, gout to out, at mid = vdd/2 and per volt of midpoint above it
     parameter real out_gain_db = 10;
@@ -34,8 +42,9 @@ module akiden(in, out, mid, vdd, vss);
     (* type="instance" *) parameter real code = 16 from [0:31];
     (* type="instance" *) parameter real half = 1 from [0:1];
 
-    real omega, x, xq, amp, in_gain, lifted, ratio, phase, y1, y1q, amp1, y;
-    real mid_v, offset, out_small, out_sat, squeeze;
+    real omega, x, xq, amp, linear, current, ratio, phase, y1, y1q, amp1, y;
+    real mid_v, offset, out_small, out_sat, lost, conductance, susceptance;
+    integer count;
 
     analog begin
         omega = 2 * `M_PI * freq;
@@ -54,15 +63,27 @@ module akiden(in, out, mid, vdd, vss);
         xq = ddt(x) / omega;
         amp = sqrt(x * x + xq * xq + 1e-12);
 
-        // gain stage: its load lifts and turns as the output stage compresses, then Rapp saturation
-        in_gain = pow(10, gain_db / 20);
-        squeeze = pow(1 + pow(out_small * in_gain * amp / out_sat, 2 * out_smooth),
-                      -(1 - out_slope) / (2 * out_smooth));
-        lifted = in_gain * (1 + gain_lift * (1 - squeeze));
-        ratio = lifted / pow(1 + pow(lifted * amp / gain_sat_v, 2 * gain_smooth),
-                             0.5 / gain_smooth);
-        amp1 = ratio * amp;
-        phase = `M_PI / 180 * gain_pm_deg * (1 - squeeze);
+        // Gain stage: a current with its own third-order expansion and Rapp saturation,
+        // into its own admittance plus the output stage's input admittance, which falls
+        // as that stage compresses. The amplitude at gout that meets both comes from a
+        // fixed-point iteration with a fixed count, so that it has derivatives throughout.
+        linear = 1e-3 * gain_gm_ms * amp * (1 + gain_expand_per_v2 * amp * amp);
+        current = linear / pow(1 + pow(abs(linear) / (1e-3 * gain_sat_ma), 2 * gain_smooth),
+                               0.5 / gain_smooth);
+        lost = 0;
+        for (count = 0; count < 40; count = count + 1) begin
+            conductance = 1e-3 * (gain_g_ms + in_g_ms + in_dg_ms * lost);
+            susceptance = 1e-3 * (gain_b_ms + in_b_ms + in_db_ms * lost);
+            amp1 = abs(current) / sqrt(conductance * conductance + susceptance * susceptance);
+            lost = 1 - pow(1 + pow(out_small * amp1 / out_sat, 2 * out_smooth),
+                           -(1 - out_slope) / (2 * out_smooth));
+        end
+        conductance = 1e-3 * (gain_g_ms + in_g_ms + in_dg_ms * lost);
+        susceptance = 1e-3 * (gain_b_ms + in_b_ms + in_db_ms * lost);
+        ratio = amp1 / amp;
+        phase = `M_PI / 180 * gain_pm_deg * pow(current / (1e-3 * gain_sat_ma), 2)
+                / (1 + pow(current / (1e-3 * gain_sat_ma), 2))
+                - atan2(susceptance, conductance);
         y1 = ratio * (x * cos(phase) - xq * sin(phase));
         y1q = ratio * (xq * cos(phase) + x * sin(phase));
 

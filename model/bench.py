@@ -11,19 +11,21 @@ import numpy as np
 
 from measure.wave import MeasureError, figure, read_table, run, supply
 from model import decks, fit
-from model.steps import p1db, p1db_point, step_tones
+from model.steps import compression, emf_of_dbm, p1db_point, step_tones
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "model" / "akiden.va"
 
-# drive of the block runs, in dB from the transistors' 1 dB point
-GAIN_STEPS_DB = np.arange(-18, 13, 3)
-OUTPUT_STEPS_DB = np.arange(-14, 8, 3)
+# drive of the block runs: available power at the gain stage's input, and small-signal
+# amplitude at gin for the output stage
+GAIN_STEPS_DBM = np.arange(-30, 5, 3)
+OUTPUT_STEPS_V = 0.04 * 1.4 ** np.arange(10)
 END_CODES = (1, 31)
-EXTRA_MODEL_STEPS = 10
+PAST_P1DB_DB = 3
 
 # fitted terms, printed in this order; gain_smooth is held, not fitted
-PRINTED = ["gain_db", "gain_lift", "gain_sat_v", "gain_pm_deg", "out_gain_db",
+PRINTED = ["gain_gm_ms", "gain_expand_per_v2", "gain_sat_ma", "gain_pm_deg", "gain_g_ms",
+           "gain_b_ms", "in_g_ms", "in_b_ms", "in_dg_ms", "in_db_ms", "out_gain_db",
            "out_gain_db_per_v", "out_sat_v", "out_sat_per_v", "out_smooth", "out_slope",
            "out_pm_deg", "mid0_v", "step_mv"]
 
@@ -55,11 +57,15 @@ def compile_model(folder):
     return osdi
 
 
-def trimmed_code(log, deck):
-    codes = re.findall(r"^code = (\d+)\s*$", log, re.MULTILINE)
-    if len(codes) != 1:
-        raise MeasureError(f"{deck} printed {len(codes)} trimmed codes, one was expected")
-    return int(codes[0])
+def admittance(log, label):
+    """Complex value of the one line 'label real imag' that a deck echoed."""
+    found = re.findall(rf"^{label}\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"the deck printed {len(found)} lines of {label}, one was expected")
+    try:
+        return complex(float(found[0][0]), float(found[0][1]))
+    except ValueError:
+        raise MeasureError(f"{label} is not a pair of numbers: {' '.join(found[0])}")
 
 
 def transistor_p1db(folder):
@@ -92,59 +98,113 @@ def output_codes(trim):
     return sorted(codes)
 
 
+class FitLog:
+    """Each deck that ran and the terms that it fed, on stdout and in fit_log.txt."""
+
+    def __init__(self, folder):
+        self.path = folder / "fit_log.txt"
+        self.path.write_text("")
+        print(f"decks and the terms they feed: {self.path}")
+
+    def deck(self, name, what, fed):
+        line = f"deck {name}.sp, {what}: {fed}\n"
+        with open(self.path, "a") as log:
+            log.write(line)
+        sys.stdout.write(line)
+        sys.stdout.flush()
+
+
+def model_levels(terms, offset, top_emf):
+    """The p1db bench's steps, carried on at its own ratio until the last lies a step more
+    than 3 dB past the model's input P1dB as the fitted terms give it."""
+    for extra in range(40):
+        levels = decks.p1db_levels(extra=extra)
+        if levels[-1] > top_emf * (1 + 1e-6):
+            break
+        amplitude = np.array(levels) / 2
+        gain = fit.chain_amplitude(amplitude, terms, offset) / amplitude
+        over = np.nonzero(fit.db(gain[0] / gain) >= 1)[0]
+        if len(over) and fit.db(levels[-1] / levels[over[0]]) >= PAST_P1DB_DB + 1:
+            return levels
+    raise MeasureError("the model does not reach 3 dB past its P1dB within the gain stage's "
+                       "block run")
+
+
 def main(argv=None):
     folder = Path(environment("SIGNOFF_DIR")).resolve()
     header = existing(environment("SIGNOFF_HEADER"))
     netlist = existing(environment("SIGNOFF_NETLIST"))
     vdd = supply(None)
+    log = FitLog(folder)
+
+    # midpoint against code, printed first so that a later failure still leaves the step
+    text = decks.run_ngspice(decks.mid_deck(header, netlist), "mid", folder)
+    sweep_codes, sweep_halves, sweep_mids = mid_sweep(text)
+    mid0, step, mid_error = fit.mid_line(sweep_codes, sweep_halves, sweep_mids)
+    figure("mid_step_mv", abs(1e3 * step))
+    sys.stdout.flush()
+    terms = {"mid0_v": mid0, "step_mv": 1e3 * step}
+    swept = {(int(each), int(half)): mid
+             for each, half, mid in zip(sweep_codes, sweep_halves, sweep_mids)}
+    code = fit.trim_code(lambda trial: swept[(trial, 0)], vdd)
+    model_code = fit.trim_code(lambda trial: fit.midpoint(terms, trial, 0), vdd)
+    log.deck("mid", "akiden_output with akiden_mirror, akiden_dac, bond wires and tanks, "
+             "operating point at every code with the half-unit off and on",
+             "mid0_v, step_mv, half_step_mv, the trimmed code")
     osdi = compile_model(folder)
 
-    # transistors' P1dB, as the p1db bench runs it
-    decks.run_ngspice(decks.p1db_deck(header, netlist), "p1db", folder)
-    op1db_transistor = transistor_p1db(folder)
-    reference = step_tones(read_table(folder / "gout.txt", "time"), ["gout", "out"])
-    lower, fraction, input_1db, _ = p1db_point(reference["emf"], reference["out"])
-    gout_db = 20 * np.log10(np.abs(reference["gout"][lower:lower + 2]))
-    gout_1db = 10 ** ((gout_db[0] + fraction * (gout_db[1] - gout_db[0])) / 20)
-
-    # gain stage into the trimmed output stage
-    log = decks.run_ngspice(decks.gain_deck(header, netlist, input_1db + GAIN_STEPS_DB),
-                            "gain", folder)
-    code = trimmed_code(log, "gain deck")
-    gain_run = step_tones(read_table(folder / "gain.txt", "time"), ["gout"])
-
-    # output stage alone: midpoint at every code, drive at a few
+    # output stage alone, driven through 85 ohm
     codes = output_codes(code)
-    levels = gout_1db * 10 ** (OUTPUT_STEPS_DB / 20)
-    log = decks.run_ngspice(decks.output_deck(header, netlist, levels, codes), "output", folder)
-    sweep_codes, sweep_halves, sweep_mids = mid_sweep(log)
-
-    # midpoint line
-    mid0, step, mid_error = fit.mid_line(sweep_codes, sweep_halves, sweep_mids)
-    terms = {"mid0_v": mid0, "step_mv": 1e3 * step}
-    model_code = fit.trim_code(lambda trial: fit.midpoint(terms, trial, 0), vdd)
-
-    # output stage
-    runs, phase_run = [], None
+    text = decks.run_ngspice(decks.output_deck(header, netlist, OUTPUT_STEPS_V, codes, code),
+                             "output", folder)
+    standin = admittance(text, "input_admittance")
+    runs, trimmed_run = [], None
     for each in codes:
-        tones = step_tones(read_table(folder / f"output_{each}.txt", "time"), ["vin", "out"])
+        tones = step_tones(read_table(folder / f"output_{each}.txt", "time"),
+                           ["vin", "iin", "out"])
         runs.append((fit.midpoint(terms, each, 1), np.abs(tones["vin"]), np.abs(tones["out"])))
         if each == code:
-            phase_run = tones
+            trimmed_run = tones
     output_terms, output_error = fit.fit_output(runs, vdd)
     terms.update(output_terms)
     offset = fit.midpoint(terms, code, 1) - vdd / 2
     _, saturation = fit.output_terms_at(terms, offset)
-    shape = fit.saturation_shape(np.abs(phase_run["out"]), saturation)
-    angles = np.degrees(np.angle(phase_run["out"] / phase_run["vin"]))
+    shape = fit.saturation_shape(np.abs(trimmed_run["out"]), saturation)
+    angles = np.degrees(np.angle(trimmed_run["out"] / trimmed_run["vin"]))
     terms["out_pm_deg"], _ = fit.fit_phase(shape, angles)
+    input_terms, input_error = fit.fit_input_admittance(
+        np.abs(trimmed_run["vin"]), trimmed_run["iin"] / trimmed_run["vin"], terms, offset)
+    terms.update(input_terms)
+    log.deck("output", "akiden_output with akiden_mirror, akiden_dac, bond wires and tanks, "
+             f"driven through {decks.SOURCE_OHM} ohm and L1 in steps at codes "
+             f"{', '.join(map(str, codes))}",
+             "out_gain_db, out_gain_db_per_v, out_sat_v, out_sat_per_v, out_smooth, out_slope, "
+             f"out_pm_deg; at code {code}, in_g_ms, in_b_ms, in_dg_ms, in_db_ms and the gain "
+             "stage's stand-in load")
 
-    # gain stage
+    # gain stage alone, into the output stage's small-signal input
+    text = decks.run_ngspice(decks.gain_deck(header, netlist, GAIN_STEPS_DBM, standin), "gain",
+                             folder)
+    total = admittance(text, "total_admittance")
+    own = admittance(text, "own_admittance")
+    blocked = 1 / (1 / standin + 1 / (2j * np.pi * decks.FREQ * decks.DC_BLOCK_F))
+    if abs(total - own - blocked) > 0.02 * abs(blocked):
+        raise MeasureError(f"the gain deck's admittance at gout moved by "
+                           f"{1e3 * (total - own):.3f} mS with the stand-in, which is "
+                           f"{1e3 * blocked:.3f} mS")
+    gain_run = step_tones(read_table(folder / "gain.txt", "time"), ["gout"])
     inputs = np.abs(gain_run["emf"]) / 2
-    gain_terms, gain_error = fit.fit_gain(inputs, np.abs(gain_run["gout"]), terms, offset)
+    currents = gain_run["gout"] * total
+    gain_terms, gain_error = fit.fit_gain(inputs, currents)
     terms.update(gain_terms)
-    angles = np.degrees(np.angle(gain_run["gout"] / gain_run["emf"]))
-    terms["gain_pm_deg"], _ = fit.fit_phase(fit.lift_shape(inputs, terms, offset), angles)
+    terms["gain_g_ms"], terms["gain_b_ms"] = 1e3 * own.real, 1e3 * own.imag
+    angles = np.degrees(np.angle(currents / gain_run["emf"]))
+    shape = fit.saturation_shape(np.abs(currents), 1e-3 * terms["gain_sat_ma"])
+    terms["gain_pm_deg"], _ = fit.fit_phase(shape, angles)
+    log.deck("gain", "akiden_gain with Lg from 50 ohm, its src bond wire, L1, akiden_mirror's "
+             "copy for its bias and the output stage's small-signal input as its load, AC and "
+             f"stepped from {GAIN_STEPS_DBM[0]} to {GAIN_STEPS_DBM[-1]} dBm",
+             "gain_gm_ms, gain_expand_per_v2, gain_sat_ma, gain_pm_deg, gain_g_ms, gain_b_ms")
 
     card = fit.model_card(terms)
     (folder / "akiden_terms.sp").write_text(
@@ -152,19 +212,34 @@ def main(argv=None):
         f"vdd {vdd:g} V, model code {model_code}\n" + card)
 
     # model's P1dB at its own trimmed code
-    levels = decks.p1db_levels(extra=EXTRA_MODEL_STEPS)
+    model_offset = fit.midpoint(terms, model_code, 1) - vdd / 2
+    levels = model_levels(terms, model_offset, emf_of_dbm(GAIN_STEPS_DBM[-1]))
     decks.run_ngspice(decks.model_deck(osdi, card, vdd, levels, model_code), "model", folder)
     model_run = step_tones(read_table(folder / "model_p1db.txt", "time"), ["out"])
-    op1db_model = p1db(model_run["emf"], model_run["out"])
+    _, _, model_input_1db, op1db_model = p1db_point(model_run["emf"], model_run["out"])
+    available, _, drop = compression(model_run["emf"], model_run["out"])
+    past = available[-1] - model_input_1db
+    if past < PAST_P1DB_DB:
+        raise MeasureError(f"the model's last step lies {past:.2f} dB past its input P1dB")
+    log.deck("model", f"the model between 50 ohm source and load at code {model_code}, "
+             f"stepped to {available[-1]:.1f} dBm", "op1db_model_dbm")
+
+    # transistors' P1dB, the figure compared and no term
+    decks.run_ngspice(decks.p1db_deck(header, netlist), "p1db", folder)
+    op1db_transistor = transistor_p1db(folder)
+    log.deck("p1db", "benches/p1db.sp on akiden_top", "no term, op1db_transistor_dbm only")
 
     results = {name: terms[name] for name in PRINTED}
     results.update({
         "half_step_mv": 1e3 * fit.half_step(sweep_codes, sweep_halves, sweep_mids),
         "mid_fit_error_mv": 1e3 * mid_error,
-        "gain_fit_error_db": gain_error,
         "out_fit_error_db": output_error,
+        "input_fit_error_ms": input_error,
+        "gain_fit_error_db": gain_error,
         "trim_code": code,
         "model_code": model_code,
+        "model_ip1db_dbm": model_input_1db,
+        "model_last_compression_db": drop[-1],
         "op1db_transistor_dbm": op1db_transistor,
         "op1db_model_dbm": op1db_model,
         "p1db_error_db": abs(op1db_model - op1db_transistor),

@@ -1,5 +1,6 @@
 """ngspice decks of the model bench, and the runner that checks them."""
 
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -19,8 +20,10 @@ set ngbehavior=hsa
 """
 
 # Output stage with its bias, package and tanks; L1 stays as the gain stage's end of the drive.
+# Vsense carries the current into akiden_output's input alone, without L1's.
 OUTPUT_BLOCK = """.subckt model_output_block vdd vss gin rf_out iref b0 b1 b2 b3 b4 half
-Xoutput vdd_pa vssc vss_pa gin vb1 vg2 d1 d2 mid rf_out akiden_output
+Vsense gin gate 0
+Xoutput vdd_pa vssc vss_pa gate vb1 vg2 d1 d2 mid rf_out akiden_output
 Xmirror vddc vssc iref vb1 vbgain akiden_mirror
 Xdac vddc vssc b0 b1 b2 b3 b4 half vg2 akiden_dac
 XWvdd vdd vddc akiden_bondwire n=1
@@ -32,6 +35,23 @@ XL2 d1 mid vss_pa akiden_ind_onchip l=2.8n
 XL3 vdd_pa d2 vss_pa akiden_ind_onchip l=2.8n
 .ends model_output_block
 """
+
+# Gain stage with its input match, degeneration wire, L1 and bias, on its own package wires.
+# The mirror's copy for M1 goes into a diode finger like the one in M1's array.
+GAIN_BLOCK = """.subckt model_gain_block vdd vss rf_in gout iref
+Xgain vddc vssc in src gout bias akiden_gain
+Xmirror vddc vssc iref vb1 bias akiden_mirror
+XMd1 vb1 vb1 vssc vssc sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
+XWvdd vdd vddc akiden_bondwire n=1
+XWvss vssc vss akiden_bondwire n=2
+XWsrc src vss akiden_bondwire n=1
+XL1 vddc gout vssc akiden_ind_onchip l=1.8n
+XLg rf_in in akiden_ind_board l=4.3n
+.ends model_gain_block
+"""
+
+DC_BLOCK_F = 1e-9
 
 WRITE = "set wr_singlescale\nset wr_vecnames\n"
 
@@ -45,93 +65,33 @@ def transient(steps):
 
 
 def p1db_deck(header, netlist):
-    """benches/p1db.sp as it stands, with gout saved beside its own table."""
+    """benches/p1db.sp as it stands, behind the kit and the cells."""
     lines = (ROOT / "benches" / "p1db.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
-    stimulus = [i for i, line in enumerate(lines) if "p1db_stimulus.inc" in line]
-    run = [i for i, line in enumerate(lines) if "p1db_run.inc" in line]
-    if len(stimulus) != 1 or len(run) != 1:
-        raise MeasureError("benches/p1db.sp no longer includes p1db_stimulus.inc and "
-                           "p1db_run.inc once each")
-    lines.insert(run[0] + 1, "let gout = v(xdut.gout)\nwrdata gout.txt emf gout out")
-    lines.insert(stimulus[0] + 1, ".save v(xdut.gout)")
+    if not any("p1db_run.inc" in line for line in lines):
+        raise MeasureError("benches/p1db.sp no longer includes p1db_run.inc")
     lines.insert(1, kit(header, netlist).rstrip())
     return "\n".join(lines) + "\n"
 
 
-def gain_deck(header, netlist, levels_dbm):
-    """Gain stage in akiden_top, loaded by the trimmed output stage, driven in steps."""
-    return f"""Akiden model fit, gain stage into the output stage at 2.44 GHz
-{kit(header, netlist)}.include {ROOT}/spice/akiden_top.spice
-.include {INCLUDE}/sources.inc
-
-Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half akiden_top
-
-* comparator clock stopped
-Vclk clk 0 0
-
-* 50 ohm source and load
-Vamp amp 0 {stepped_pwl([emf_of_dbm(level) for level in levels_dbm])}
-Bemf e1 0 V = v(amp)*sin(6.283185307*{FREQ:g}*time)
-Rs e1 rf_in 50
-Rl rf_out 0 50
-
-.save v(e1) v(rf_out) v(xdut.gout) v(xdut.mid)
-
-.control
-set num_threads=1
-.include {INCLUDE}/trim.inc
-{transient(len(levels_dbm))}let emf = v(e1)
-let gout = v(xdut.gout)
-let out = v(rf_out)
-{WRITE}wrdata gain.txt emf gout out
-.endc
-.end
-"""
-
-
-def output_deck(header, netlist, levels_v, codes):
-    """Output stage alone: trim, midpoint at every code, then stepped drive at each code.
-
-    levels_v are the small-signal peak amplitudes wanted at gin. The source sits
-    behind the gain stage's load resistance and L1, and its scale comes from an
-    AC run at the trimmed code.
-    """
-    runs = []
-    for code in codes:
-        runs.append(f"""
-* drive at code {code}
-let setcode = {code}
-.include {INCLUDE}/set_code.inc
-alter vhalf dc = $&vsup
-alter vscale dc = $scale
-{transient(len(levels_v))}let emf = v(e1) - v(vdd)
-let vin = v(gin)
-let out = v(rf_out)
-{WRITE}wrdata output_{code}.txt emf vin out
-destroy all
-""")
-    return f"""Akiden model fit, output stage alone at 2.44 GHz
+def output_head(header, netlist, title):
+    return f"""{title}
 {kit(header, netlist)}.include {ROOT}/spice/akiden_inductors.spice
 .include {INCLUDE}/sources.inc
 
 {OUTPUT_BLOCK}
 Xdut vdd 0 gin rf_out iref b0 b1 b2 b3 b4 half model_output_block
+"""
 
-* drive behind the gain stage's load resistance, and 50 ohm load
-Vamp amp 0 {stepped_pwl(levels_v)}
-Vscale scale 0 1
-Bemf e1 vdd V = v(scale)*v(amp)*sin(6.283185307*{FREQ:g}*time)
-Vtest e2 e1 dc 0 ac 1
-Rsrc e2 gin {SOURCE_OHM}
+
+def mid_deck(header, netlist):
+    """Output stage alone, midpoint at every code with the half-unit off and on."""
+    return output_head(header, netlist, "Akiden model fit, midpoint against code") + f"""
+* 85 ohm from the gain stage's side, and 50 ohm load
+Rsrc gin vdd {SOURCE_OHM}
 Rl rf_out 0 50
-
-.save v(e1) v(vdd) v(gin) v(rf_out) v(xdut.mid)
 
 .control
 set num_threads=1
-.include {INCLUDE}/trim.inc
-
-* midpoint against code, half-unit off and on
 setplot const
 let sweep = 0
 repeat 32
@@ -152,17 +112,121 @@ repeat 32
   destroy all
   let sweep = sweep + 1
 end
+.endc
+.end
+"""
 
-* drive scale from the small-signal transfer to gin at the trimmed code
-let setcode = code
+
+def output_deck(header, netlist, levels_v, codes, trimmed):
+    """Output stage alone, driven in steps at each code, with the current into its input.
+
+    levels_v are the small-signal peak amplitudes wanted at gin. The source sits
+    behind the gain stage's load resistance and L1, and its scale comes from an
+    AC run at the trimmed code, which also gives the input admittance.
+    """
+    runs = []
+    for code in codes:
+        runs.append(f"""
+* drive at code {code}
+let setcode = {code}
+.include {INCLUDE}/set_code.inc
+alter vhalf dc = $&vsup
+{transient(len(levels_v))}let emf = v(e1) - v(vdd)
+let vin = v(gin)
+let iin = v.xdut.vsense#branch
+let out = v(rf_out)
+{WRITE}wrdata output_{code}.txt emf vin iin out
+destroy all
+""")
+    return output_head(header, netlist, "Akiden model fit, output stage alone at 2.44 GHz") + f"""
+* drive behind the gain stage's load resistance, and 50 ohm load
+Vamp amp 0 {stepped_pwl(levels_v)}
+Vscale scale 0 1
+Bemf e1 vdd V = v(scale)*v(amp)*sin(6.283185307*{FREQ:g}*time)
+Vtest e2 e1 dc 0 ac 1
+Rsrc e2 gin {SOURCE_OHM}
+Rl rf_out 0 50
+
+.save v(e1) v(vdd) v(gin) v(rf_out) v.xdut.vsense#branch
+
+.control
+set num_threads=1
+
+* small-signal input admittance and drive scale at the trimmed code
+let setcode = {trimmed}
 .include {INCLUDE}/set_code.inc
 alter vhalf dc = $&vsup
 ac lin 1 {FREQ:g} {FREQ:g}
+let admittance = v.xdut.vsense#branch/v(gin)
+let conductance = real(admittance)
+let susceptance = imag(admittance)
+echo "input_admittance $&conductance $&susceptance"
 let transfer = 1/mag(v(gin))
 set scale = $&transfer
 setplot const
 destroy all
+alter vscale dc = $scale
 {"".join(runs)}.endc
+.end
+"""
+
+
+def gain_deck(header, netlist, levels_dbm, standin):
+    """Gain stage alone from a 50 ohm source, into a stand-in for the output stage's input.
+
+    standin is the output stage's small-signal input admittance (S), built as a resistor
+    and a capacitor behind a DC block. AC runs give the admittance at gout with the stand-in
+    in place and with it lifted, then the drive steps.
+    """
+    if not (standin.real > 0 and standin.imag > 0):
+        raise MeasureError(f"the output stage's input admittance {1e3 * standin:.3f} mS has no "
+                           "resistor and capacitor to stand for it")
+    capacitance = standin.imag / (2 * math.pi * FREQ)
+    return f"""Akiden model fit, gain stage alone at 2.44 GHz
+{kit(header, netlist)}.include {ROOT}/spice/akiden_inductors.spice
+.include {INCLUDE}/sources.inc
+
+{GAIN_BLOCK}
+Xdut vdd 0 rf_in gout iref model_gain_block
+
+* the output stage's input at small signal
+Cblock gout standin {DC_BLOCK_F:g}
+Rstandin standin 0 {1 / standin.real:.6g}
+Cstandin standin 0 {capacitance:.6g}
+
+* 50 ohm source, and a test current into gout
+Vamp amp 0 {stepped_pwl([emf_of_dbm(level) for level in levels_dbm])}
+Bemf e1 0 V = v(amp)*sin(6.283185307*{FREQ:g}*time)
+Rs e1 rf_in 50
+Itest 0 gout dc 0 ac 1
+
+.save v(e1) v(gout)
+
+.control
+set num_threads=1
+
+* admittance at gout with the stand-in in place and lifted
+ac lin 1 {FREQ:g} {FREQ:g}
+let admittance = 1/v(gout)
+let conductance = real(admittance)
+let susceptance = imag(admittance)
+echo "total_admittance $&conductance $&susceptance"
+destroy all
+alter rstandin = 1e12
+alter cstandin = 1e-21
+ac lin 1 {FREQ:g} {FREQ:g}
+let admittance = 1/v(gout)
+let conductance = real(admittance)
+let susceptance = imag(admittance)
+echo "own_admittance $&conductance $&susceptance"
+destroy all
+alter rstandin = {1 / standin.real:.6g}
+alter cstandin = {capacitance:.6g}
+
+{transient(len(levels_dbm))}let emf = v(e1)
+let gout = v(gout)
+{WRITE}wrdata gain.txt emf gout
+.endc
 .end
 """
 

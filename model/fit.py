@@ -103,47 +103,102 @@ def fit_output(runs, vdd):
     return terms, float(np.max(np.abs(residual(result.x))))
 
 
+# output stage's input
+
+def input_admittance(amplitude, terms, offset):
+    """Output stage's admittance at gin (S, complex) for a peak amplitude there.
+
+    The Miller part of the output gates' capacitance, and the loss that it couples in, fall
+    with the output stage's fundamental gain to its drains, so the admittance moves from its
+    small-signal value by in_dg and in_db in step with that stage's compression.
+    """
+    lost = 1 - output_compression(np.asarray(amplitude), terms, offset)
+    small = terms["in_g_ms"] + 1j * terms["in_b_ms"]
+    moved = terms["in_dg_ms"] + 1j * terms["in_db_ms"]
+    return 1e-3 * (small + moved * lost)
+
+
+def fit_input_admittance(amplitudes, admittances, output_terms, offset):
+    """in_g_ms, in_b_ms, in_dg_ms and in_db_ms from the admittance (S) at each step."""
+    amplitudes, admittances = np.asarray(amplitudes), np.asarray(admittances)
+    if len(amplitudes) < 4:
+        raise MeasureError("the input admittance fit needs four steps at least")
+    lost = 1 - output_compression(amplitudes, output_terms, offset)
+    if np.max(lost) < 0.2:
+        raise MeasureError(f"the output stage compresses by {-db(1 - np.max(lost)):.2f} dB at "
+                           "most, too little to fit how its input admittance moves")
+    basis = np.column_stack((np.ones_like(lost), lost))
+    solution, *_ = np.linalg.lstsq(basis, 1e3 * admittances, rcond=None)
+    small, moved = solution
+    terms = {"in_g_ms": small.real, "in_b_ms": small.imag,
+             "in_dg_ms": moved.real, "in_db_ms": moved.imag}
+    error = np.abs(1e3 * admittances - basis @ solution)
+    return terms, float(np.max(error))
+
+
 # gain stage
 
-def gain_amplitude(amplitude, terms, offset):
-    """Gain stage's output (peak V at gout) for a peak input amplitude at the matched input.
+def gain_current(amplitude, terms):
+    """Gain stage's short-circuit current at gout (peak A) for a peak amplitude at in.
 
-    The stage's load lightens as the output stage compresses, because the Miller part
-    of the output gates' capacitance falls with that stage's gain, so the gain rises by
-    up to gain_lift before the stage's own Rapp saturation.
+    A third-order term lets the current expand (M3 goes class AB before it saturates), and
+    a Rapp saturation at gain_sat_ma limits it.
     """
-    small = 10 ** (terms["gain_db"] / 20)
-    squeeze = output_compression(small * amplitude, terms, offset)
-    lifted = small * (1 + terms["gain_lift"] * (1 - squeeze))
+    amplitude = np.asarray(amplitude)
+    linear = 1e-3 * terms["gain_gm_ms"] * amplitude * (1 + terms["gain_expand_per_v2"]
+                                                       * amplitude ** 2)
     smooth = terms["gain_smooth"]
-    knee = (lifted * amplitude / terms["gain_sat_v"]) ** (2 * smooth)
-    return lifted * amplitude / (1 + knee) ** (1 / (2 * smooth))
+    knee = (np.abs(linear) / (1e-3 * terms["gain_sat_ma"])) ** (2 * smooth)
+    return linear / (1 + knee) ** (1 / (2 * smooth))
 
 
-def fit_gain(inputs, outputs, output_terms, offset, smooth=2.0):
-    """Gain stage's terms from its stepped run, with the output stage's terms already fitted.
+def own_admittance(terms):
+    return 1e-3 * (terms["gain_g_ms"] + 1j * terms["gain_b_ms"])
 
-    The stage's own saturation lies at or past the top of the run, so its smoothness
-    is held at a plain Rapp's rather than fitted.
+
+GOUT_ITERATIONS = 40
+
+
+def gout_amplitude(amplitude, terms, offset):
+    """Peak amplitude at gout, where the gain stage's current meets the admittance of its
+    own load and of the output stage's input at that same amplitude.
+
+    Solved by fixed-point iteration from the small-signal amplitude, with the Verilog-A
+    model's count. It converges while the admittance falls more slowly than the amplitude
+    rises, which holds far past P1dB.
     """
-    inputs, outputs = np.asarray(inputs), np.asarray(outputs)
+    current = np.abs(gain_current(amplitude, terms))
+    level = np.zeros_like(current)
+    for _ in range(GOUT_ITERATIONS):
+        level = current / np.abs(own_admittance(terms) + input_admittance(level, terms, offset))
+    return level
+
+
+def fit_gain(inputs, currents, smooth=2.0):
+    """Gain stage's current terms from its stepped block run.
+
+    inputs are peak amplitudes at the matched input and currents the short-circuit current
+    at gout (peak A) at each step. The stage saturates at or past the top of the run, so its
+    smoothness is held at a plain Rapp's rather than fitted.
+    """
+    inputs, currents = np.asarray(inputs), np.abs(np.asarray(currents))
     if len(inputs) < 5:
         raise MeasureError("the gain stage fit needs five steps at least")
-    names = ["gain_db", "gain_lift", "gain_sat_v"]
-    peak = float(np.max(outputs))
+    names = ["gain_gm_ms", "gain_expand_per_v2", "gain_sat_ma"]
+    peak = 1e3 * float(np.max(currents))
 
     def unpack(vector):
-        return dict(output_terms, gain_smooth=smooth, **dict(zip(names, vector)))
+        return dict(zip(names, vector), gain_smooth=smooth)
 
     def residual(vector):
-        return db(gain_amplitude(inputs, unpack(vector), offset) / outputs)
+        return db(gain_current(inputs, unpack(vector)) / currents)
 
-    result = least_squares(residual, [float(db(outputs[0] / inputs[0])), 0.5, 2 * peak],
-                           bounds=([-40, -0.9, peak], [60, 10, 50 * peak]))
+    start = 1e3 * float(currents[0] / inputs[0])
+    result = least_squares(residual, [start, 0.0, 2 * peak],
+                           bounds=([0.1, -50, peak], [1e4, 50, 50 * peak]))
     if not result.success:
         raise MeasureError(f"gain stage fit failed: {result.message}")
-    terms = {name: unpack(result.x)[name] for name in names + ["gain_smooth"]}
-    return terms, float(np.max(np.abs(residual(result.x))))
+    return unpack(result.x), float(np.max(np.abs(residual(result.x))))
 
 
 # AM-PM
@@ -152,12 +207,6 @@ def saturation_shape(amplitude, saturation):
     """Output stage's AM-PM shape, (a/sat)^2 / (1 + (a/sat)^2) of its output amplitude."""
     ratio = (np.asarray(amplitude) / saturation) ** 2
     return ratio / (1 + ratio)
-
-
-def lift_shape(amplitude, terms, offset):
-    """Gain stage's AM-PM shape, 1 - the output stage's compression at the small-signal drive."""
-    small = 10 ** (terms["gain_db"] / 20)
-    return 1 - output_compression(small * np.asarray(amplitude), terms, offset)
 
 
 def fit_phase(shape, phases_deg):
@@ -181,7 +230,7 @@ def fit_phase(shape, phases_deg):
 
 def chain_amplitude(amplitude, terms, offset):
     """Model's output amplitude (peak V into 50 ohm) for a peak input amplitude at in."""
-    return output_amplitude(gain_amplitude(amplitude, terms, offset), terms, offset)
+    return output_amplitude(gout_amplitude(amplitude, terms, offset), terms, offset)
 
 
 def midpoint(terms, code, half):
@@ -190,7 +239,8 @@ def midpoint(terms, code, half):
 
 def model_card(terms, name="akiden_fit"):
     """SPICE .model line of the fitted terms."""
-    order = ["gain_db", "gain_lift", "gain_sat_v", "gain_smooth", "gain_pm_deg",
+    order = ["gain_gm_ms", "gain_expand_per_v2", "gain_sat_ma", "gain_smooth", "gain_pm_deg",
+             "gain_g_ms", "gain_b_ms", "in_g_ms", "in_b_ms", "in_dg_ms", "in_db_ms",
              "out_gain_db", "out_gain_db_per_v", "out_sat_v", "out_sat_per_v", "out_smooth",
              "out_slope", "out_pm_deg", "mid0_v", "step_mv"]
     missing = [key for key in order if key not in terms]

@@ -5,15 +5,16 @@ import pytest
 
 from measure.wave import MeasureError
 from model import fit
-from model.bench import mid_sweep, output_codes
+from model.bench import admittance, mid_sweep, model_levels, output_codes
 from model.records import read_terms
 
 CASES = Path(__file__).parent / "cases"
 
 TERMS = {
-    "gain_db": 6.2, "gain_lift": 1.3, "gain_sat_v": 1.7, "gain_smooth": 2.0,
-    "out_gain_db": 10.0, "out_gain_db_per_v": 2.5, "out_sat_v": 0.9, "out_sat_per_v": 0.15,
-    "out_smooth": 2.1, "out_slope": 0.18,
+    "gain_gm_ms": 62.7, "gain_expand_per_v2": 0.76, "gain_sat_ma": 35.6, "gain_smooth": 2.0,
+    "gain_g_ms": 15.5, "gain_b_ms": -25.2, "in_g_ms": 6.1, "in_b_ms": 33.8, "in_dg_ms": -5.4,
+    "in_db_ms": -13.6, "out_gain_db": 10.0, "out_gain_db_per_v": 2.5, "out_sat_v": 0.9,
+    "out_sat_per_v": 0.15, "out_smooth": 2.1, "out_slope": 0.18,
 }
 
 
@@ -108,24 +109,91 @@ def test_output_compression_limits():
     assert np.log2(high / low) == pytest.approx(TERMS["out_slope"], abs=0.01)
 
 
+# output stage's input
+
+def test_input_admittance_fit_recovers_terms():
+    amplitudes = 0.03 * 1.4 ** np.arange(12)
+    admittances = fit.input_admittance(amplitudes, TERMS, 0.01)
+    terms, error = fit.fit_input_admittance(amplitudes, admittances, TERMS, 0.01)
+    assert error < 1e-9
+    for name in ("in_g_ms", "in_b_ms", "in_dg_ms", "in_db_ms"):
+        assert terms[name] == pytest.approx(TERMS[name], rel=1e-6)
+
+
+def test_input_admittance_falls_with_compression():
+    small, large = fit.input_admittance(np.array([1e-4, 3.0]), TERMS, 0.0)
+    assert 1e3 * small == pytest.approx(complex(TERMS["in_g_ms"], TERMS["in_b_ms"]), rel=1e-6)
+    # a Miller capacitance that falls shows as less susceptance, not more
+    assert large.imag < small.imag - 5e-3
+
+
+def test_input_admittance_fit_needs_compression():
+    amplitudes = 0.003 * 1.4 ** np.arange(6)
+    with pytest.raises(MeasureError, match="too little"):
+        fit.fit_input_admittance(amplitudes, fit.input_admittance(amplitudes, TERMS, 0.0),
+                                 TERMS, 0.0)
+
+
 # gain stage
 
 def test_gain_fit_recovers_terms():
-    inputs = 0.02 * 10 ** (np.arange(0, 31, 3) / 20)
-    outputs = fit.gain_amplitude(inputs, TERMS, 0.01)
-    terms, error = fit.fit_gain(inputs, outputs, TERMS, 0.01)
+    inputs = 0.01 * 10 ** (np.arange(0, 34, 3) / 20)
+    terms, error = fit.fit_gain(inputs, fit.gain_current(inputs, TERMS))
     assert error < 1e-3
-    for name in ("gain_db", "gain_lift", "gain_sat_v"):
-        assert terms[name] == pytest.approx(TERMS[name], rel=1e-2)
+    for name in ("gain_gm_ms", "gain_expand_per_v2", "gain_sat_ma"):
+        assert terms[name] == pytest.approx(TERMS[name], rel=2e-2)
 
 
-def test_gain_lift_raises_gain():
-    small = 10 ** (TERMS["gain_db"] / 20)
-    plain = dict(TERMS, gain_lift=0.0, gain_sat_v=1e3)
-    lifted = dict(TERMS, gain_sat_v=1e3)
-    amplitude = 0.3
-    assert fit.gain_amplitude(amplitude, plain, 0.0) == pytest.approx(small * amplitude, rel=1e-4)
-    assert fit.gain_amplitude(amplitude, lifted, 0.0) > 1.5 * small * amplitude
+def test_gain_current_saturates():
+    # far past gain_sat_ma the current stays at it
+    assert fit.gain_current(50.0, TERMS) == pytest.approx(1e-3 * TERMS["gain_sat_ma"], rel=1e-3)
+    small = fit.gain_current(1e-4, TERMS)
+    assert small == pytest.approx(1e-3 * TERMS["gain_gm_ms"] * 1e-4, rel=1e-6)
+
+
+def test_gout_meets_its_load():
+    amplitudes = np.array([1e-3, 0.15, 0.25])
+    levels = fit.gout_amplitude(amplitudes, TERMS, 0.0)
+    load = fit.own_admittance(TERMS) + fit.input_admittance(levels, TERMS, 0.0)
+    assert levels * np.abs(load) == pytest.approx(np.abs(fit.gain_current(amplitudes, TERMS)),
+                                                  rel=1e-9)
+
+
+def test_load_lift_raises_gain():
+    # by hand at small signal: 62.7 mS over abs(21.6 + 8.6j) mS
+    small = fit.gout_amplitude(1e-4, TERMS, 0.0) / 1e-4
+    assert small == pytest.approx(62.7 / abs(complex(21.6, 8.6)), rel=1e-3)
+    held = dict(TERMS, in_dg_ms=0.0, in_db_ms=0.0, gain_expand_per_v2=0.0, gain_sat_ma=1e6)
+    lifted = dict(held, in_dg_ms=TERMS["in_dg_ms"], in_db_ms=TERMS["in_db_ms"])
+    assert fit.gout_amplitude(0.2, held, 0.0) / 0.2 == pytest.approx(small, rel=1e-3)
+    assert fit.gout_amplitude(0.2, lifted, 0.0) / 0.2 > 1.1 * small
+
+
+# deck output and the model's steps
+
+def test_admittance_line():
+    log = "input_admittance 6.31e-03 3.38e-02\nmid_sweep 0 0 1.05\n"
+    assert admittance(log, "input_admittance") == pytest.approx(complex(6.31e-3, 3.38e-2))
+    with pytest.raises(MeasureError, match="0 lines"):
+        admittance(log, "own_admittance")
+    with pytest.raises(MeasureError, match="2 lines"):
+        admittance(log + log, "input_admittance")
+    with pytest.raises(MeasureError, match="not a pair"):
+        admittance("own_admittance 1.0e-3 nan?\n", "own_admittance")
+
+
+def test_model_levels_run_past_p1db():
+    levels = model_levels(TERMS, 0.0, 1.0)
+    amplitude = np.array(levels) / 2
+    gain = fit.chain_amplitude(amplitude, TERMS, 0.0) / amplitude
+    first = np.nonzero(fit.db(gain[0] / gain) >= 1)[0][0]
+    assert fit.db(levels[-1] / levels[first]) >= 4 - 1e-9
+    # a gain stage that saturates late leaves the p1db bench's steps short
+    late = dict(TERMS, out_sat_v=4.0, out_sat_per_v=0.0)
+    longer = model_levels(late, 0.0, 10.0)
+    assert len(longer) > len(levels)
+    with pytest.raises(MeasureError, match="3 dB past"):
+        model_levels(late, 0.0, levels[-1])
 
 
 # AM-PM
@@ -161,8 +229,13 @@ def test_model_card_refuses_missing_or_nan():
     assert ".model akiden_fit akiden" in fit.model_card(terms)
     with pytest.raises(MeasureError, match="step_mv"):
         fit.model_card({key: value for key, value in terms.items() if key != "step_mv"})
-    with pytest.raises(MeasureError, match="gain_db"):
-        fit.model_card(dict(terms, gain_db=float("nan")))
+    with pytest.raises(MeasureError, match="in_db_ms"):
+        fit.model_card(dict(terms, in_db_ms=float("nan")))
+
+
+def test_read_terms_makes_a_card():
+    terms = read_terms(CASES / "model_terms.txt")
+    assert "+ in_db_ms=-13.5602" in fit.model_card(terms)
 
 
 def test_read_terms():

@@ -86,22 +86,24 @@ def test_step_tones_refuse_a_late_start(tmp_path):
 
 def test_p1db_levels_follow_the_include():
     levels = decks.p1db_levels()
-    assert len(levels) == 30
+    assert len(levels) == 34
     assert levels[0] == pytest.approx(0.01125)
-    assert levels[-1] == pytest.approx(0.317)
+    assert levels[-1] == pytest.approx(0.50238)
     extended = decks.p1db_levels(extra=3)
-    assert extended[:30] == levels
-    assert extended[30] / extended[29] == pytest.approx(10 ** (1 / 20), rel=1e-3)
+    assert extended[:34] == levels
+    assert extended[34] / extended[33] == pytest.approx(10 ** (1 / 20), rel=1e-3)
 
 
 def test_model_in_ngspice_follows_the_fit(tmp_path):
     """The compiled model and model/fit.py give the same tone at every step."""
     for tool in ("openvaf", "ngspice"):
         assert shutil.which(tool), f"{tool} is not on the PATH"
-    terms = {"gain_db": 6.2, "gain_lift": 1.3, "gain_sat_v": 1.7, "gain_smooth": 2.0,
-             "gain_pm_deg": -20.0, "out_gain_db": 10.0, "out_gain_db_per_v": 2.5,
-             "out_sat_v": 0.9, "out_sat_per_v": 0.15, "out_smooth": 2.1, "out_slope": 0.18,
-             "out_pm_deg": -5.0, "mid0_v": 1.05, "step_mv": -8.8}
+    terms = {"gain_gm_ms": 62.7, "gain_expand_per_v2": 0.76, "gain_sat_ma": 35.6,
+             "gain_smooth": 2.0, "gain_pm_deg": -8.0, "gain_g_ms": 15.5, "gain_b_ms": -25.2,
+             "in_g_ms": 6.1, "in_b_ms": 33.8, "in_dg_ms": -5.4, "in_db_ms": -13.6,
+             "out_gain_db": 10.0, "out_gain_db_per_v": 2.5, "out_sat_v": 0.9,
+             "out_sat_per_v": 0.15, "out_smooth": 2.1, "out_slope": 0.18, "out_pm_deg": -5.0,
+             "mid0_v": 1.05, "step_mv": -8.8}
     vdd, code = 1.8, 17
     osdi = tmp_path / "akiden.osdi"
     subprocess.run(["openvaf", str(decks.ROOT / "model" / "akiden.va"), "-o", str(osdi)],
