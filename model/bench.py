@@ -138,7 +138,7 @@ def main(argv=None):
     log = FitLog(folder)
 
     # midpoint against code, printed first so that a later failure still leaves the step
-    text = decks.run_ngspice(decks.mid_deck(header, netlist), "mid", folder)
+    text = decks.run_ngspice(decks.sweep_deck(header, netlist), "sweep", folder)
     sweep_codes, sweep_halves, sweep_mids = mid_sweep(text)
     mid0, step, mid_error = fit.mid_line(sweep_codes, sweep_halves, sweep_mids)
     figure("mid_step_mv", abs(1e3 * step))
@@ -148,7 +148,7 @@ def main(argv=None):
              for each, half, mid in zip(sweep_codes, sweep_halves, sweep_mids)}
     code = fit.trim_code(lambda trial: swept[(trial, 0)], vdd)
     model_code = fit.trim_code(lambda trial: fit.midpoint(terms, trial, 0), vdd)
-    log.deck("mid", "akiden_output with akiden_mirror, akiden_dac, bond wires and tanks, "
+    log.deck("sweep", "akiden_output with akiden_mirror, akiden_dac, bond wires and tanks, "
              "operating point at every code with the half-unit off and on",
              "mid0_v, step_mv, half_step_mv, the trimmed code")
     osdi = compile_model(folder)

@@ -83,7 +83,7 @@ Xdut vdd 0 gin rf_out iref b0 b1 b2 b3 b4 half model_output_block
 """
 
 
-def mid_deck(header, netlist):
+def sweep_deck(header, netlist):
     """Output stage alone, midpoint at every code with the half-unit off and on."""
     return output_head(header, netlist, "Akiden model fit, midpoint against code") + f"""
 * 85 ohm from the gain stage's side, and 50 ohm load

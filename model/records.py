@@ -154,7 +154,7 @@ def midpoint(folder, osdi, terms):
                            f"{2 * fit.CODES} values")
     model = {(int(code), int(half)): float(value) for code, half, value in found}
 
-    codes, halves, mids = mid_sweep((folder / "output.log").read_text())
+    codes, halves, mids = mid_sweep((folder / "sweep.log").read_text())
     rows = [(int(code), int(half), mid, model[(int(code), int(half))])
             for code, half, mid in zip(codes, halves, mids)]
     rows.sort()

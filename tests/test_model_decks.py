@@ -16,7 +16,7 @@ def test_p1db_deck_is_the_bench_as_it_stands():
 
 
 def test_block_decks_leave_out_the_top():
-    decks_text = [decks.mid_deck("h", "n"),
+    decks_text = [decks.sweep_deck("h", "n"),
                   decks.output_deck("h", "n", [0.1, 0.2], [1, 17, 31], 17),
                   decks.gain_deck("h", "n", [-30, -20], complex(6e-3, 34e-3))]
     for text in decks_text:
@@ -25,8 +25,8 @@ def test_block_decks_leave_out_the_top():
         assert "set num_threads=1" in text
 
 
-def test_mid_deck_sweeps_every_code():
-    text = decks.mid_deck("h", "n")
+def test_sweep_deck_covers_every_code():
+    text = decks.sweep_deck("h", "n")
     assert "repeat 32" in text
     assert text.count('echo "mid_sweep') == 2
     assert "tran" not in text
