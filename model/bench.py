@@ -214,6 +214,10 @@ def main(argv=None):
     # model's P1dB at its own trimmed code
     model_offset = fit.midpoint(terms, model_code, 1) - vdd / 2
     levels = model_levels(terms, model_offset, emf_of_dbm(GAIN_STEPS_DBM[-1]))
+    reach = float(fit.gout_amplitude(levels[-1] / 2, terms, model_offset))
+    if reach > np.max(np.abs(trimmed_run["vin"])):
+        raise MeasureError(f"the model's last step drives gout to {reach:.3f} V, past the "
+                           "output stage's block run")
     decks.run_ngspice(decks.model_deck(osdi, card, vdd, levels, model_code), "model", folder)
     model_run = step_tones(read_table(folder / "model_p1db.txt", "time"), ["out"])
     _, _, model_input_1db, op1db_model = p1db_point(model_run["emf"], model_run["out"])
