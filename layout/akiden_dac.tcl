@@ -1,4 +1,4 @@
-# akiden_dac: unit sinks in a common-centroid array with a dummy ring, switches, Rdac and Cbyp
+# akiden_dac: unit sinks and diodes in a common-centroid array, switches, Rref and Rdac in one row, Cbyp and Cbd
 
 if {[file exists akiden_dac.mag]} {file delete akiden_dac.mag}
 load akiden_dac
@@ -30,6 +30,18 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
+# Substrate tap strip with its metal1. Where strips cross, one of them
+# takes its contacts back by trim, clear of the other's.
+proc tap {x1 y1 x2 y2 {trim 0}} {
+    set dx [expr {$x2 - $x1 > $y2 - $y1 ? 0.15 + $trim : 0.1}]
+    set dy [expr {$x2 - $x1 > $y2 - $y1 ? 0.1 : 0.15 + $trim}]
+    rect psubdiff $x1 $y1 $x2 $y2
+    rect locali [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+    rect psubdiffcont [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 - $dx}] [expr {$y2 - $dy}]
+    rect viali [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 - $dx}] [expr {$y2 - $dy}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
 proc pin {name layer x y} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     label $name c $layer
@@ -48,16 +60,19 @@ proc device {name x y dx dy args} {
 set pitch_x 5.0
 set pitch_y 3.5
 
-# Grid of the inner 5 x 7 units, top row first, columns c = -2 .. 2. Every
-# bit is point-symmetric about the centre unit, so each centroid lands on it.
+# Grid of the inner 5 x 9 units, top row first, columns c = -2 .. 2. Every
+# bit, the half unit and the ten diodes (D) are point-symmetric about the
+# centre unit, so each centroid lands on it.
 set grid {
-    {d  4  4  4  4}
-    {3  4  3  4  3}
-    {4  2  1  2  4}
-    {3  hb 0  ha 3}
-    {4  2  1  2  4}
-    {3  4  3  4  3}
-    {4  4  4  4  d}
+    {d  4  4  4  3}
+    {4  3  4  3  4}
+    {3  4  D  2  4}
+    {1  D  D  D  2}
+    {hb D  0  D  ha}
+    {2  D  D  D  1}
+    {4  2  D  4  3}
+    {4  3  4  3  4}
+    {3  4  4  4  d}
 }
 
 # M2 track of each net over its column
@@ -75,13 +90,13 @@ foreach net $nets {
 set x_left -3.0
 set x_right [expr {6 * $pitch_x + 3.0}]
 
-for {set row 0} {$row < 9} {incr row} {
+for {set row 0} {$row < 11} {incr row} {
     for {set col 0} {$col < 7} {incr col} {
         set x [expr {$col * $pitch_x}]
         set y [expr {$row * $pitch_y}]
         set kind d
-        if {$row >= 1 && $row <= 7 && $col >= 1 && $col <= 5} {
-            set kind [lindex $grid [expr {7 - $row}] [expr {$col - 1}]]
+        if {$row >= 1 && $row <= 9 && $col >= 1 && $col <= 5} {
+            set kind [lindex $grid [expr {9 - $row}] [expr {$col - 1}]]
         }
         device u_${col}_${row} $x $y 2.29 1.285 \
             sky130::sky130_fd_pr__nfet_01v8 u_${col}_${row} w 2 l 4 nf 1 guard 0 botc 0
@@ -98,6 +113,13 @@ for {set row 0} {$row < 9} {incr row} {
         rect metal1 [expr {$gate_x - 0.16}] [expr {$y + 0.99}] [expr {$gate_x + 0.16}] [expr {$y + 1.31}]
         via1 $gate_x [expr {$y + 1.15}]
         lappend vias($col,vbdac) [expr {$y + 1.15}]
+
+        if {$kind eq "D"} {
+            # diode, drain up to the gate strip
+            rect metal1 [expr {$x + 1.5}] [expr {$y + 0.3}] [expr {$x + 2.26}] [expr {$y + 1.235}]
+            rect metal1 [expr {$x - 2.26}] [expr {$y - 1.5}] [expr {$x - 2.03}] [expr {$y - 1.155}]
+            continue
+        }
 
         set net [dict get $drain_net $kind]
         set drain_x [expr {$x + $track($net)}]
@@ -128,7 +150,7 @@ foreach key [array names vias] {
 }
 
 # Rails with substrate taps under every row and above the top one
-for {set row 0} {$row <= 9} {incr row} {
+for {set row 0} {$row <= 11} {incr row} {
     set y [expr {$row * $pitch_y}]
     rect psubdiff [expr {$x_left + 0.1}] [expr {$y - 1.82}] [expr {$x_right - 0.1}] [expr {$y - 1.45}]
     rect locali [expr {$x_left + 0.18}] [expr {$y - 1.76}] [expr {$x_right - 0.18}] [expr {$y - 1.51}]
@@ -136,7 +158,7 @@ for {set row 0} {$row <= 9} {incr row} {
     rect viali [expr {$x_left + 0.3}] [expr {$y - 1.72}] [expr {$x_right - 0.3}] [expr {$y - 1.55}]
     rect metal1 $x_left [expr {$y - 1.82}] $x_right [expr {$y - 1.45}]
 }
-set rail_top [expr {9 * $pitch_y - 1.45}]
+set rail_top [expr {11 * $pitch_y - 1.45}]
 rect metal1 $x_left -1.82 [expr {$x_left + 0.4}] $rail_top
 rect metal1 [expr {$x_right - 0.4}] -1.82 $x_right $rail_top
 
@@ -180,33 +202,95 @@ foreach net {n0 n1 n2 n3 n4 n_half} gate {b0 b1 b2 b3 b4 half} x $switch_x {
 }
 
 # Buses
+
+# vbdac rises beside the array to Rref's foot and Cbd
+set riser_x 35.0
+lappend bus_x(vbdac) $riser_x
 foreach net $nets {
     set y $bus_y($net)
     set x1 [tcl::mathfunc::min {*}$bus_x($net)]
     set x2 [tcl::mathfunc::max {*}$bus_x($net)]
-    if {$net eq "vbdac"} {set x1 $x_left}
     rect metal1 [expr {$x1 - 0.16}] [expr {$y - 0.16}] [expr {$x2 + 0.16}] [expr {$y + 0.16}]
 }
-pin vbdac metal1 [expr {$x_left + 0.2}] $bus_y(vbdac)
+via1 $riser_x $bus_y(vbdac)
 
-# Load resistor
+# Resistor row
 
-set res_x 35.2
-set res_y [expr {$vss_y + 14.995}]
-device r_dac $res_x $res_y 1.27 14.995 \
-    sky130::sky130_fd_pr__res_high_po_1p41 r_dac l 24.7
-rect viali [expr {$res_x - 0.9}] [expr {$res_y - 15.08}] [expr {$res_x + 0.9}] [expr {$res_y - 14.91}]
-rect metal1 [expr {$res_x - 0.6}] [expr {$res_y + 12.4}] [expr {$res_x + 0.6}] [expr {$res_y + 14.3}]
-pin vdd metal1 $res_x [expr {$res_y + 13.35}]
+# Fifteen segments at the generator's own pitch, top first: a dummy, Rref's
+# last six, Rdac at the centre, Rref's first six, a dummy. All are centred on
+# one line, so Rdac's extra 1.5 um splits over its two heads.
+set seg_pitch 1.89
+set row_x 38.0
+set row_y 13.48
+for {set i 0} {$i < 15} {incr i} {
+    set seg_x($i) [expr {$row_x + $i * $seg_pitch}]
+    set length [expr {$i == 7 ? 24.7 : 23.2}]
+    device r_$i $seg_x($i) $row_y 0.705 [expr {$length / 2 + 2.08}] \
+        sky130::sky130_fd_pr__res_high_po_1p41 r_$i l $length guard 0
+}
 
-# bottom terminal down to the vg2 line
-via1 $res_x [expr {$res_y - 13.35}]
-via2 $res_x [expr {$res_y - 13.35}]
-rect metal3 [expr {$res_x - 0.3}] $vg2_y1 [expr {$res_x + 0.3}] [expr {$res_y - 13.18}]
+# Rref runs from vdd beside Rdac out through the right six, crosses over to
+# the left six and ends at the left end on vbdac.
+set head_y [expr {$row_y + 12.9}]
+set foot_y [expr {$row_y - 12.9}]
+foreach pair {{7 8} {9 10} {11 12} {4 5} {2 3}} {
+    lassign $pair a b
+    rect metal1 $seg_x($a) [expr {$head_y - 0.5}] $seg_x($b) [expr {$head_y + 0.5}]
+}
+foreach pair {{8 9} {10 11} {12 13} {5 6} {3 4} {1 2}} {
+    lassign $pair a b
+    rect metal1 $seg_x($a) [expr {$foot_y - 0.5}] $seg_x($b) [expr {$foot_y + 0.5}]
+}
+via1 $seg_x(13) $head_y
+via1 $seg_x(6) $head_y
+rect metal2 $seg_x(6) [expr {$head_y - 0.16}] $seg_x(13) [expr {$head_y + 0.16}]
+via1 $seg_x(1) $head_y
+rect metal2 [expr {$riser_x - 0.16}] [expr {$head_y - 0.16}] $seg_x(1) [expr {$head_y + 0.16}]
+pin vdd metal1 [expr {($seg_x(7) + $seg_x(8)) / 2}] $head_y
+
+# tap ring, its foot joined to the array's bottom rail
+set ring_x1 [expr {$seg_x(0) - 1.575}]
+set ring_x2 [expr {$seg_x(14) + 1.575}]
+set ring_y1 [expr {$row_y - 15.3}]
+set ring_y2 [expr {$row_y + 15.3}]
+tap [expr {$x_right - 0.5}] $ring_y1 $ring_x2 [expr {$ring_y1 + 0.37}]
+tap $ring_x1 [expr {$ring_y2 - 0.37}] $ring_x2 $ring_y2
+tap $ring_x1 $ring_y1 [expr {$ring_x1 + 0.37}] $ring_y2 0.37
+tap [expr {$ring_x2 - 0.37}] $ring_y1 $ring_x2 $ring_y2 0.37
+
+# dummies to the ring
+foreach i {0 14} {
+    rect metal1 [expr {$seg_x($i) - 0.3}] $head_y [expr {$seg_x($i) + 0.3}] [expr {$ring_y2 - 0.2}]
+    rect metal1 [expr {$seg_x($i) - 0.3}] [expr {$ring_y1 + 0.2}] [expr {$seg_x($i) + 0.3}] $foot_y
+}
+
+# Rdac's lower head down to the vg2 line
+set vg2_head [expr {$row_y - 13.35}]
+via1 $seg_x(7) $vg2_head
+via2 $seg_x(7) $vg2_head
+rect metal3 [expr {$seg_x(7) - 0.3}] $vg2_y1 [expr {$seg_x(7) + 0.3}] [expr {$vg2_head + 0.17}]
+
+# vbdac's capacitor above the row
+
+set cbd_x 42.5
+set cbd_y [expr {$ring_y2 + 6.4}]
+device c_bd $cbd_x $cbd_y 5.93 5.2 \
+    sky130::sky130_fd_pr__cap_mim_m3_1 c_bd w 10 l 10
+
+# top plate from the riser, bottom plate to the ring
+rect metal2 [expr {$riser_x - 0.16}] $bus_y(vbdac) [expr {$riser_x + 0.16}] [expr {$cbd_y + 0.2}]
+via2 $riser_x $cbd_y
+via3 $riser_x $cbd_y
+rect metal3 [expr {$riser_x - 0.3}] [expr {$cbd_y - 0.3}] [expr {$riser_x + 0.3}] [expr {$cbd_y + 0.3}]
+rect metal4 [expr {$riser_x - 0.2}] [expr {$cbd_y - 0.3}] [expr {$cbd_x - 5.0}] [expr {$cbd_y + 0.3}]
+set ring_mid [expr {$ring_y2 - 0.185}]
+rect metal3 $cbd_x [expr {$ring_mid - 0.2}] [expr {$cbd_x + 1.0}] [expr {$cbd_y - 5.0}]
+via1 [expr {$cbd_x + 0.5}] $ring_mid
+via2 [expr {$cbd_x + 0.5}] $ring_mid
 
 # Bypass capacitor
 
-set cap_x 49.6
+set cap_x 80.0
 set cap_y [expr {-8.5 + 11.2}]
 device c_byp $cap_x $cap_y 11.93 11.2 \
     sky130::sky130_fd_pr__cap_mim_m3_1 c_byp w 22 l 22
