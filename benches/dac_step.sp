@@ -1,6 +1,6 @@
 akiden_dac step error over the 32 codes, half-unit off
 
-Xdut vdd 0 vbdac b0 b1 b2 b3 b4 half vg2 akiden_dac
+Xdut vdd 0 b0 b1 b2 b3 b4 half vg2 akiden_dac
 
 Vdd vdd 0 {vdd}
 Vb0 b0 0 0
@@ -10,19 +10,6 @@ Vb3 b3 0 0
 Vb4 b4 0 0
 Vhalf half 0 0
 .csparam vsup={vdd}
-
-* vbdac from ten unit diodes at 17 uA, as in akiden_mirror
-Ibias vdd vbdac 17u
-XD0 vbdac vbdac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD1 vbdac vbdac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD2 vbdac vbdac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD3 vbdac vbdac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD4 vbdac vbdac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD5 vbdac vbdac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD6 vbdac vbdac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD7 vbdac vbdac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD8 vbdac vbdac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD9 vbdac vbdac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 set num_threads=1
