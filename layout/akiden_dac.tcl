@@ -203,7 +203,7 @@ foreach net {n0 n1 n2 n3 n4 n_half} gate {b0 b1 b2 b3 b4 half} x $switch_x {
 
 # Buses
 
-# vbdac rises beside the array to Rref's foot and Cbd
+# vbdac rises beside the array to the end of Rref and to Cbd
 set riser_x 35.0
 lappend bus_x(vbdac) $riser_x
 foreach net $nets {
@@ -216,7 +216,7 @@ via1 $riser_x $bus_y(vbdac)
 
 # Resistor row
 
-# Fifteen segments at the generator's own pitch, top first: a dummy, Rref's
+# Fifteen segments at the generator's own pitch, left to right: a dummy, Rref's
 # last six, Rdac at the centre, Rref's first six, a dummy. All are centred on
 # one line, so Rdac's extra 1.5 um splits over its two heads.
 set seg_pitch 1.89
