@@ -80,6 +80,16 @@ def trimmed(result, stop, release, done):
     return offset
 
 
+def trimmed_before(result, start_ns, what):
+    """Trim figures of a run whose RF (what) starts at start_ns, after the calibration."""
+    start = start_ns * 1e-9
+    if not result.t[0] < start < result.t[-1]:
+        raise MeasureError(f"the {what} at {start_ns:g} ns lies outside the run")
+    release, done = result.edges()
+    trimmed(result, start, release, done)
+    return start
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.calib")
     parser.add_argument("path", nargs="?")

@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from measure.calib import Calibration, trimmed
+from measure.calib import Calibration, trimmed_before
 from measure.wave import (MeasureError, available_power, data_path, dbm, figure, load_power,
                           read_table, run, source_tone, tone)
 
@@ -44,11 +44,7 @@ def main(argv=None):
     t = result.t
 
     # calibration done and held before the tone
-    rf_start = args.rf_start_ns * 1e-9
-    if not t[0] < rf_start < t[-1]:
-        raise MeasureError(f"the tone at {args.rf_start_ns:g} ns lies outside the run")
-    release, done = result.edges()
-    trimmed(result, rf_start, release, done)
+    rf_start = trimmed_before(result, args.rf_start_ns, "tone")
     if not result.level("done", t[-1]):
         raise MeasureError("done has fallen by the end of the run")
 

@@ -3,7 +3,7 @@
 import argparse
 import math
 
-from measure.calib import Calibration, trimmed
+from measure.calib import Calibration, trimmed_before
 from measure.wave import (MeasureError, available_power, data_path, figure, load_power,
                           read_table, run, source_tone, tone, whole_periods_start)
 
@@ -21,11 +21,7 @@ def main(argv=None):
     result = Calibration(table)
     t = result.t
 
-    rf_start = args.rf_start_ns * 1e-9
-    if not t[0] < rf_start < t[-1]:
-        raise MeasureError(f"the RF burst at {args.rf_start_ns:g} ns lies outside the run")
-    release, done = result.edges()
-    trimmed(result, rf_start, release, done)
+    rf_start = trimmed_before(result, args.rf_start_ns, "RF burst")
 
     stop = t[-1] if args.window_end_ns is None else args.window_end_ns * 1e-9
     start = whole_periods_start(stop, args.window_ns * 1e-9, args.freq)
