@@ -2,39 +2,42 @@
 .subckt akiden_mirror vdd vss iref vb1 vbgain
 
 * reference and its two copies, one common-centroid nfet array
-XMref_a iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMref_b iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMc1_a p1 iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMc1_b p1 iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMc3_a p3 iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMc3_b p3 iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 1 um long for matching and output resistance; 16 um keeps the overdrive near 0.2 V, so the
-* copies stay saturated under the pfet diodes at 1.71 V
+XMref_a iref iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMref_b iref iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMc1_a p1 iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMc1_b p1 iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMc3_a p3 iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMc3_b p3 iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The pfet diodes hold p1 and p3 at vdd less about 1.3 V, so at ss_cold the copies' drains sit
+* 0.43 V below the reference's. 2 um long gives them the output resistance to copy within 4%
+* there, where 1 um lost 7%, and 16 um keeps the overdrive near 0.2 V.
 
 * pfet mirrors that push each copy out, one common-centroid pfet array
-XMp1_da p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMp1_db p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMp1_oa vb1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMp1_ob vb1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMp3_da p3 p3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMp3_db p3 p3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMp3_oa vbgain p3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMp3_ob vbgain p3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
-* 24 um each side: about 0.35 V of overdrive, which leaves the outputs 0.5 V above their
-* saturation with the diodes at 0.81 V (ss_cold)
+XMp1_da p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4
++ ad=9.28 as=13.92 pd=65.16 ps=97.74
+XMp1_db p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4
++ ad=9.28 as=13.92 pd=65.16 ps=97.74
+XMp1_oa vb1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4
++ ad=9.28 as=13.92 pd=65.16 ps=97.74
+XMp1_ob vb1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4
++ ad=9.28 as=13.92 pd=65.16 ps=97.74
+XMp3_da p3 p3 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4
++ ad=9.28 as=13.92 pd=65.16 ps=97.74
+XMp3_db p3 p3 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4
++ ad=9.28 as=13.92 pd=65.16 ps=97.74
+XMp3_oa vbgain p3 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4
++ ad=9.28 as=13.92 pd=65.16 ps=97.74
+XMp3_ob vbgain p3 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4
++ ad=9.28 as=13.92 pd=65.16 ps=97.74
+* The pfet threshold is near 1.16 V at ss_cold, so only a low overdrive leaves the nfet copies
+* any drain voltage. Four 16 um fingers 2 um long take it to 0.17 V with p1 at 0.38 V. Their
+* area brings the pfet mismatch down to the nfets' share, about 0.7% each; at 24 um by 1 um
+* each side it was most of a 1.6% spread.
 
 .ends akiden_mirror
