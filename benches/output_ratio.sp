@@ -3,14 +3,10 @@ Akiden output stage alone, M2 to M1 RF current ratio at 2.44 GHz
 
 Xdut vdd 0 0 in vb1 vg2 d1 d2 mid out akiden_output
 
-* supply, and vb1 from one reference finger as in akiden_mirror
+* supply, and the mirror's 100 uA copy into M1's diode finger
 Vdd vdd 0 {vdd}
 Vg2 vg2 0 {vdd}
-Iref vdd iref 100u
-XM10 iref iref 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
-Rf1 iref vb1 9k
-Cf1 vb1 0 2p
+Ib1 vdd vb1 100u
 
 * output tanks and load
 XL2 d1 mid 0 akiden_ind_onchip l=2.8n

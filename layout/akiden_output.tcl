@@ -100,69 +100,122 @@ proc topbar {array ybar1 ybar2} {
     }
 }
 
+proc place_device {name x y args} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w 12 l 0.15 guard 0 {*}$args
+}
+
 # One output device in its own deep n-well tub, centred at (cx, cy). Drains go up to metal2
 # over the upper half and leave north, sources over the lower half and leave south; the gate
 # ring leaves on the given side (w or e) in metal1.
-proc tub {name cx cy gate_side} {
+#
+# Given a diode name, the device is drawn as two 30-finger halves with that diode finger
+# between them, a dummy finger on each side of it, and the tub is wider by grow on each side.
+# The diode's drain leaves on a metal2 strip through a gap in the drain sheet, and the top bar
+# of the gate ring is broken over it; the halves share the bottom bar, which passes under the
+# middle fingers with no contact (they have their gate contacts on top only).
+proc tub {name cx cy gate_side {diode ""} {grow 0.0}} {
+    set xw [expr {$cx - $grow}]
+    set xe [expr {$cx + $grow}]
+
     # isolated p-well and the device
-    rect pwell [expr {$cx - 19.0}] [expr {$cy - 10.4}] [expr {$cx + 19.0}] [expr {$cy + 10.4}]
-    box [format %.3fum [expr {$cx - 14.545}]] [format %.3fum [expr {$cy - 6.44}]] \
-        [format %.3fum [expr {$cx - 14.545}]] [format %.3fum [expr {$cy - 6.44}]]
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w 12 l 0.15 nf 60 guard 0
+    rect pwell [expr {$xw - 19.0}] [expr {$cy - 10.4}] [expr {$xe + 19.0}] [expr {$cy + 10.4}]
+    set strips {}
+    if {$diode eq ""} {
+        place_device $name [expr {$cx - 14.545}] [expr {$cy - 6.44}] nf 60
+        for {set strip 0} {$strip <= 60} {incr strip} {
+            lappend strips [expr {$cx - 14.4 + 0.48 * $strip}] [expr {$strip % 2}]
+        }
+    } else {
+        place_device ${name}_w [expr {$cx - 16.645}] [expr {$cy - 6.44}] nf 30
+        place_device ${name}_e [expr {$cx + 1.955}] [expr {$cy - 6.44}] nf 30
+        foreach half {-9.3 9.3} {
+            for {set strip 0} {$strip <= 30} {incr strip} {
+                lappend strips [expr {$cx + $half - 7.2 + 0.48 * $strip}] [expr {$strip % 2}]
+            }
+        }
+
+        # middle fingers, raised 0.155 um so that their diffusion lines up with the halves'
+        foreach {finger offset} [list ${diode}_dummy_w -1.16 $diode 0.0 ${diode}_dummy_e 1.16] {
+            set x [expr {$cx + $offset}]
+            place_device $finger [expr {$x - 0.365}] [expr {$cy - 6.13}] nf 1 botc 0
+            lappend strips [expr {$x - 0.22}] 0
+            if {$finger eq $diode} {
+                rect metal1 [expr {$x + 0.105}] [expr {$cy + 5.7}] [expr {$x + 0.335}] [expr {$cy + 6.5}]
+                rect metal1 [expr {$x - 0.145}] [expr {$cy + 6.16}] [expr {$x + 0.335}] [expr {$cy + 6.5}]
+                rect via1 [expr {$x + 0.09}] [expr {$cy + 1.0}] [expr {$x + 0.35}] [expr {$cy + 3.0}]
+                rect metal2 [expr {$x + 0.02}] [expr {$cy + 0.6}] [expr {$x + 0.42}] [expr {$cy + 4.4}]
+                rect via2 [expr {$x + 0.08}] [expr {$cy + 3.86}] [expr {$x + 0.36}] [expr {$cy + 4.14}]
+            } else {
+                # dummy: gate, source and drain on vss_pa
+                rect metal1 [expr {$x - 0.335}] [expr {$cy + 5.7}] [expr {$x + 0.335}] [expr {$cy + 6.39}]
+                lappend strips [expr {$x + 0.22}] 0
+            }
+        }
+    }
 
     # gate ring over the alternate poly contacts
-    rect metal1 [expr {$cx - 16.8}] [expr {$cy + 6.16}] [expr {$cx + 16.8}] [expr {$cy + 8.16}]
-    rect metal1 [expr {$cx - 16.8}] [expr {$cy - 8.16}] [expr {$cx + 16.8}] [expr {$cy - 6.16}]
-    rect metal1 [expr {$cx - 16.8}] [expr {$cy - 8.16}] [expr {$cx - 14.95}] [expr {$cy + 8.16}]
-    rect metal1 [expr {$cx + 14.95}] [expr {$cy - 8.16}] [expr {$cx + 16.8}] [expr {$cy + 8.16}]
+    if {$diode eq ""} {
+        rect metal1 [expr {$xw - 16.8}] [expr {$cy + 6.16}] [expr {$xe + 16.8}] [expr {$cy + 8.16}]
+    } else {
+        rect metal1 [expr {$xw - 16.8}] [expr {$cy + 6.16}] [expr {$cx - 1.8}] [expr {$cy + 8.16}]
+        rect metal1 [expr {$cx + 1.8}] [expr {$cy + 6.16}] [expr {$xe + 16.8}] [expr {$cy + 8.16}]
+    }
+    rect metal1 [expr {$xw - 16.8}] [expr {$cy - 8.16}] [expr {$xe + 16.8}] [expr {$cy - 6.16}]
+    rect metal1 [expr {$xw - 16.8}] [expr {$cy - 8.16}] [expr {$xw - 14.95}] [expr {$cy + 8.16}]
+    rect metal1 [expr {$xe + 14.95}] [expr {$cy - 8.16}] [expr {$xe + 16.8}] [expr {$cy + 8.16}]
 
     # drain and source strips up to metal2
-    for {set strip 0} {$strip <= 60} {incr strip} {
-        set xs [expr {$cx - 14.4 + 0.48 * $strip}]
-        if {$strip % 2} {
+    foreach {xs drain} $strips {
+        if {$drain} {
             rect via1 [expr {$xs - 0.13}] [expr {$cy + 0.25}] [expr {$xs + 0.13}] [expr {$cy + 5.85}]
         } else {
             rect via1 [expr {$xs - 0.13}] [expr {$cy - 5.85}] [expr {$xs + 0.13}] [expr {$cy - 0.25}]
         }
     }
-    rect metal2 [expr {$cx - 14.8}] [expr {$cy + 0.2}] [expr {$cx + 14.8}] [expr {$cy + 21.0}]
-    rect metal2 [expr {$cx - 14.8}] [expr {$cy - 21.0}] [expr {$cx + 14.8}] [expr {$cy - 0.2}]
-    stack [expr {$cx - 14.8}] [expr {$cy + 16.6}] [expr {$cx + 14.8}] [expr {$cy + 21.0}] 2 3
-    stack [expr {$cx - 14.8}] [expr {$cy - 21.0}] [expr {$cx + 14.8}] [expr {$cy - 16.6}] 2 3
+    if {$diode eq ""} {
+        rect metal2 [expr {$xw - 14.8}] [expr {$cy + 0.2}] [expr {$xe + 14.8}] [expr {$cy + 21.0}]
+    } else {
+        rect metal2 [expr {$xw - 14.8}] [expr {$cy + 0.2}] [expr {$cx - 0.35}] [expr {$cy + 21.0}]
+        rect metal2 [expr {$cx + 0.8}] [expr {$cy + 0.2}] [expr {$xe + 14.8}] [expr {$cy + 21.0}]
+    }
+    rect metal2 [expr {$xw - 14.8}] [expr {$cy - 21.0}] [expr {$xe + 14.8}] [expr {$cy - 0.2}]
+    stack [expr {$xw - 14.8}] [expr {$cy + 16.6}] [expr {$xe + 14.8}] [expr {$cy + 21.0}] 2 3
+    stack [expr {$xw - 14.8}] [expr {$cy - 21.0}] [expr {$xe + 14.8}] [expr {$cy - 16.6}] 2 3
 
     # body tap, tied to the source along its south side
-    tapring psd psc [expr {$cx - 18.0}] [expr {$cy - 9.4}] [expr {$cx + 18.0}] [expr {$cy + 9.4}]
-    tapmetal [expr {$cx - 16.8}] [expr {$cy - 9.2}] [expr {$cx + 16.8}] [expr {$cy - 8.6}]
-    rect via1 [expr {$cx - 14.5}] [expr {$cy - 9.03}] [expr {$cx + 14.5}] [expr {$cy - 8.77}]
+    tapring psd psc [expr {$xw - 18.0}] [expr {$cy - 9.4}] [expr {$xe + 18.0}] [expr {$cy + 9.4}]
+    tapmetal [expr {$xw - 16.8}] [expr {$cy - 9.2}] [expr {$xe + 16.8}] [expr {$cy - 8.6}]
+    rect via1 [expr {$xw - 14.5}] [expr {$cy - 9.03}] [expr {$xe + 14.5}] [expr {$cy - 8.77}]
 
     # n-well ring and deep n-well
-    ring nwell [expr {$cx - 22.0}] [expr {$cy - 13.4}] [expr {$cx + 22.0}] [expr {$cy + 13.4}] 3.0
-    rect dnwell [expr {$cx - 21.2}] [expr {$cy - 12.6}] [expr {$cx + 21.2}] [expr {$cy + 12.6}]
-    tapring nsd nsc [expr {$cx - 21.0}] [expr {$cy - 12.4}] [expr {$cx + 21.0}] [expr {$cy + 12.4}]
-    tapmetal [expr {$cx - 20.8}] [expr {$cy - 12.2}] [expr {$cx + 20.8}] [expr {$cy - 11.6}]
+    ring nwell [expr {$xw - 22.0}] [expr {$cy - 13.4}] [expr {$xe + 22.0}] [expr {$cy + 13.4}] 3.0
+    rect dnwell [expr {$xw - 21.2}] [expr {$cy - 12.6}] [expr {$xe + 21.2}] [expr {$cy + 12.6}]
+    tapring nsd nsc [expr {$xw - 21.0}] [expr {$cy - 12.4}] [expr {$xe + 21.0}] [expr {$cy + 12.4}]
+    tapmetal [expr {$xw - 20.8}] [expr {$cy - 12.2}] [expr {$xe + 20.8}] [expr {$cy - 11.6}]
 
     # substrate tap ring
-    tapring psd psc [expr {$cx - 24.5}] [expr {$cy - 15.9}] [expr {$cx + 24.5}] [expr {$cy + 15.9}]
-    tapmetal [expr {$cx - 24.3}] [expr {$cy - 15.7}] [expr {$cx + 24.3}] [expr {$cy - 15.1}]
-    tapmetal [expr {$cx - 24.3}] [expr {$cy + 15.1}] [expr {$cx + 24.3}] [expr {$cy + 15.7}]
+    tapring psd psc [expr {$xw - 24.5}] [expr {$cy - 15.9}] [expr {$xe + 24.5}] [expr {$cy + 15.9}]
+    tapmetal [expr {$xw - 24.3}] [expr {$cy - 15.7}] [expr {$xe + 24.3}] [expr {$cy - 15.1}]
+    tapmetal [expr {$xw - 24.3}] [expr {$cy + 15.1}] [expr {$xe + 24.3}] [expr {$cy + 15.7}]
 
     # metal on the side away from the gate exit, gate exit through the rings in metal1
     if {$gate_side eq "w"} {
-        set sign 1
+        lassign [list 1 $xe $xw] sign far_side near_side
     } else {
-        set sign -1
+        lassign [list -1 $xw $xe] sign far_side near_side
     }
-    set far [expr {$cx + $sign * 20.5}]
+    set far [expr {$far_side + $sign * 20.5}]
     tapmetal [expr {$far - 0.3}] [expr {$cy - 12.2}] [expr {$far + 0.3}] [expr {$cy + 12.2}]
-    set far [expr {$cx + $sign * 24.0}]
+    set far [expr {$far_side + $sign * 24.0}]
     tapmetal [expr {$far - 0.3}] [expr {$cy - 15.7}] [expr {$far + 0.3}] [expr {$cy + 15.7}]
-    set near [expr {$cx - $sign * 20.5}]
+    set near [expr {$near_side - $sign * 20.5}]
     tapmetal [expr {$near - 0.3}] [expr {$cy - 12.2}] [expr {$near + 0.3}] [expr {$cy - 3.0}]
-    set near [expr {$cx - $sign * 24.0}]
+    set near [expr {$near_side - $sign * 24.0}]
     tapmetal [expr {$near - 0.3}] [expr {$cy - 15.7}] [expr {$near + 0.3}] [expr {$cy - 3.0}]
     tapmetal [expr {$near - 0.3}] [expr {$cy + 3.0}] [expr {$near + 0.3}] [expr {$cy + 15.7}]
-    set xa [expr {$cx - $sign * 16.8}]
-    set xb [expr {$cx - $sign * 25.5}]
+    set xa [expr {$near_side - $sign * 16.8}]
+    set xb [expr {$near_side - $sign * 25.5}]
     rect metal1 [expr {min($xa, $xb)}] [expr {$cy - 2.0}] [expr {max($xa, $xb)}] [expr {$cy + 2.0}]
 }
 
@@ -170,6 +223,7 @@ proc tub {name cx cy gate_side} {
 set ty 266.0
 set x1 61.5
 set x2 135.5
+set grow 2.1
 set vdd_x1 198.5
 set vdd_x2 212.5
 set yco 293.5
@@ -197,19 +251,19 @@ topbar $cmid 227.5 237.5
 rect metal4 4.0 227.5 197.0 237.5
 
 # output devices
-tub XM1 $x1 $ty w
+tub XM1 $x1 $ty w XMd1 $grow
 tub XM2 $x2 $ty e
 
 # sources: vss_pa down into Cmid's bottom plate, mid over to the bar and to Ct1
-rect metal3 [expr {$x1 - 15.0}] 225.0 [expr {$x1 + 15.0}] [expr {$ty - 16.6}]
+rect metal3 [expr {$x1 - $grow - 15.0}] 225.0 [expr {$x1 + $grow + 15.0}] [expr {$ty - 16.6}]
 rect metal3 88.0 228.0 [expr {$x2 + 15.0}] [expr {$ty - 16.6}]
 rect via3 88.2 228.2 [expr {$x2 + 14.8}] 237.3
 
 # body ties and supply of the two tubs
-rect metal1 [expr {$x1 + 24.3}] [expr {$ty + 7.0}] [expr {$x2 - 24.3}] [expr {$ty + 9.0}]
-stack [expr {$x1 + 20.2}] [expr {$ty - 9.0}] [expr {$x1 + 20.8}] [expr {$ty - 7.0}] 1 2
+rect metal1 [expr {$x1 + $grow + 24.3}] [expr {$ty + 7.0}] [expr {$x2 - 24.3}] [expr {$ty + 9.0}]
+stack [expr {$x1 + $grow + 20.2}] [expr {$ty - 9.0}] [expr {$x1 + $grow + 20.8}] [expr {$ty - 7.0}] 1 2
 stack [expr {$x2 - 20.8}] [expr {$ty - 9.0}] [expr {$x2 - 20.2}] [expr {$ty - 7.0}] 1 2
-rect metal2 [expr {$x1 + 20.2}] [expr {$ty - 9.0}] [expr {$x2 - 20.2}] [expr {$ty - 7.0}]
+rect metal2 [expr {$x1 + $grow + 20.2}] [expr {$ty - 9.0}] [expr {$x2 - 20.2}] [expr {$ty - 7.0}]
 stack [expr {$x2 + 20.2}] [expr {$ty - 9.0}] [expr {$x2 + 20.8}] [expr {$ty - 7.0}] 1 2
 rect metal2 [expr {$x2 + 20.2}] [expr {$ty - 9.0}] [expr {$vdd_x1 + 4.0}] [expr {$ty - 7.0}]
 stack [expr {$vdd_x1 + 1.0}] [expr {$ty - 9.0}] [expr {$vdd_x1 + 4.0}] [expr {$ty - 7.0}] 2 4
@@ -246,7 +300,7 @@ magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 XRb2 l 6
 # output coupling, out bar on top
 set co1 [mimarray XCo1 30.81 $yco 28.23 2 1]
 set co2 [mimarray XCo2 104.81 $yco 28.23 2 1]
-rect metal3 [expr {$x1 - 15.0}] [expr {$ty + 16.6}] 100.0 [expr {$yco + 0.5}]
+rect metal3 [expr {$x1 - $grow - 15.0}] [expr {$ty + 16.6}] 100.0 [expr {$yco + 0.5}]
 rect metal3 [expr {$x2 - 15.0}] [expr {$ty + 16.6}] [expr {$x2 + 15.0}] [expr {$yco + 0.5}]
 set out_y1 [expr {$yco + 29.5}]
 set out_y2 [expr {$yco + 47.5}]
@@ -266,6 +320,21 @@ stack 1.0 284.0 3.0 286.0 1 2
 rect metal2 1.0 180.0 3.0 286.0
 rect metal3 1.0 180.0 4.5 184.0
 stack 1.0 180.0 3.0 184.0 2 3
+
+# vb1: M1's diode, Rb1's lower head and Cd1, which sits above Cc1 with its bottom plate on the
+# vss_pa shield. The diode's feed runs under Cc1 on metal2 and over M1 on metal3.
+stack 5.9 257.0 6.5 259.0 1 4
+rect metal2 5.9 257.8 [expr {$x1 - $grow - 17.0}] 258.2
+stack [expr {$x1 - $grow - 17.6}] 257.7 [expr {$x1 - $grow - 17.0}] 258.3 2 3
+rect metal3 [expr {$x1 - $grow - 17.6}] 257.7 [expr {$x1 - $grow - 17.0}] [expr {$ty + 4.25}]
+rect metal3 [expr {$x1 - $grow - 17.6}] [expr {$ty + 3.75}] [expr {$x1 + 0.5}] [expr {$ty + 4.25}]
+set cd1 [mimarray XCd1 -8.0 291.0 16.0 2 2]
+rect metal3 2.0 288.3 9.0 291.0
+stack 2.0 288.3 9.0 290.3 1 3
+topbar $cd1 325.9 327.9
+rect metal4 -10.2 325.9 [lindex $cd1 3] 327.9
+rect metal4 -10.2 257.0 -9.2 327.9
+rect metal4 -10.2 257.0 6.5 259.0
 
 # ports
 port_label vdd metal4 $vdd_x1 200.0 $vdd_x2 210.0
