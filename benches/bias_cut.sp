@@ -2,8 +2,8 @@ Akiden with one bias copy cut, stage currents, midpoint, trim code and S21
 .include $ROOT/spice/akiden_inductors.spice
 .include $ROOT/benches/include/sources.inc
 
-* akiden_top and akiden_core in one, with a cut resistor in each copy's feed and ammeters on
-* the stack's supply pad and in the gain stage's load
+* akiden_top and akiden_core in one, with a cut resistor in each copy's feed and an ammeter on
+* the stack's supply pad
 .param rcut_stack=1m rcut_gain=1m
 .subckt bias_cut_top vdd vss rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half
 Xgain vddc vssc in src gout bias akiden_gain
@@ -21,8 +21,7 @@ XWvss vssc vss akiden_bondwire n=2
 XWvss_pa vss_pa vss akiden_bondwire n=3
 XWsrc src vss akiden_bondwire n=1
 
-XL1 vddc load vssc akiden_ind_onchip l=1.8n
-Vgain load gout 0
+XL1 vddc gout vssc akiden_ind_onchip l=1.8n
 XL2 d1 mid vss_pa akiden_ind_onchip l=2.8n
 XL3 vdd_pa d2 vss_pa akiden_ind_onchip l=2.8n
 XLg rf_in in akiden_ind_board l=4.3n
@@ -62,7 +61,7 @@ repeat 3
   alter vhalf dc = 0
 .include $ROOT/benches/include/trim.inc
   let stack_ma = 1000*i(v.xdut.vstack)
-  let gain_ma = 1000*i(v.xdut.vgain)
+  let gain_ma = 1000*@m.xdut.xgain.xm3.msky130_fd_pr__nfet_01v8[id]
   let mid_v = v(xdut.mid)
   echo "stack_ma_$case = $&stack_ma"
   echo "gain_ma_$case = $&gain_ma"
