@@ -15,8 +15,8 @@ XMc3_a p3 iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1
 XMc3_b p3 iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1
 + ad=4.64 as=4.64 pd=32.58 ps=32.58
 * The pfet diodes hold p1 and p3 at vdd less about 1.3 V, so at ss_cold the copies' drains sit
-* 0.43 V below the reference's. 2 um long gives them the output resistance to copy within 4%
-* there, where 1 um lost 7%, and 16 um keeps the overdrive near 0.2 V.
+* 0.43 V below the reference's. They are 2 um long for the output resistance to copy well there,
+* and 16 um wide for an overdrive near 0.2 V.
 
 * pfet mirrors that push each copy out, one common-centroid pfet array
 XMp1_da p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4
@@ -36,8 +36,8 @@ XMp3_oa vbgain p3 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4
 XMp3_ob vbgain p3 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4
 + ad=9.28 as=13.92 pd=65.16 ps=97.74
 * The pfet threshold is near 1.16 V at ss_cold, so only a low overdrive leaves the nfet copies
-* any drain voltage. Four 16 um fingers 2 um long take it to 0.17 V with p1 at 0.38 V. Their
-* area brings the pfet mismatch down to the nfets' share, about 0.7% each; at 24 um by 1 um
-* each side it was most of a 1.6% spread.
+* any drain voltage. Four 16 um fingers 2 um long take it to 0.17 V with p1 at 0.38 V.
+* With 8 by 1 um nfets and 12 by 1 um pfets the copies averaged 0.93 of iref at ss_cold with
+* a sigma of 1.8%, which missed the copy rows. These sizes give 0.96 and at most 0.9%.
 
 .ends akiden_mirror
