@@ -109,11 +109,10 @@ proc place_device {name x y args} {
 # over the upper half and leave north, sources over the lower half and leave south; the gate
 # ring leaves on the given side (w or e) in metal1.
 #
-# Given a diode name, the device is drawn as two 30-finger halves with that diode finger
-# between them, a dummy finger on each side of it, and the tub is wider by grow on each side.
-# The diode's drain leaves on a metal2 strip through a gap in the drain sheet, and the top bar
-# of the gate ring is broken over it; the halves share the bottom bar, which passes under the
-# middle fingers with no contact (they have their gate contacts on top only).
+# Given a diode, the device is two 30-finger halves with the diode finger and a dummy on each
+# side of it between them, which widens the tub by grow (2.1 um) on each side. The diode's
+# drain leaves on metal2 through a gap in the drain sheet under a break in the gate ring's top
+# bar. The middle fingers have gate contacts on top only, so the halves can share the bottom bar.
 proc tub {name cx cy gate_side {diode ""} {grow 0.0}} {
     set xw [expr {$cx - $grow}]
     set xe [expr {$cx + $grow}]
