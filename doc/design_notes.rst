@@ -307,9 +307,70 @@ every corner (model bench). The output stage's knee was first made to follow the
 mid and vdd - mid, but its saturation rises with mid over the whole code range, since M1 runs
 out of headroom first, so the knee follows mid.
 
-CI wall time with the Rdac fault
---------------------------------
+Model: gain_lift was fitted on the chain it was judged against
+-------------------------------------------------------------
 
-The Rdac fault fails mid_error, and signoff reruns that row's 40 calib samples for it one after
-another, about 40 s each, so the fault alone adds close to half an hour to CI. Aiming it at a
-shorter row was not possible: no other row measures the trim's range.
+gain_lift and the other gain-stage terms came from akiden_top driven from 50 ohm into 50 ohm,
+the chain whose P1dB the model was then compared with. With gain_lift at 0 the model's P1dB
+was 1.6 to 2.1 dB below the transistors' at every corner, so the agreement rested on a factor
+taken from the chain. The model bench now fits every term from block runs. akiden_gain runs
+alone with Lg, its bond wires, L1 and its mirror copy, into a resistor and capacitor that stand
+for the output stage's input. The output stage's input admittance against drive comes from the
+output stage's own run, from the current into gin over the voltage at gin. In the model the gain
+stage is a compressing current source into its own load admittance plus that input admittance,
+whose Miller part falls as the output stage compresses, and the amplitude at gout is solved
+from the two. The first fit of this form met model_p1db at every corner, 0.20 to 0.55 dB low
+(model bench on the schematics, before the bias cells were redrawn), so no further attempt was
+needed. Its OIP3 is less faithful: the gain stage's fitted expansion partly cancels the output
+stage's third-order term, and the records give 28.8 dBm at tt where the transistors give about
+19 dBm.
+
+Bias copies low at ss_cold
+--------------------------
+
+The first cut of the current-carrying mirror used 8/1 um nfets and 12/1 um pfets. At ss_cold
+the pfet threshold is near 1.15 V, so the pfet diodes left the nfet copies' drains at 0.28 V
+against the reference's 0.83 V, and the pfets' mismatch put sigma near 1.8%. The copies' mean
+minus 3 sigma came to 0.88 of iref (mirror_copy, ss_cold, 30 samples). The devices are now
+2 um long and the pfets four 16 um fingers a side, which raises the copies' drains to 0.38 V
+and holds both copies within 0.93 to 1.02 of iref at every corner.
+
+Layout: latch-up spacing in the mirror rows
+-------------------------------------------
+
+With 16 um fingers tapped on one side only, parts of the mirror's devices lay more than 15 um
+from a tap (LU.2 and LU.3). Each row now sits in its own tap ring.
+
+Layout: the DAC's diode drain strip
+-----------------------------------
+
+Taking each diode's drain to the vbdac track on metal1 passed 0.12 um from the source metal
+(met1.2). Each diode now ties its drain to its gate inside the device, and only the gate
+reaches the track.
+
+Gain-stage load resistor at the longer p1db steps
+-------------------------------------------------
+
+Once the p1db steps ran to -2 dBm available, 3 dB past the input P1dB everywhere, the 12 um
+load resistor carried 0.59 (tt) to 0.79 (ff_cold) mA rms per um at the last step, over the
+0.5 mA per um that the resistor is held to there. It is 20 um wide and 33.2 um long now, the
+same 1.66 squares, and carries 0.47 mA rms per um at ff_cold (p1db, ff_cold).
+
+Rdac slip lowers the step to a seventh
+--------------------------------------
+
+Rdac at a tenth of its length keeps its two heads, about 220 ohm of its 5.97 kohm, so the step
+falls to 0.14 of its value and not to a tenth (dac_step on the extracted, patched cell: 9.70 to
+1.38 mV at tt). 31 codes then span about 43 mV, far short of the need, which is what the fault
+must show.
+
+CI wall time
+------------
+
+The Rdac fault used to fail mid_error, and signoff reran that row's 40 calib samples one after
+another, about 40 s each, so the fault alone added close to half an hour to CI. It now aims at
+the model's step range row, one model run at ff_hot, where the slip takes the step from 9.4 to
+about 1.3 mV a code. The whole bench held a 50 ps step limit over its whole 1.68 us, although
+only its 20 ns gain window needs fine steps, and a PWL source with a corner every 20 ps already
+bounds the step there. Without the global limit it takes 162 s instead of 360 s at tt on the
+schematic, with the same done cycles, code, midpoint error and gain.

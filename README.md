@@ -11,15 +11,17 @@ from the kit's device generators. The calibration controller is synthesisable Sy
               Lg (board)          L1                  L2, L3, Cmid
   rf_in ────────────► akiden_gain ─────gout─────► akiden_output ───────────► rf_out (50 ohm)
                           │ src ── Ls bond wire       ▲ vb1   ▲ vg2     │ mid
-                          ▲ vbgain                    │       │         ▼
-  iref ────────────► akiden_mirror ───────────────────┘   akiden_dac   akiden_comp ◄── clk
-                          │ vbdac ───────────────────────►  ▲            │ cmp
-                          │                                 │ b0..b4, half
-                          │                            akiden_sar ◄─────┘ ◄── clk, rst_n ──► done
+                          ▲ vbgain (100 uA)           │       │         ▼
+  iref ────────────► akiden_mirror ──vb1 (100 uA)─────┘   akiden_dac   akiden_comp ◄── clk
+                                                            ▲            │ cmp
+                                                            │ b0..b4, half
+                                                       akiden_sar ◄─────┘ ◄── clk, rst_n ──► done
 ```
 
 In the output stage, M1 and M2 are equal nfet_01v8 devices stacked on one DC current. The
-mirror fixes the current through M1, so M2 works as a source follower for DC and the midpoint
+mirror copies the reference current within its own common-centroid arrays and sends each copy,
+as a current, to a diode finger at the centre of the array it biases: one inside M1's array
+and one inside M3's. The mirror thus fixes the current through M1, so M2 works as a source follower for DC and the midpoint
 follows M2's gate one for one. The DAC pulls that gate down from vdd through a resistor, and
 after reset the successive-approximation controller searches the code MSB first, keeping a bit
 while the comparator sees mid above vdd/2. Once the code is held, done rises and switches on a
@@ -109,12 +111,13 @@ listed in signoff/pending, which CI prints.
 | Parameter | Value |
 |---|---|
 | Output stack | M1, M2 nfet_01v8 720/0.15 um (60 fingers), each in its own deep n-well tub, 6.7 mA at tt |
-| Gain stage | M3, M4 nfet_01v8 480/0.15 um, 4.7 mA at tt, M3 in its own tub with its body on src, 85 ohm poly resistor (12 um wide) across L1 |
+| Gain stage | M3, M4 nfet_01v8 480/0.15 um, 4.7 mA at tt, M3 in its own tub with its body on src, 85 ohm poly resistor (20 um wide) across L1 |
+| Bias | 100 uA copies of iref into a 12 um diode finger at the centre of M1's array (1:60) and of M3's (1:40); the mirror's nfet and pfet rows are common-centroid with dummies |
 | Inductors (lumped, outside the core) | L1 1.8 nH, L2 and L3 2.8 nH, Q 8; Lg 4.3 nH, Q 30 |
 | Package | bond wires of 1 nH and 0.1 ohm each, n wires of one pad as 1 nH (1 + 0.3 (n - 1)) / n |
 | Decoupling | output stage 10 pF plus 30 pF through 1.4 ohm, gain stage 5 pF plus 15 pF through 3 ohm (MIM) |
 | Cmid | 31 pF MIM |
-| DAC | 5 bits, half unit on done, Rdac 5.9 kohm; unit current (vdd - Vgs)/Rref from a 90 kohm poly resistor, 1.6 uA and about 10 mV a step at tt |
+| DAC | 5 bits, half unit on done, Rdac 5.97 kohm; unit current (vdd - Vgs)/Rref, from Rref (67 kohm, twelve segments of Rdac's width, six on each side of Rdac) into ten unit diodes at the centre of the sink grid, 1.6 uA and about 9 mV a step at tt |
 | Comparator | StrongARM with a 32 um2 input pair, decides on the falling clock edge 150 ns after each code change |
 | Calibration time | 13 clock cycles from rst_n release to done |
 
@@ -187,19 +190,21 @@ While designing, one bench runs at one corner with `make bench BENCH=p1db CORNER
 | Bench | What it does |
 |---|---|
 | sparam | trims on the operating point, then S-parameters from 0.1 to 10 GHz (ngspice sp analysis) |
-| p1db | trims, then 30 steps of 5 ns from -35 to -6 dBm available at 2.44 GHz; also prints the gain load's rms current per um of width |
+| p1db | trims, then 34 steps of 5 ns from -35 to -2 dBm available at 2.44 GHz, at least 3 dB past the input P1dB; also prints the compression at the last step and the gain load's rms current per um of width |
 | ip3 | trims, then tones at 2.42 and 2.46 GHz at -30 and -36 dBm each, 70 ns at a 2 ps step and reltol 1e-6 |
 | idd | trims, then 300 ns with the clock running and RF off, mean supply current over the last 200 ns |
 | calib | controller in d_cosim and the comparator in the loop, reset released at 225 ns, 1.7 us |
 | whole | supply ramp from 0 with rst_n low, calibration with the controller as kit cells, then a -30 dBm tone at 2.44 GHz from 1.66 us |
-| drift | trims, holds the code over 1.71 to 1.89 V and -40 to 85 C, then the p1db steps 3 dB higher at the worst point |
+| drift | trims, holds the code over 1.71 to 1.89 V and -40 to 85 C, then the p1db steps at the worst point |
 | comp | comparator offset, decision time and current, judged in akiden_comp's configuration |
 | noise | trims, then .noise at 2.44 GHz with noiseless terminations; the noise figure is an estimate, judged by no row |
-| output_ratio | akiden_output alone with ideal L2 and L3, ratio of the two devices' RF currents |
-| mirror_copy | akiden_mirror alone, current of one DAC unit fed from vbdac |
+| output_ratio | akiden_output alone with L2 and L3 as the Q 8 inductor models and 100 uA into vb1, ratio of the two devices' RF currents |
+| mirror_copy | akiden_mirror alone, each copy's current into a stand-in 12 um diode finger over iref |
 | dac_step | akiden_dac alone, vg2 at every code and the worst step error |
+| dac_unit | akiden_dac alone with bit 0 on and vg2 held at vdd, the current of one unit sink |
+| bias_cut | akiden_top with one bias copy opened at a time, stage currents, mid, trim code and S21; judged by no row |
 | sar | controller testbench and reset test in Icarus |
-| model | fits the Verilog-A model's terms from block runs at the corner, runs the model's stepped P1dB and compares it with the transistors' |
+| model | fits the Verilog-A model's terms from block runs of akiden_output and akiden_gain at the corner, runs the model's stepped P1dB and compares it with the transistors' chain; also prints the midpoint step |
 | flow | the controller through the stock OpenROAD flow on sky130hd, then violations and the worst slack at the slow and fast Liberty corners with a 5% derate |
 
 The RF benches trim with the controller's own rule, MSB first with the comparison made on the
