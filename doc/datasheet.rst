@@ -15,7 +15,7 @@ Every figure below is tagged by the netlist that made it:
 * **schematic**: every block is its schematic.
 * **model**: the Verilog-A model, with its terms fitted from block runs at the same corner.
 
-Unless a table names another run, a figure comes from the sign-off run of CI on commit c6191d1 (``make signoff`` from ``.ci/run`` on a clean clone).
+Unless a table names another run, a figure comes from the sign-off run of CI on commit 180184c (``make signoff`` from ``.ci/run`` on a clean clone).
 
 Pins
 ----
@@ -74,51 +74,51 @@ over mismatch give the worst of 8 fixed-seed samples.
    * - S21 at 2.44 GHz (dB)
      - at least 12
      - extracted
-     - 16.4
-     - 16.5
-     - 15.7
-     - 18.9
-     - 16.9
+     - 16.3
+     - 16.2
+     - 15.6
+     - 18.8
+     - 16.8
    * - Output P1dB at 2.44 GHz (dBm)
      - at least 0
      - extracted
-     - 9.3
-     - 9.0
-     - 8.5
-     - 9.6
-     - 9.1
+     - 9.4
+     - 9.2
+     - 8.6
+     - 9.7
+     - 9.2
    * - OIP3, -30 dBm tones at 2.42 and 2.46 GHz (dBm)
      - at least 9
      - extracted
      - 19.7
-     - 19.1
      - 18.9
-     - 18.2
-     - 18.7
+     - 19.0
+     - 18.3
+     - 18.8
    * - Rollett K, least from 0.1 to 10 GHz
      - above 1
      - extracted
-     - 1.13
-     - 1.10
-     - 1.11
-     - 1.08
-     - 1.16
-   * - Rollett |delta|, greatest from 0.1 to 10 GHz
+     - 1.07
+     - 1.05
+     - 1.06
+     - 1.04
+     - 1.09
+   * - Rollett abs(delta), greatest from 0.1 to 10 GHz
      - below 1
      - extracted
      - 0.981
      - 0.979
      - 0.979
-     - 0.983
-     - 0.983
+     - 0.984
+     - 0.984
    * - Midpoint error after trim, 8 samples (mV)
      - at most 50
      - extracted
-     - 5.1
-     - 4.8
-     - 6.6
-     - 6.4
-     - 4.3
+     - 5.3
+     - 2.8
+     - 4.7
+     - 6.8
+     - 4.5
    * - Clock cycles from reset release to done, 8 samples
      - at most 16
      - extracted
@@ -130,39 +130,47 @@ over mismatch give the worst of 8 fixed-seed samples.
    * - Midpoint error before trim, 8 samples (mV)
      - reported
      - extracted
-     - 18
-     - 82
-     - 25
-     - 52
-     - 97
+     - 10
+     - 84
+     - 29
+     - 44
+     - 89
    * - Whole circuit, controller as kit cells, gain after calibration (dB)
      - at least 12
      - extracted
-     - 16.4
-     - 16.4
-     - 15.7
-     - 18.8
+     - 16.3
+     - 16.2
+     - 15.5
+     - 18.7
      - 16.8
    * - OP1dB at the worst held point of supply and temperature (dBm)
      - at least 0
      - extracted
-     - 9.6
+     - 9.1
      - 9.4
      - 9.5
-     - 8.6
-     - 8.4
+     - 8.8
+     - 8.5
    * - Worst held midpoint error over supply and temperature (mV)
      - reported
      - extracted
-     - 61
+     - 63
      - 138
      - 69
-     - 50
-     - 90
+     - 49
+     - 88
+   * - Compression at the p1db bench's last step (dB)
+     - at least 2 (project's own)
+     - extracted
+     - 3.3
+     - 3.5
+     - 3.3
+     - 4.9
+     - 3.6
    * - Supply current, RF off (mA)
      - at most 14
      - extracted
-     - 11.6
+     - 11.9
      -  
      -  
      -  
@@ -170,7 +178,7 @@ over mismatch give the worst of 8 fixed-seed samples.
    * - Output-stage drain efficiency at P1dB (%)
      - at least 15 (stretch)
      - extracted
-     - 44.3
+     - 44.6
      -  
      -  
      -  
@@ -178,7 +186,7 @@ over mismatch give the worst of 8 fixed-seed samples.
    * - S11, greatest from 2.40 to 2.48 GHz (dB)
      - at most -10 (stretch)
      - extracted
-     - -16.8
+     - -17.2
      -  
      -  
      -  
@@ -186,11 +194,19 @@ over mismatch give the worst of 8 fixed-seed samples.
    * - Model P1dB against the transistors (dB)
      - at most 1
      - model against extracted
-     - 0.01
-     - 0.04
-     - 0.09
-     - 0.07
-     - 0.07
+     - 0.50
+     - 0.50
+     - 0.45
+     - 0.77
+     - 0.59
+   * - Model's midpoint step per code (mV)
+     - 8.5 to 21 (project's own)
+     - model
+     -  
+     -  
+     - 8.39
+     -  
+     - 9.36
    * - Controller testbench failures, unknowns after reset
      - 0, 0
      - RTL
@@ -220,7 +236,7 @@ Main curves
 .. image:: calibration_tt.png
 
 The compression curves (p1db bench, extracted) and the S-parameters (sparam bench at tt,
-extracted) come from the sign-off run of CI on commit c6191d1 (``make signoff`` from ``.ci/run`` on a clean clone), and the calibration waveform from its whole
+extracted) come from the sign-off run of CI on commit 180184c (``make signoff`` from ``.ci/run`` on a clean clone), and the calibration waveform from its whole
 bench at tt (extracted, the controller as kit cells). doc/plots.py draws the three from that
 run's folder (``make plots``). The midpoint plot gives the model's fitted line and the
 transistors' DC points at every code with the half-unit on (``make model-plots``, from the
@@ -236,14 +252,15 @@ its share of the load current.
 ============================================  =====  =======  ======  =======  ======
 Figure                                        tt     ss_cold  ss_hot  ff_cold  ff_hot
 ============================================  =====  =======  ======  =======  ======
-Small-signal gain, transient (dB)             16.4   16.5     15.7    18.8     16.9
-Drain efficiency at P1dB (%)                  44.3   43.3     40.8    44.7     41.8
-Gain stage's least drain current (mA)         0.34   0.21     0.37    0.69     0.80
+Small-signal gain, transient (dB)             16.3   16.2     15.6    18.8     16.8
+Drain efficiency at P1dB (%)                  44.6   43.8     41.2    45.2     42.0
+Gain stage's least drain current (mA)         0.34   0.20     0.36    0.69     0.81
 M2 to M1 RF current, across Co1 and Co2       0.96   0.97     0.98    0.90     0.93
-Gain load at P1dB (mA rms per um)             0.24   0.20     0.18    0.25     0.26
-Gain load at the last step (mA rms per um)    0.25   0.22     0.19    0.37     0.29
-IM3 below each tone at -30 dBm (dBc)          66.0   64.8     65.9    58.4     63.2
-Trim code on the operating point              16     5        12      20       25
+Gain load at P1dB (mA rms per um)             0.15   0.13     0.11    0.15     0.16
+Gain load at the last step (mA rms per um)    0.29   0.27     0.23    0.41     0.32
+Compression at the last step (dB)             3.3    3.5      3.3     4.9      3.6
+IM3 below each tone at -30 dBm (dBc)          66.2   64.9     66.3    58.6     63.4
+Trim code on the operating point              17     5        12      20       25
 ============================================  =====  =======  ======  =======  ======
 
 The gain stage's load resistor is held to 0.5 mA rms per um of width at the last step of the
@@ -255,18 +272,19 @@ Current budget
 
 The idd bench trims, runs 300 ns with the clock on and RF off, and takes the mean currents over
 the last 200 ns (tt, extracted). The output stage's current is that of its two bond wires and
-the gain stage's is M3's drain current. The rest of the core pad carries the mirror's DAC
-reference, the DAC, the comparator and the clock buffer, and the reference is the 100 uA into
-iref with its 500 kohm.
+the gain stage's is M3's drain current. The rest of the core pad carries the mirror (its two
+100 uA copies, each drawn twice from vdd through its pfet diode and its pfet output), the DAC
+with its own reference, the comparator and the clock buffer, and the reference is the 100 uA
+into iref with its 500 kohm.
 
 =========================================  ==========
 Branch                                     tt (mA)
 =========================================  ==========
-Output stage (vdd_pa)                      6.74
-Gain stage (M3)                            4.74
-Mirror's DAC reference, DAC, comparator    0.065
+Output stage (vdd_pa)                      6.63
+Gain stage (M3)                            4.70
+Mirror, DAC, comparator                    0.469
 Reference current into iref                0.102
-Total (idd row)                            11.64
+Total (idd row)                            11.90
 =========================================  ==========
 
 Noise figure
@@ -276,17 +294,17 @@ The noise bench trims on the operating point and runs .noise at 2.44 GHz with no
 terminations. The noise figure is 1 + v_n^2 / (4 k T 50) with v_n the input-referred density
 and T = 290 K. It is an estimate: ngspice has no periodic noise analysis, so the comparator
 is idle with its clock low and its switching noise on mid is missing. The poly resistors do
-make noise in this run (the gain stage's load resistor gives 14 to 23% of the output noise).
+make noise in this run (the gain stage's load resistor gives 14 to 22% of the output noise).
 
 ==================================  =======  =======  =======  =======  =======
 Figure (extracted)                  tt       ss_cold  ss_hot   ff_cold  ff_hot 
 ==================================  =======  =======  =======  =======  =======
-Noise figure, estimate (dB)         2.79     2.55     3.94     1.57     2.82   
-Trim code                           16       5        12       20       25     
+Noise figure, estimate (dB)         2.83     2.61     3.98     1.59     2.83   
+Trim code                           17       5        12       20       25     
 ==================================  =======  =======  =======  =======  =======
 
-These come from ``signoff sim signoff/akiden.toml noise`` at the five corners on the sources of
-c6191d1. No row judges the noise bench, so the sign-off run does not run it.
+These come from ``signoff sim signoff/akiden.toml noise`` at the five corners on the circuits of
+commit 180184c. No row judges the noise bench, so the sign-off run does not run it.
 
 Clock spur
 ----------
@@ -308,63 +326,64 @@ Floor, bins at 2.5 to 7.5 MHz (dBc)        -89.8
 Trim code, midpoint error (mV)             17, 4.3
 =========================================  ===========
 
-These come from ``make spur`` on the sources of c6191d1, which took about 50 minutes on one
-core. The floor next to the carrier is mostly the tone's settling skirt.
+These come from ``make spur`` on the sources of commit c6191d1, which took about 50 minutes on
+one core. It was not rerun after the bias copies became currents and Rref moved into the DAC,
+so it describes the earlier bias. The floor next to the carrier is mostly the tone's settling skirt.
 
 Calibration
 -----------
 
 The calibration loop runs the controller in d_cosim under Icarus, with the comparator and the
 DAC as transistors. Over 8 fixed-seed samples at each corner, done rises 13 clock cycles after
-rst_n is released, and the trim codes stay between 5 and 26. The worst midpoint error after
-trim is 6.6 mV (ss_hot), against 50 mV. Before trim, at the reset code 10000, the midpoint is
-up to 97 mV from vdd/2 (ff_hot). The comparator's own figures are in the comparator note.
+rst_n is released, and the trim codes stay between 5 and 25. The worst midpoint error after
+trim is 6.8 mV (ff_cold), against 50 mV. Before trim, at the reset code 10000, the midpoint is
+up to 89 mV from vdd/2 (ff_hot). The comparator's own figures are in the comparator note.
 
 The whole bench runs the same loop with the controller as the stock flow's synthesised cells at
 transistor level, from a supply ramp with rst_n held low. At every corner done rises 13 cycles
 after rst_n is released, the trim codes are 17, 5, 12, 20 and 25 (tt, ss_cold, ss_hot,
-ff_cold, ff_hot), and the midpoint error is 0.4 to 4.3 mV before the RF tone starts.
+ff_cold, ff_hot), and the midpoint error is 0.6 to 3.9 mV before the RF tone starts. The
+clock's high level follows the supply as it ramps, so no pin is driven above vdd.
 
 Trim yield
 ----------
 
 ``make trim-yield`` runs calib with 40 fixed-seed mismatch samples at the ends of the code range
 and prints the code and the midpoint error after trim (mid minus vdd/2) as mean, sigma and
-extremes. The code's mean plus and minus 3 sigma must stay within 2 to 29.
+extremes. The code's mean plus and minus 3 sigma must stay within 2 to 29. The run below is on
+the circuits of commit 180184c, with the bias copies carried as currents and Rref inside the DAC.
 
 =======  =======  =====  =====  ========  ======  ======  ======  ========
 Corner   Samples  Code   Code   Code      Error   Error   Error   Error
                   mean   sigma  range     mean    sigma   least   greatest
 =======  =======  =====  =====  ========  ======  ======  ======  ========
-ss_cold  40       5.18   0.59   4 to 6    0.10    2.51    -4.76   5.53
-ff_cold  40       20.18  0.50   19 to 21  0.99    2.68    -4.93   6.41
-ff_hot   40       25.10  0.44   24 to 26  0.29    2.81    -6.16   7.61
+ss_cold  40       5.13   0.56   4 to 6    0.26    2.32    -5.32   4.45
+ff_cold  40       20.00  0.51   19 to 21  1.22    2.50    -3.87   6.77
+ff_hot   40       24.85  0.36   24 to 25  0.25    2.61    -4.97   5.60
 =======  =======  =====  =====  ========  ======  ======  ======  ========
 
-The midpoint error is mid minus vdd/2 in mV. The code's mean minus 3 sigma is 3.4 at ss_cold and its mean plus 3 sigma 26.4 at ff_hot, both
-inside 2 to 29. ff_hot, not ff_cold, is the top of the range since the DAC's unit current comes
-from a resistor (design notes).
+The midpoint error is in mV. The code's mean minus 3 sigma is 3.4 at ss_cold and its mean
+plus 3 sigma 25.9 at ff_hot, both inside 2 to 29. With Rref beside Rdac in one row, the
+spread at ff_hot fell from 0.44 to 0.36 of a code. ff_hot, not ff_cold, is the top of the
+range because the DAC's unit current comes from a resistor (design notes).
 
 Held drift
 ----------
 
 The drift bench trims at the corner, then holds the code over 1.71, 1.8 and 1.89 V and -40, 27
-and 85 C, and runs the p1db steps 3 dB higher at the worst held point. Its figures and the
-recalibration rule are in the README (Held code and recalibration). The worst held error is
-138 mV, trimmed at ss_cold and held at 1.89 V and 85 C, where OP1dB is still 9.4 dBm.
-The bench's last step, 3 dB above the p1db bench's, puts 0.59 mA rms per um into the gain
-stage's load resistor at ff_cold and ff_hot (0.32 to 0.38 at the other corners, drift bench of
-the sign-off run on this revision). That is over the 0.5 mA per um that the architecture (Gain stage
-and passives) sets at the p1db bench's last step, and the resistor was sized for that step alone.
+and 85 C, and runs the p1db steps at the worst held point (``make drift``, circuits of commit
+180184c). Its figures and the recalibration rule are in the README (Held code and
+recalibration). The worst held error is 138 mV, trimmed at ss_cold and held at 1.89 V and
+85 C, where OP1dB is still 9.4 dBm. At the last step the gain stage's load resistor carries at
+most 0.40 mA rms per um (ff_cold and ff_hot).
 
 Crossings
 ---------
 
 Each block's shortest bench was run once at the crossings of the specification's ranges
-outside the sign-off corners (``make crossings``, nominal devices, on this revision), with the
-drawn cells extracted as in the sign-off run. OP1dB comes from the p1db steps 3 dB higher
-(benches/p1db_wide.sp), because at ff_rc_high the p1db bench's last step compressed by only
-0.996 dB and gave no figure.
+outside the sign-off corners (``make crossings``, nominal devices, circuits of commit 180184c),
+with the drawn cells extracted as in the sign-off run. The p1db steps reach 3.1 to 4.0 dB of
+compression there.
 
 ==============================  ==========  =========  =========  ==========
 Figure                          ss_cold_hv  ff_hot_lv  ss_rc_low  ff_rc_high
@@ -372,14 +391,15 @@ Figure                          ss_cold_hv  ff_hot_lv  ss_rc_low  ff_rc_high
 Process                         ss          ff         ss         ff
 Supply (V), temperature (C)     1.89, -40   1.71, 85   1.71, -40  1.89, 85
 Resistors and capacitors        high        low        low        high
-S21 (dB)                        17.0        16.2       17.0       16.4
-Rollett K, least                1.09        1.18       1.11       1.14
+S21 (dB)                        16.8        16.0       16.8       16.3
+Rollett K, least                1.04        1.10       1.05       1.08
 Rollett abs(delta), greatest    0.979       0.983      0.983      0.980
-S11 in band, greatest (dB)      -15.7       -19.1      -22.6      -14.7
-OP1dB (dBm)                     9.9         8.3        8.9        9.4
-M2 to M1 RF current             0.97        0.93       0.93       0.97
-Trim code, calibration loop     13          19         5          24
-Midpoint error after trim (mV)  0.8         3.9        1.4        4.3
+S11 in band, greatest (dB)      -15.9       -19.7      -23.1      -15.0
+OP1dB (dBm)                     10.0        8.3        9.0        9.4
+Compression at the last step    3.3         3.7        4.0        3.1
+M2 to M1 RF current             0.97        0.94       0.94       0.97
+Trim code, calibration loop     13          20         5          24
+Midpoint error after trim (mV)  1.7         3.5        3.4        3.9
 Comparator decision (ns)        3.44        3.48       5.46       2.54
 ==============================  ==========  =========  =========  ==========
 
@@ -403,56 +423,88 @@ from the input and its quadrature (its time derivative over omega), so it makes 
 and uses no event or delay functions. It has three parts:
 
 * The midpoint line, mid = mid0_v + step_mv (code + half/2).
+* The gain stage, a current source into gout. Its current is gain_gm_ms times the amplitude a
+  at the matched input, times (1 + gain_expand_per_v2 a^2), limited by a Rapp saturation at
+  gain_sat_ma. It drives its own load admittance (gain_g_ms, gain_b_ms: Rl, L1 and the stage's
+  own capacitance) in parallel with the output stage's input admittance.
 * The output stage, a Rapp compression from gout to the load with small-signal gain
-  out_gain_db, saturation out_sat_v and smoothness out_smooth. Gain and saturation move with
-  the midpoint's offset from vdd/2 (out_gain_db_per_v, out_sat_per_v). Over the whole code
-  range M1 runs out of headroom first, so the knee follows mid itself and not vdd - mid.
-  out_slope is the gain that is left past saturation, and out_pm_deg its AM-PM.
-* The gain stage, with gain gain_db into the real output stage. As the output stage
-  compresses, the Miller capacitance of its gates falls and the gain stage's load lifts (the
-  transistors show 6.2 dB rising to 10.5 dB at tt), so gain_lift raises the gain in step with
-  the output stage's compression, ahead of the stage's own Rapp saturation (gain_sat_v).
+  out_gain_db, saturation out_sat_v and smoothness out_smooth, which move with the midpoint's
+  offset from vdd/2 (out_gain_db_per_v, out_sat_per_v). out_slope is the gain left past
+  saturation and out_pm_deg its AM-PM. Its input admittance is in_g_ms + j in_b_ms plus
+  (in_dg_ms + j in_db_ms) times one minus the stage's own compression: as the output stage
+  compresses, the Miller part of its gate capacitance falls and the gain stage's load lifts.
 
-The model bench fits every term at the corner it runs at, from three runs through the
-sign-off netlists: the transistors' stepped P1dB with gout probed (the gain stage in place),
-akiden_output with the mirror, DAC, bond wires and tanks driven through 85 ohm at the trimmed
-code and at codes 1 and 31 (and 16 where the trimmed code lies near an end), and a DC sweep of
-mid over all 32 codes with the half-unit off and on. It then runs the model's own stepped P1dB at the trimmed code and compares it with the
-transistors'.
+The amplitude at gout is the one at which the gain stage's current equals the total admittance
+times that amplitude, solved by the same 40-step fixed-point iteration in the model and in its
+fit. Every term comes from a block run at the corner, and the model bench names each deck and
+the terms it fed in its log (fit_log.txt):
 
-The fitted terms and the P1dB agreement, from the model bench of that run (model against
-extracted). The transistors' P1dB here is the model bench's own run of the p1db deck, so it
-equals the p1db row. At tt the output stage alone trims one code higher than the amplifier, so
-the model runs at code 17.
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Run
+     - Terms
+   * - sweep.sp
+     - akiden_output with the mirror, DAC, bond wires and tanks, operating point at all 32 codes, half-unit off and on
+     - mid0_v, step_mv, the trimmed code
+   * - output.sp
+     - the same block driven through 85 ohm and L1 at the trimmed code and codes 1 and 31, ten steps each, with the current into its input read by a 0 V source
+     - out_* terms, and in_* terms from the current into gin over the voltage at gin
+   * - gain.sp
+     - akiden_gain alone with Lg from 50 ohm, its bond wires, L1 and its mirror copy, into a resistor and capacitor standing for the output stage's input, stepped from -30 to +3 dBm
+     - gain_* terms
+   * - p1db.sp
+     - benches/p1db.sp on akiden_top
+     - none, only the transistors' OP1dB that the model is compared with
+   * - model.sp
+     - the model at its own trimmed code, the p1db steps continued past its input P1dB
+     - the model's OP1dB
+
+The fitted terms and the P1dB agreement, from the model bench of the CI run on commit 180184c
+(model against extracted). The model compresses 0.45 to 0.77 dB before the transistors at every
+corner. The fitted gain-stage saturation lies far past the gain run's top drive at ff_hot,
+where the expansion term alone bends the curve, so gain_sat_ma and with it gain_pm_deg (the
+lag at full saturation) take values with no meaning of their own there. The lag over the run
+itself stays as measured.
 
 ================================  ========  ========  ========  ========  ========
-Term                              tt        ss_cold   ss_hot    ff_cold   ff_hot  
+Term                              tt        ss_cold   ss_hot    ff_cold   ff_hot
 ================================  ========  ========  ========  ========  ========
-Trim code, transistors / model    16 / 17   5 / 5     12 / 12   20 / 20   25 / 25 
-gain_db (dB)                      6.18      5.38      5.47      7.24      7.39    
-gain_lift                         1.356     1.605     1.428     1.220     0.933   
-gain_sat_v (V)                    1.712     1.611     1.597     1.811     1.778   
-gain_pm_deg (deg)                 -20.4     -12.9     -12.0     -26.2     -25.7   
-out_gain_db (dB)                  9.99      10.91     10.01     11.22     9.17    
-out_gain_db_per_v (dB/V)          2.49      3.33      2.38      2.48      1.81    
-out_sat_v (V)                     0.897     0.835     0.809     1.026     0.979   
-out_sat_per_v (V/V)               0.139     0.231     0.188     0.102     0.069   
-out_smooth                        2.12      2.20      2.09      1.59      1.71    
-out_slope                         0.185     0.197     0.203     0.137     0.165   
-out_pm_deg (deg)                  -5.4      -10.0     -8.7      -7.3      -2.6    
-mid0_v (V)                        1.0495    0.8991    0.9634    1.1374    1.1843  
-step_mv (mV)                      -8.77     -7.88     -8.39     -9.29     -9.36   
-Half-unit step, measured (mV)     -4.03     -3.71     -3.83     -4.34     -4.23   
-Midpoint fit error (mV)           0.42      0.37      0.43      0.49      0.59    
-Gain-stage fit error (dB)         0.22      0.36      0.28      0.23      0.12    
-Output-stage fit error (dB)       0.20      0.42      0.28      0.21      0.17    
-OP1dB, transistors (dBm)          9.32      9.01      8.50      9.61      9.12    
-OP1dB, model (dBm)                9.31      8.97      8.59      9.68      9.19    
-P1dB error (dB)                   0.01      0.04      0.09      0.07      0.07    
+Trim code, transistors / model    17 / 17   5 / 5     12 / 13   20 / 20   25 / 25
+gain_gm_ms (mS)                   63.0      60.9      56.4      80.8      68.5
+gain_expand_per_v2 (1/V2)         0.753     1.165     0.725     0.050     -0.073
+gain_sat_ma (mA)                  38.4      33.1      32.5      66.6      1509
+gain_pm_deg (deg)                 -8.3      -6.4      -7.2      -5.9      -4870
+gain_g_ms (mS)                    15.5      14.5      13.6      18.0      16.9
+gain_b_ms (mS)                    -25.3     -25.1     -25.1     -25.4     -25.4
+in_g_ms (mS)                      11.7      14.5      13.1      12.2      9.2
+in_b_ms (mS)                      36.9      37.3      35.8      39.6      36.2
+in_dg_ms (mS)                     -11.4     -14.4     -12.9     -12.1     -8.8
+in_db_ms (mS)                     -12.1     -11.4     -9.9      -15.5     -12.3
+out_gain_db (dB)                  9.97      10.77     9.95      11.25     9.21
+out_gain_db_per_v (dB/V)          2.46      3.17      2.30      2.43      1.83
+out_sat_v (V)                     0.901     0.843     0.816     1.038     0.994
+out_sat_per_v (V/V)               0.145     0.231     0.188     0.108     0.074
+out_smooth                        2.10      2.21      2.06      1.53      1.65
+out_slope                         0.183     0.192     0.199     0.131     0.155
+out_pm_deg (deg)                  -5.6      -9.9      -8.6      -7.5      -3.2
+mid0_v (V)                        1.0502    0.9010    0.9644    1.1379    1.1841
+step_mv (mV)                      -8.77     -7.87     -8.39     -9.28     -9.36
+Half-unit step, measured (mV)     -4.03     -3.70     -3.83     -4.33     -4.23
+Midpoint fit error (mV)           0.42      0.36      0.43      0.49      0.59
+Gain-stage fit error (dB)         0.02      0.02      0.02      0.03      0.05
+Input admittance fit error (mS)   0.52      0.85      0.63      0.80      0.33
+Output-stage fit error (dB)       0.19      0.44      0.26      0.15      0.19
+Model's last step past P1dB (dB)  3.9       4.1       3.8       5.4       4.0
+OP1dB, transistors (dBm)          9.38      9.16      8.60      9.72      9.18
+OP1dB, model (dBm)                8.88      8.66      8.15      8.95      8.59
+P1dB error (dB)                   0.50      0.50      0.45      0.77      0.59
 ================================  ========  ========  ========  ========  ========
 
 Records too long for CI come from the model with these terms (``make model-records``, which
-runs the model bench at the five corners and then the records, on commit c6191d1). The
+runs the model bench at the five corners and then the records, on the circuits of commit
+180184c). The
 compression curve goes 5 dB past the input P1dB in 1 dB steps. The two-tone sweep uses tones at
 2.42 and 2.46 GHz from -40 to -10 dBm each. The midpoint error compares the model's line with
 the transistors' DC points over the 32 codes.
@@ -474,68 +526,70 @@ the transistors' DC points over the 32 codes.
      - Mid against transistors (mV)
    * - tt
      - 17
-     - 9.31
-     - 9.32
-     - 16.16
-     - 6.5
-     - -5.9
-     - 0 (5.0 dB)
-     - 19.3
-     - 2.99
-     - 1.049 to 0.773
+     - 8.88
+     - 9.38
+     - 16.51
+     - 0.0
+     - -6.6
+     - -1 (4.6 dB)
+     - 18.9
+     - 2.97
+     - 1.050 to 0.774
      - 0.4
    * - ss_cold
      - 5
-     - 8.97
-     - 9.01
-     - 16.30
-     - 7.8
-     - -6.3
-     - -1 (4.6 dB)
+     - 8.66
+     - 9.16
+     - 16.53
+     - 2.8
+     - -6.9
+     - -1 (4.8 dB)
      - 16.1
      - 2.98
-     - 0.899 to 0.651
+     - 0.901 to 0.653
      - 0.4
    * - ss_hot
-     - 12
-     - 8.59
-     - 8.50
-     - 15.49
-     - 6.8
-     - -5.9
-     - 0 (5.0 dB)
-     - 16.4
+     - 13
+     - 8.15
+     - 8.60
+     - 15.80
+     - 2.4
+     - -6.6
+     - -1 (4.5 dB)
+     - 16.3
      - 2.98
-     - 0.963 to 0.699
+     - 0.964 to 0.700
      - 0.4
    * - ff_cold
      - 20
-     - 9.68
-     - 9.61
-     - 18.46
-     - 8.4
-     - -7.8
-     - -2 (4.9 dB)
-     - 18.7
-     - 3.06
-     - 1.137 to 0.845
+     - 8.95
+     - 9.72
+     - 18.94
+     - -0.2
+     - -9.0
+     - -3 (4.6 dB)
+     - 19.6
+     - 2.92
+     - 1.138 to 0.846
      - 0.5
    * - ff_hot
      - 25
-     - 9.19
-     - 9.12
-     - 16.56
-     - 5.6
-     - -6.4
-     - -1 (4.4 dB)
-     - 22.5
-     - 3.09
+     - 8.59
+     - 9.18
+     - 16.92
+     - -1.7
+     - -7.3
+     - -2 (4.0 dB)
+     - 22.7
+     - 2.92
      - 1.184 to 0.889
      - 0.6
 
-The model's OIP3 is up to 3.8 dB away from the transistors' (ip3 bench), because the terms are
-fitted around 1 dB compression and the model has no separate third-order term. Its OIP3 is
-given as a model figure only, and the ip3 row is judged on the transistors.
+The model's OIP3 is 16.1 to 22.7 dBm against the transistors' 18.3 to 19.7 dBm (ip3 bench), up
+to 3.9 dB away at ff_hot, because the terms are fitted on single-tone compression and the
+gain stage's expansion term and the output stage's knee only approximate the third-order
+products. Its OIP3 is given as a model figure only, and the ip3 row is judged on the
+transistors.
 
 .. image:: model_amam.png
 
@@ -568,6 +622,66 @@ bench runs it at transistor level, so the whole circuit at every corner is trans
 the supply ramp to the RF tone. The clock tree and hold buffers that the flow adds after
 synthesis are not in that netlist.
 
+Bias
+----
+
+akiden_mirror takes the 100 uA reference into a diode-connected nfet and copies it twice, 1:1,
+within one common-centroid nfet row. A pfet mirror for each copy, in one common-centroid pfet
+row, pushes it out as a current to a diode finger that sits at the centre of the array it
+biases, so every ratio that sets a current lies inside one array with its partners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ratio
+     - Devices
+     - Array that holds them
+     - Figure that shows it (CI run on commit 180184c)
+   * - iref to each copy, 1:1
+     - XMref_a/b, XMc1_a/b, XMc3_a/b (16/2 um)
+     - akiden_mirror's nfet row, dummy c1 c3 ref ref c3 c1 dummy
+     - stack_copy and gain_copy, mean plus and minus 3 sigma of the copy over iref: 0.933 to
+       1.021 over tt, ss_cold and ff_hot (30 samples)
+   * - each pfet diode to its output, 1:1
+     - XMp1_da/db, XMp1_oa/ob, XMp3_da/db, XMp3_oa/ob (64/2 um)
+     - akiden_mirror's pfet row, dummy p1d p1o p3d p3o p3o p3d p1o p1d dummy, in an n-well
+     - the same two rows
+   * - M1 to its diode finger, 60:1
+     - XM1 (two halves of 30 fingers), XMd1 (one 12 um finger)
+     - M1's array in akiden_output, in M1's tub, a dummy finger either side of the diode
+     - output stage 6.63 mA at tt for its 100 uA copy (idd)
+   * - M3 to its diode finger, 40:1
+     - XM3 (40 fingers), XMd3 (one 12 um finger)
+     - M3's array in akiden_gain, in M3's tub (the gain stage is not drawn)
+     - gain stage 4.70 mA at tt (idd); on the schematic only
+   * - DAC unit sinks to their diodes
+     - XMu* (2/4 um), XMd0 to XMd9
+     - akiden_dac's sink grid, diodes at its centre, point-symmetric for every bit
+     - unit_current_spread, sigma/mean at most 0.018 (ss_cold, 30 samples); dac_step_error
+       at most 0.29 LSB
+   * - Rdac to Rref, 1:11.3
+     - XRdac, XRref_0 to XRref_11 (w 1.41 um)
+     - akiden_dac's resistor row, six Rref segments either side of Rdac, a dummy at each end
+     - the model's midpoint step, 7.9 to 9.4 mV a code over the corners; trim yield
+
+The DAC takes nothing from the mirror: its unit current is (vdd - Vgs)/Rref from the diodes
+and resistors in its own cell, so the step is a ratio of matched parts of one array.
+
+With one copy opened at a time (bias_cut bench, tt, extracted cells, circuits of commit
+180184c), each stage fails on its own and the other is untouched:
+
+======================  ==========  ===============  =======  ====  ========
+Case                    Stack (mA)  Gain stage (mA)  mid (V)  Code  S21 (dB)
+======================  ==========  ===============  =======  ====  ========
+Both copies in place    6.63        4.70             0.897    17    16.3
+Copy to M1 cut          0.0         4.70             1.356    31    -2.3
+Copy to M3 cut          6.63        0.0              0.897    17    -28.2
+======================  ==========  ===============  =======  ====  ========
+
+Without M1's copy the stack carries no current, mid rises towards vg2 and the trim runs to its
+last code. Without M3's copy the gain stage is off and the signal only leaks through its
+capacitances, while the output stage stays trimmed.
+
 Drawn cells
 -----------
 
@@ -577,14 +691,14 @@ About 4 pF of akiden_output's wiring is the metal3 to metal4 overlap inside its 
 which Magic counts beside the MIM devices (about 4.5% of each). The pictures are made from
 those layouts by doc/layout_png.py (``make plots``).
 
-================  ==========  ===========  ===============================================
+================  ==========  ===========  ====================================================
 Cell              Area (um2)  Wiring (fF)  Matching
-================  ==========  ===========  ===============================================
-akiden_output     71,699      6,366        M1 and M2 side by side in own tubs, MIM units
-akiden_mirror     3,228       264          diodes in a row with end dummies, Rref in 4 bars
-akiden_dac        2,780       213          5 x 7 common centroid, ring of 30 dummies
+================  ==========  ===========  ====================================================
+akiden_output     75,495      6,544        M1 and M2 in own tubs, M1's diode at its centre
+akiden_mirror     3,491       354          nfet and pfet rows common-centroid, end dummies
+akiden_dac        5,050       301          5 x 9 common centroid with diodes, resistor row
 akiden_comp       3,031       166          mirrored about the axis, ABCDDCBA resistors
-================  ==========  ===========  ===============================================
+================  ==========  ===========  ====================================================
 
 .. image:: akiden_output_layout.png
 

@@ -308,7 +308,7 @@ mid and vdd - mid, but its saturation rises with mid over the whole code range, 
 out of headroom first, so the knee follows mid.
 
 Model: gain_lift was fitted on the chain it was judged against
--------------------------------------------------------------
+--------------------------------------------------------------
 
 gain_lift and the other gain-stage terms came from akiden_top driven from 50 ohm into 50 ohm,
 the chain whose P1dB the model was then compared with. With gain_lift at 0 the model's P1dB
@@ -321,9 +321,10 @@ stage is a compressing current source into its own load admittance plus that inp
 whose Miller part falls as the output stage compresses, and the amplitude at gout is solved
 from the two. The first fit of this form met model_p1db at every corner, 0.20 to 0.55 dB low
 (model bench on the schematics, before the bias cells were redrawn), so no further attempt was
-needed. Its OIP3 is less faithful: the gain stage's fitted expansion partly cancels the output
-stage's third-order term, and the records give 28.8 dBm at tt where the transistors give about
-19 dBm.
+needed. On the extracted cells the model compresses 0.45 to 0.77 dB before the transistors
+(CI run on commit 180184c). Its OIP3 is less faithful, 16.1 to 22.7 dBm against the
+transistors' 18.3 to 19.7 dBm (``make model-records``), since the gain stage's fitted expansion
+and the output stage's knee only approximate the third-order products.
 
 Bias copies low at ss_cold
 --------------------------

@@ -4,7 +4,9 @@ Design review
 The architecture plan (*Akiden architecture*) was reviewed before design work by reviewers who
 had no part in it and who worked concrete cases through it. Each fault they could show is
 listed below with the fix that went into the plan and the test or run that covers it. R9 to
-R13 come from a second review, of the first whole circuit. The results quoted are from the
+R13 come from a second review, of the first whole circuit, and R14 to R21 from a third, of
+the drawn core, the model and the flow, and of the plan's next steps (R18, R19 and R22 to R26
+belong to the RF line-up and the gain step, not built yet). The results quoted are from the
 sign-off run named in the README (output stage, mirror, DAC and comparator extracted, gain
 stage on its schematic) unless a row names another run. R1 to R8 were first closed on the
 schematic, and their figures below are from that same run.
@@ -29,7 +31,7 @@ schematic, and their figures below are from that same run.
      - akiden_output is drawn with each device in its own deep n-well tub (M1's body on
        vss_pa, M2's on mid). Its LVS matches, and the planted fault that leaves M2's deep
        n-well out is caught by LVS (signoff/akiden_output.toml). calib at ss_cold and ff_hot
-       with 8 samples trims within 4.8 and 4.3 mV.
+       with 8 samples trims within 2.8 and 4.5 mV.
    * - R2
      - "mid above vdd/2 keeps the bit" leaves the midpoint 0 to 1 whole step above vdd/2,
        one-sided, which at the slow and hot corner reached the limit.
@@ -38,7 +40,7 @@ schematic, and their figures below are from that same run.
        benches' operating-point trim switches it on too.
      - The controller testbench places the trim point 0.05, 0.2, 0.8 and 0.95 of a step above
        code boundaries and checks the held point is within half a step: no failure. calib at
-       ss_hot with 8 samples: at most 6.6 mV, and 6.6 mV over all corners and samples.
+       ss_hot with 8 samples: at most 4.7 mV, and 6.8 mV over all corners and samples.
    * - R3
      - The trim range is short at ff_hot, because the need is vdd/2 - vb1, not the drop the
        plan had sized.
@@ -47,7 +49,7 @@ schematic, and their figures below are from that same run.
        steps. Here the smallest need (ss_cold) is only about five steps, so the offset sink
        sized to nothing and was left out (design notes), and the unit devices were enlarged
        for the spread at the top.
-     - calib prints the trimmed code: 5 to 26 over 8 samples at every corner, inside 2 to
+     - calib prints the trimmed code: 5 to 25 over 8 samples at every corner, inside 2 to
        29. sparam prints it on the operating point (5 to 25). The unit current now tracks the
        need (R12 and the design notes). The trim yield over 40 samples is under R12.
    * - R4
@@ -55,9 +57,9 @@ schematic, and their figures below are from that same run.
        -30 dBm tones past P1dB.
      - high
      - Gain stage at 4 mA (mirror 1:40) with a kit poly resistor across L1 that sets S21.
-     - p1db prints the gain stage's least drain current at P1dB: 0.21 mA at ss_cold and
-       0.37 mA at ss_hot, so the gain stage still conducts when the output stage compresses.
-       ip3 gives 18.9 dBm at ss_hot and 18.2 dBm at ff_cold. S21 at ff_cold is 18.9 dB.
+     - p1db prints the gain stage's least drain current at P1dB: 0.20 mA at ss_cold and
+       0.36 mA at ss_hot, so the gain stage still conducts when the output stage compresses.
+       ip3 gives 19.0 dBm at ss_hot and 18.3 dBm at ff_cold. S21 at ff_cold is 18.8 dB.
    * - R5
      - Cmid carries L2's tank current when d1 is tuned to ground, so M2 delivers much less
        RF current than M1.
@@ -71,7 +73,7 @@ schematic, and their figures below are from that same run.
        period after the code change.
      - medium
      - The comparator decides on the falling edge 150 ns after the code changes.
-     - calib at ss_cold with 8 samples trims within 4.8 mV. The controller testbench cases at
+     - calib at ss_cold with 8 samples trims within 2.8 mV. The controller testbench cases at
        0.2 and 0.8 of a step pass, and its midpoint model settles with 25 ns, so a decision
        taken too early fails.
    * - R7
@@ -80,8 +82,8 @@ schematic, and their figures below are from that same run.
      - medium
      - reltol 1e-5 or tighter, 4 ps or less, a second level at -36 dBm, and no figure unless
        the IM3 slope is 3 within 0.3.
-     - ip3 runs at reltol 1e-6 and 2 ps at both levels. The slope is 2.99 to 3.00, and
-       OIP3 at ss_hot is 18.9 dBm and at ff_cold 18.2 dBm. A run at 4 ps and 1e-5 agreed with
+     - ip3 runs at reltol 1e-6 and 2 ps at both levels. The slope is 2.99 to 3.05, and
+       OIP3 at ss_hot is 19.0 dBm and at ff_cold 18.3 dBm. A run at 4 ps and 1e-5 agreed with
        1 ps within 0.3 dB. The check once withheld the figure, which led to the tub-diode
        artefact in the design notes.
    * - R8
@@ -89,7 +91,7 @@ schematic, and their figures below are from that same run.
        another, came to about 38 minutes of wall time.
      - medium
      - Faults aimed at short rows, a short calib run, configurations started side by side.
-     - The CI log prints its wall time: 981 s on 8 cores in the last clean-clone run, with
+     - The CI log prints its wall time: 1238 s on 8 cores in the last clean-clone run, with
        the five configurations started side by side by ``make signoff``. calib runs 1.7 us,
        slightly longer than the 1.6 us budgeted in *Akiden architecture* (Budgets).
    * - R9
@@ -100,9 +102,9 @@ schematic, and their figures below are from that same run.
        the output stage on its own supply and ground with damped MIM decoupling, and damped
        decoupling in the gain stage. L2, L3 and the output nodes over vss_pa shields, and M3
        in its own tub with its body on src (design notes).
-     - Every bench feeds the board side of the bond wires. K is 1.08 to 1.16 (least at the
-       10 GHz edge at every corner), abs(delta) at most 0.983, S21 15.7 to 18.9 dB, OP1dB 8.5
-       to 9.6 dBm, OIP3 18.2 to 19.7 dBm and whole 15.7 to 18.8 dB. sparam prints where K and
+     - Every bench feeds the board side of the bond wires. K is 1.04 to 1.09 (least at the
+       10 GHz edge at every corner), abs(delta) at most 0.984, S21 15.6 to 18.8 dB, OP1dB 8.6
+       to 9.7 dBm, OIP3 18.3 to 19.7 dBm and whole 15.5 to 18.7 dB. sparam prints where K and
        abs(delta) are worst (k_min_ghz, delta_max_ghz).
    * - R10
      - The code is held after start-up while the midpoint follows the supply and the
@@ -110,16 +112,17 @@ schematic, and their figures below are from that same run.
      - medium
      - A drift bench, ``make drift`` and a row of the sign-off run, and the rule to calibrate
        at every transmit enable (README). The unit current from a resistor (R12) lowered the
-       drift per volt at ff_hot from 422 to 248 mV/V.
+       drift per volt at ff_hot from 422 to 248 mV/V (244 mV/V with Rref inside the DAC).
      - drift at every corner: the worst held error is 138 mV (trimmed at ss_cold, held at
-       1.89 V and 85 C), the drift 248 to 419 mV/V and 0.36 to 0.49 mV/K, and OP1dB at the
-       worst held point 8.4 dBm or more.
+       1.89 V and 85 C), the drift 244 to 413 mV/V and 0.35 to 0.49 mV/K, and OP1dB at the
+       worst held point 8.5 dBm or more.
    * - R11
      - The gain stage's load resistor was 1 um wide and carried 4.7 mA rms at the p1db
        bench's last step.
      - medium
-     - 12 um wide and 19.92 um long, the same 1.66 squares, for at most 0.5 mA rms per um.
-     - p1db prints load_rms_ma_um and load_rms_last_ma_um: at most 0.26 at P1dB and 0.37
+     - 12 um wide for the first p1db steps, then 20 um wide and 33.2 um long for the steps to
+       -2 dBm (R15), the same 1.66 squares, for at most 0.5 mA rms per um.
+     - p1db prints load_rms_ma_um and load_rms_last_ma_um: at most 0.16 at P1dB and 0.41
        mA/um at the last step (ff_cold).
    * - R12
      - The trimmed code spread by about 2.5 codes at ff_cold over 8 samples, so code 29 was
@@ -127,11 +130,11 @@ schematic, and their figures below are from that same run.
      - medium
      - A long-channel reference copy took the unit current's spread from 9.1% to 2.9%. That
        exposed ff_hot at code 30, so the unit current now comes from a resistor of Rdac's
-       kind (design notes).
+       kind (design notes), and with R21 that resistor sits in the DAC beside Rdac.
      - ``make trim-yield``, calib with 40 samples at ss_cold, ff_cold and ff_hot: codes
-       5.18, 20.18 and 25.10 with sigmas 0.59, 0.50 and 0.44, so mean minus 3 sigma is 3.4
-       (ss_cold) and mean plus 3 sigma 26.4 (ff_hot). Midpoint errors -6.2 to 7.6 mV.
-       akiden_mirror's row holds the unit current's spread to 4.5% (2.1% at ss_cold).
+       5.13, 20.00 and 24.85 with sigmas 0.56, 0.51 and 0.36, so mean minus 3 sigma is 3.4
+       (ss_cold) and mean plus 3 sigma 25.9 (ff_hot). Midpoint errors -5.3 to 6.8 mV.
+       akiden_dac's row holds the unit current's spread to 4.5% (1.8% at ss_cold).
    * - R13
      - The plan's comparator pair of 2.5 um2 gave about 10.4 mV at 3 sigma.
      - medium
@@ -139,3 +142,68 @@ schematic, and their figures below are from that same run.
        2.4 um2.
      - akiden_comp's configuration: offset within 6 mV at 3 sigma over 40 samples on the
        extracted cell: -3.4 to 4.0 mV at ff_hot, the worst corner.
+   * - R14
+     - The model's gain-stage terms, gain_lift above all, were fitted on akiden_top driven from
+       50 ohm into 50 ohm, the chain whose P1dB the model was judged against. With gain_lift at
+       0 the model's P1dB was 1.6 to 2.1 dB low at every corner.
+     - high
+     - Every term comes from a block run. akiden_gain runs alone with Lg, its bond wires, L1
+       and its mirror copy into a stand-in for the output stage's input, and the output stage's
+       input admittance against drive comes from the output stage's own run. The gain stage is
+       a compressing current source into its own load plus that admittance (design notes).
+     - The model bench names in its log each deck it ran and the terms each fed, and none is
+       akiden_top. model_p1db: 0.50, 0.50, 0.45, 0.77 and 0.59 dB (tt, ss_cold, ss_hot, ff_cold, ff_hot), the model
+       always compressing first.
+   * - R15
+     - The p1db bench's last step, -6 dBm available, compressed the chain by only 1.04 dB at
+       tt and 0.996 dB at ff with high resistors and capacitors, where it gave no figure.
+     - medium
+     - The steps run to -2 dBm available, at least 3 dB past the input P1dB at every corner and
+       crossing, in the sign-off deck and the model bench alike. The load resistor was widened
+       to 20 um for the higher last step (design notes).
+     - p1db prints last_compression_db, judged by the project's row p1db_reach (at least 2 dB):
+       3.3, 3.5, 3.3, 4.9 and 3.6 dB. The crossings reach 3.1 to 4.0 dB (datasheet), and the model's own last step
+       compresses it by 3.8 to 5.4 dB (model bench).
+   * - R16
+     - No ratio that the bias set shared a centroid. The mirror's reference finger matched M1
+       and M3 from 100 um and more away, and the DAC's diodes sat in a row in the mirror.
+     - medium
+     - akiden_mirror copies iref 1:1 in one common-centroid nfet row and pushes each copy out
+       through one common-centroid pfet row, both with dummies, into a diode finger at the
+       centre of the array it biases: inside M1's array in akiden_output (gate node bypassed to
+       vss_pa) and inside M3's array in akiden_gain (in M3's tub, bypassed to src). The DAC's
+       diodes sit at the centre of its sink grid (R21).
+     - LVS matches uniquely for akiden_output, akiden_mirror and akiden_dac, and DRC is clean.
+       akiden_mirror's rows stack_copy and gain_copy hold each copy within 0.9 to 1.1 of iref
+       at mean plus and minus 3 sigma over 30 samples: 0.933 to 1.021 over tt, ss_cold and ff_hot. The datasheet gives every ratio
+       with the array that holds it.
+   * - R17
+     - No planted fault was judged on a figure of the model, and the Rdac fault reran 40 calib
+       samples one at a time, 1833 s of a 3930 s CI run.
+     - medium
+     - The model bench prints the midpoint step per code, judged by two rows of the project's
+       own from the trim budget: at most 21 mV at ss_hot and ff_hot, and at least 8.5 mV at
+       ff_hot, where 29 codes must cover the need. The Rdac fault aims at the second.
+     - model_step_quantisation and model_step_range: 8.39 mV at ss_hot and 9.36 mV at ff_hot. The faults check catches
+       rdac_tenth_length on model_step_range at 1.32 mV a code (ff_hot), and the whole faults check took 230 s.
+   * - R20
+     - Low findings: the spur test checked the upper sideband only, the README described
+       output_ratio with ideal inductors, whole drove its clock to the full supply while the
+       supply still ramped, and the gain stage's MIMs were larger than the generator draws.
+     - low
+     - The spur tests take the worse sideband and the worst floor bin on either side, the
+       README follows the decks, the clock's high level follows the supply, and the gain
+       stage's capacitors are units of at most 28.9 um a side.
+     - tests/test_measure_spur.py (test_worst_side, both orders); README's bench table;
+       whole.sp and its clock include; spice/akiden_gain.spice.
+   * - R21
+     - Fed from a copy of iref, the DAC's unit current did not track the need, and carrying
+       Rref's current from akiden_mirror would have made the step a ratio of two resistors
+       100 um apart.
+     - high
+     - Rref moved into akiden_dac as twelve segments of Rdac's width, six on each side of
+       Rdac in one row with dummies, and its ten diodes sit at the centre of the sink grid. The
+       DAC takes nothing from akiden_mirror.
+     - ``make trim-yield`` on the new bias: code mean minus 3 sigma 3.4 at ss_cold and mean
+       plus 3 sigma 25.9 at ff_hot (circuits of commit 180184c). akiden_dac's row unit_current_spread: sigma/mean 0.015, 0.018 and 0.012 (tt, ss_cold, ff_hot). Held drift at
+       ff_hot 244 mV/V (``make drift``).
