@@ -11,9 +11,11 @@ Iref vdd iref 100u
 Vstack vb1 dstack 0
 XMstack dstack dstack 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1
 + ad=3.48 as=3.48 pd=24.58 ps=24.58
-Vgain vbgain dgain 0
+Vgain vbgain gain_feed 0
+Rgain gain_feed dgain 3.3k
 XMgain dgain dgain 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1
 + ad=3.48 as=3.48 pd=24.58 ps=24.58
+* M3's diode sits behind akiden_gain's 3.3 kohm isolating resistor
 
 .control
 set num_threads=1

@@ -336,6 +336,19 @@ minus 3 sigma came to 0.88 of iref (mirror_copy, ss_cold, 30 samples). The devic
 2 um long and the pfets four 16 um fingers a side, which raises the copies' drains to 0.38 V
 and holds both copies within 0.93 to 1.02 of iref at every corner.
 
+K fell with M3's diode bypassed to src
+--------------------------------------
+
+With the bias carried as currents, K at the 10 GHz edge fell from 1.08 to 1.04 at ff_cold and
+from 1.13 to 1.07 at tt (CI run on commit 180184c). Neither the wider load resistor nor the
+drawable Rdamp moved it (sparam, ff_cold, each undone in turn). With M3's diode bypass taken
+to vss instead of src, K came back to 1.08, so the 2 pF bypass tied the capacitance of the
+mirror's pfet output drains to src and loaded the degeneration. The bypass must stay on src
+(src's RF swing would otherwise be rectified across the diode), so a 3.3 kohm res_high_po now
+sits between the bias port and the diode node. K is then 1.08 (ff_cold) to 1.16 (ff_hot), and
+the gain stage's current falls by 0.4% (sparam and idd, extracted cells). The pfet output loses
+0.33 V of its headroom and keeps 0.57 V at ss_cold.
+
 Layout: latch-up spacing in the mirror rows
 -------------------------------------------
 
