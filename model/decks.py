@@ -171,6 +171,17 @@ alter vscale dc = $scale
 """
 
 
+def admittance_probe(label):
+    """AC run at the test frequency that echoes the admittance at gout under label."""
+    return f"""ac lin 1 {FREQ:g} {FREQ:g}
+let admittance = 1/v(gout)
+let conductance = real(admittance)
+let susceptance = imag(admittance)
+echo "{label} $&conductance $&susceptance"
+destroy all
+"""
+
+
 def gain_deck(header, netlist, levels_dbm, standin):
     """Gain stage alone from a 50 ohm source, into a stand-in for the output stage's input.
 
@@ -206,21 +217,9 @@ Itest 0 gout dc 0 ac 1
 set num_threads=1
 
 * admittance at gout with the stand-in in place and lifted
-ac lin 1 {FREQ:g} {FREQ:g}
-let admittance = 1/v(gout)
-let conductance = real(admittance)
-let susceptance = imag(admittance)
-echo "total_admittance $&conductance $&susceptance"
-destroy all
-alter rstandin = 1e12
+{admittance_probe("total_admittance")}alter rstandin = 1e12
 alter cstandin = 1e-21
-ac lin 1 {FREQ:g} {FREQ:g}
-let admittance = 1/v(gout)
-let conductance = real(admittance)
-let susceptance = imag(admittance)
-echo "own_admittance $&conductance $&susceptance"
-destroy all
-alter rstandin = {1 / standin.real:.6g}
+{admittance_probe("own_admittance")}alter rstandin = {1 / standin.real:.6g}
 alter cstandin = {capacitance:.6g}
 
 {transient(len(levels_dbm))}let emf = v(e1)
