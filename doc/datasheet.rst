@@ -15,7 +15,7 @@ Every figure below is tagged by the netlist that made it:
 * **schematic**: every block is its schematic.
 * **model**: the Verilog-A model, with its terms fitted from block runs at the same corner.
 
-Unless a table names another run, a figure comes from the sign-off run of CI on commit 180184c (``make signoff`` from ``.ci/run`` on a clean clone).
+Unless a table names another run, a figure comes from the sign-off run of CI on commit 950dd8a (``make signoff`` from ``.ci/run`` on a clean clone).
 
 Pins
 ----
@@ -90,35 +90,35 @@ over mismatch give the worst of 8 fixed-seed samples.
    * - OIP3, -30 dBm tones at 2.42 and 2.46 GHz (dBm)
      - at least 9
      - extracted
-     - 19.7
+     - 19.6
      - 18.9
-     - 19.0
+     - 18.9
      - 18.3
      - 18.8
    * - Rollett K, least from 0.1 to 10 GHz
      - above 1
      - extracted
-     - 1.07
-     - 1.05
-     - 1.06
-     - 1.04
-     - 1.09
+     - 1.13
+     - 1.10
+     - 1.11
+     - 1.08
+     - 1.16
    * - Rollett abs(delta), greatest from 0.1 to 10 GHz
      - below 1
      - extracted
      - 0.981
      - 0.979
      - 0.979
-     - 0.984
+     - 0.983
      - 0.984
    * - Midpoint error after trim, 8 samples (mV)
      - at most 50
      - extracted
-     - 5.3
+     - 5.7
      - 2.8
-     - 4.7
-     - 6.8
-     - 4.5
+     - 5.1
+     - 4.4
+     - 5.0
    * - Clock cycles from reset release to done, 8 samples
      - at most 16
      - extracted
@@ -130,11 +130,11 @@ over mismatch give the worst of 8 fixed-seed samples.
    * - Midpoint error before trim, 8 samples (mV)
      - reported
      - extracted
-     - 10
-     - 84
-     - 29
-     - 44
-     - 89
+     - 15
+     - 83
+     - 28
+     - 49
+     - 94
    * - Whole circuit, controller as kit cells, gain after calibration (dB)
      - at least 12
      - extracted
@@ -147,10 +147,10 @@ over mismatch give the worst of 8 fixed-seed samples.
      - at least 0
      - extracted
      - 9.1
-     - 9.4
+     - 9.5
      - 9.5
      - 8.8
-     - 8.5
+     - 8.6
    * - Worst held midpoint error over supply and temperature (mV)
      - reported
      - extracted
@@ -164,7 +164,7 @@ over mismatch give the worst of 8 fixed-seed samples.
      - extracted
      - 3.3
      - 3.5
-     - 3.3
+     - 3.2
      - 4.9
      - 3.6
    * - Supply current, RF off (mA)
@@ -178,7 +178,7 @@ over mismatch give the worst of 8 fixed-seed samples.
    * - Output-stage drain efficiency at P1dB (%)
      - at least 15 (stretch)
      - extracted
-     - 44.6
+     - 44.7
      -  
      -  
      -  
@@ -186,7 +186,7 @@ over mismatch give the worst of 8 fixed-seed samples.
    * - S11, greatest from 2.40 to 2.48 GHz (dB)
      - at most -10 (stretch)
      - extracted
-     - -17.2
+     - -16.9
      -  
      -  
      -  
@@ -194,11 +194,11 @@ over mismatch give the worst of 8 fixed-seed samples.
    * - Model P1dB against the transistors (dB)
      - at most 1
      - model against extracted
-     - 0.50
-     - 0.50
+     - 0.51
+     - 0.51
      - 0.45
-     - 0.77
-     - 0.59
+     - 0.78
+     - 0.60
    * - Model's midpoint step per code (mV)
      - 8.5 to 21 (project's own)
      - model
@@ -236,7 +236,7 @@ Main curves
 .. image:: calibration_tt.png
 
 The compression curves (p1db bench, extracted) and the S-parameters (sparam bench at tt,
-extracted) come from the sign-off run of CI on commit 180184c (``make signoff`` from ``.ci/run`` on a clean clone), and the calibration waveform from its whole
+extracted) come from the sign-off run of CI on commit 950dd8a (``make signoff`` from ``.ci/run`` on a clean clone), and the calibration waveform from its whole
 bench at tt (extracted, the controller as kit cells). doc/plots.py draws the three from that
 run's folder (``make plots``). The midpoint plot gives the model's fitted line and the
 transistors' DC points at every code with the half-unit on (``make model-plots``, from the
@@ -253,13 +253,13 @@ its share of the load current.
 Figure                                        tt     ss_cold  ss_hot  ff_cold  ff_hot
 ============================================  =====  =======  ======  =======  ======
 Small-signal gain, transient (dB)             16.3   16.2     15.6    18.8     16.8
-Drain efficiency at P1dB (%)                  44.6   43.8     41.2    45.2     42.0
-Gain stage's least drain current (mA)         0.34   0.20     0.36    0.69     0.81
+Drain efficiency at P1dB (%)                  44.7   43.9     41.3    45.3     42.1
+Gain stage's least drain current (mA)         0.33   0.20     0.36    0.69     0.80
 M2 to M1 RF current, across Co1 and Co2       0.96   0.97     0.98    0.90     0.93
 Gain load at P1dB (mA rms per um)             0.15   0.13     0.11    0.15     0.16
 Gain load at the last step (mA rms per um)    0.29   0.27     0.23    0.41     0.32
-Compression at the last step (dB)             3.3    3.5      3.3     4.9      3.6
-IM3 below each tone at -30 dBm (dBc)          66.2   64.9     66.3    58.6     63.4
+Compression at the last step (dB)             3.3    3.5      3.2     4.9      3.6
+IM3 below each tone at -30 dBm (dBc)          66.2   64.8     66.2    58.6     63.4
 Trim code on the operating point              17     5        12      20       25
 ============================================  =====  =======  ======  =======  ======
 
@@ -281,10 +281,10 @@ into iref with its 500 kohm.
 Branch                                     tt (mA)
 =========================================  ==========
 Output stage (vdd_pa)                      6.63
-Gain stage (M3)                            4.70
+Gain stage (M3)                            4.68
 Mirror, DAC, comparator                    0.469
 Reference current into iref                0.102
-Total (idd row)                            11.90
+Total (idd row)                            11.88
 =========================================  ==========
 
 Noise figure
@@ -299,12 +299,12 @@ make noise in this run (the gain stage's load resistor gives 14 to 22% of the ou
 ==================================  =======  =======  =======  =======  =======
 Figure (extracted)                  tt       ss_cold  ss_hot   ff_cold  ff_hot 
 ==================================  =======  =======  =======  =======  =======
-Noise figure, estimate (dB)         2.83     2.61     3.98     1.59     2.83   
+Noise figure, estimate (dB)         2.82     2.61     3.98     1.58     2.83   
 Trim code                           17       5        12       20       25     
 ==================================  =======  =======  =======  =======  =======
 
 These come from ``signoff sim signoff/akiden.toml noise`` at the five corners on the circuits of
-commit 180184c. No row judges the noise bench, so the sign-off run does not run it.
+commit 950dd8a. No row judges the noise bench, so the sign-off run does not run it.
 
 Clock spur
 ----------
@@ -336,8 +336,8 @@ Calibration
 The calibration loop runs the controller in d_cosim under Icarus, with the comparator and the
 DAC as transistors. Over 8 fixed-seed samples at each corner, done rises 13 clock cycles after
 rst_n is released, and the trim codes stay between 5 and 25. The worst midpoint error after
-trim is 6.8 mV (ff_cold), against 50 mV. Before trim, at the reset code 10000, the midpoint is
-up to 89 mV from vdd/2 (ff_hot). The comparator's own figures are in the comparator note.
+trim is 5.7 mV (tt), against 50 mV. Before trim, at the reset code 10000, the midpoint is
+up to 94 mV from vdd/2 (ff_hot). The comparator's own figures are in the comparator note.
 
 The whole bench runs the same loop with the controller as the stock flow's synthesised cells at
 transistor level, from a supply ramp with rst_n held low. At every corner done rises 13 cycles
@@ -371,11 +371,11 @@ Held drift
 ----------
 
 The drift bench trims at the corner, then holds the code over 1.71, 1.8 and 1.89 V and -40, 27
-and 85 C, and runs the p1db steps at the worst held point (``make drift``, circuits of commit
-180184c). Its figures and the recalibration rule are in the README (Held code and
-recalibration). The worst held error is 138 mV, trimmed at ss_cold and held at 1.89 V and
-85 C, where OP1dB is still 9.4 dBm. At the last step the gain stage's load resistor carries at
-most 0.40 mA rms per um (ff_cold and ff_hot).
+and 85 C, and runs the p1db steps at the worst held point (drift bench of the CI run on commit 950dd8a).
+Its figures and the recalibration rule are in the README (Held code and recalibration). The
+worst held error is 138 mV, trimmed at ss_cold and held at 1.89 V and 85 C, where OP1dB is
+still 9.5 dBm. At the last step the gain stage's load resistor carries at most 0.41 mA rms per
+um (ff_cold and ff_hot).
 
 Crossings
 ---------
@@ -411,7 +411,7 @@ Stability margin
 Rollett's abs(delta) is about 0.98 at every corner, just inside its limit of 1. It peaks at
 0.1 GHz, where both ports are nearly open (the input and output coupling capacitors), so
 abs(S11 S22) is close to 1 while S21 and S12 are small. K is least at the 10 GHz edge, 1.08 at
-ff_cold and up to 1.16 at ff_hot. There the amplifier is close to a lossless passive two-port
+ff_cold and up to 1.16 at ff_hot (sparam of the CI run on commit 950dd8a). There the amplifier is close to a lossless passive two-port
 (S11 and S22 near total reflection, S12 about -20 dB), so K approaches 1 from above. The design
 notes record what set this margin and what was tried to widen it.
 
@@ -461,8 +461,8 @@ the terms it fed in its log (fit_log.txt):
      - the model at its own trimmed code, the p1db steps continued past its input P1dB
      - the model's OP1dB
 
-The fitted terms and the P1dB agreement, from the model bench of the CI run on commit 180184c
-(model against extracted). The model compresses 0.45 to 0.77 dB before the transistors at every
+The fitted terms and the P1dB agreement, from the model bench of the CI run on commit 950dd8a
+(model against extracted). The model compresses 0.45 to 0.78 dB before the transistors at every
 corner. The fitted gain-stage saturation lies far past the gain run's top drive at ff_hot,
 where the expansion term alone bends the curve, so gain_sat_ma and with it gain_pm_deg (the
 lag at full saturation) take values with no meaning of their own there. The lag over the run
@@ -472,12 +472,12 @@ itself stays as measured.
 Term                              tt        ss_cold   ss_hot    ff_cold   ff_hot
 ================================  ========  ========  ========  ========  ========
 Trim code, transistors / model    17 / 17   5 / 5     12 / 13   20 / 20   25 / 25
-gain_gm_ms (mS)                   63.0      60.9      56.4      80.8      68.5
-gain_expand_per_v2 (1/V2)         0.753     1.165     0.725     0.050     -0.073
-gain_sat_ma (mA)                  38.4      33.1      32.5      66.6      1509
-gain_pm_deg (deg)                 -8.3      -6.4      -7.2      -5.9      -4870
+gain_gm_ms (mS)                   63.1      61.0      56.4      81.0      68.7
+gain_expand_per_v2 (1/V2)         0.766     1.197     0.749     0.043     -0.070
+gain_sat_ma (mA)                  38.5      33.3      32.4      70.5      1513
+gain_pm_deg (deg)                 -8.9      -7.4      -8.0      -7.7      -5296
 gain_g_ms (mS)                    15.5      14.5      13.6      18.0      16.9
-gain_b_ms (mS)                    -25.3     -25.1     -25.1     -25.4     -25.4
+gain_b_ms (mS)                    -25.2     -25.1     -25.0     -25.4     -25.3
 in_g_ms (mS)                      11.7      14.5      13.1      12.2      9.2
 in_b_ms (mS)                      36.9      37.3      35.8      39.6      36.2
 in_dg_ms (mS)                     -11.4     -14.4     -12.9     -12.1     -8.8
@@ -493,18 +493,19 @@ mid0_v (V)                        1.0502    0.9010    0.9644    1.1379    1.1841
 step_mv (mV)                      -8.77     -7.87     -8.39     -9.28     -9.36
 Half-unit step, measured (mV)     -4.03     -3.70     -3.83     -4.33     -4.23
 Midpoint fit error (mV)           0.42      0.36      0.43      0.49      0.59
-Gain-stage fit error (dB)         0.02      0.02      0.02      0.03      0.05
+Gain-stage fit error (dB)         0.02      0.02      0.02      0.03      0.04
 Input admittance fit error (mS)   0.52      0.85      0.63      0.80      0.33
 Output-stage fit error (dB)       0.19      0.44      0.26      0.15      0.19
-Model's last step past P1dB (dB)  3.9       4.1       3.8       5.4       4.0
-OP1dB, transistors (dBm)          9.38      9.16      8.60      9.72      9.18
-OP1dB, model (dBm)                8.88      8.66      8.15      8.95      8.59
-P1dB error (dB)                   0.50      0.50      0.45      0.77      0.59
+Model's compression, last step    3.9       4.1       3.8       5.4       4.0
+OP1dB, transistors (dBm)          9.39      9.18      8.61      9.73      9.20
+OP1dB, model (dBm)                8.88      8.66      8.16      8.95      8.60
+P1dB error (dB)                   0.51      0.51      0.45      0.78      0.60
 ================================  ========  ========  ========  ========  ========
 
-Records too long for CI come from the model with these terms (``make model-records``, which
-runs the model bench at the five corners and then the records, on the circuits of commit
-180184c). The
+Records too long for CI come from the model as fitted by ``make model-records`` (the model
+bench at the five corners, then the records) on the circuits of commit 180184c, before the gain
+stage's 3.3 kohm isolating resistor. Only its gain-stage terms differ from those above:
+gain_sat_ma by up to 6% and gain_pm_deg by up to 1.8 degrees, at ff_cold. The
 compression curve goes 5 dB past the input P1dB in 1 dB steps. The two-tone sweep uses tones at
 2.42 and 2.46 GHz from -40 to -10 dBm each. The midpoint error compares the model's line with
 the transistors' DC points over the 32 codes.
@@ -636,12 +637,12 @@ biases, so every ratio that sets a current lies inside one array with its partne
    * - Ratio
      - Devices
      - Array that holds them
-     - Figure that shows it (CI run on commit 180184c)
+     - Figure that shows it (CI run on commit 950dd8a)
    * - iref to each copy, 1:1
      - XMref_a/b, XMc1_a/b, XMc3_a/b (16/2 um)
      - akiden_mirror's nfet row, dummy c1 c3 ref ref c3 c1 dummy
-     - stack_copy and gain_copy, mean plus and minus 3 sigma of the copy over iref: 0.933 to
-       1.021 over tt, ss_cold and ff_hot (30 samples)
+     - stack_copy and gain_copy, mean plus and minus 3 sigma of the copy over iref: 0.928 to
+       1.018 over tt, ss_cold and ff_hot (30 samples)
    * - each pfet diode to its output, 1:1
      - XMp1_da/db, XMp1_oa/ob, XMp3_da/db, XMp3_oa/ob (64/2 um)
      - akiden_mirror's pfet row, dummy p1d p1o p3d p3o p3o p3d p1o p1d dummy, in an n-well
@@ -653,7 +654,7 @@ biases, so every ratio that sets a current lies inside one array with its partne
    * - M3 to its diode finger, 40:1
      - XM3 (40 fingers), XMd3 (one 12 um finger)
      - M3's array in akiden_gain, in M3's tub (the gain stage is not drawn)
-     - gain stage 4.70 mA at tt (idd); on the schematic only
+     - gain stage 4.68 mA at tt (idd); on the schematic only
    * - DAC unit sinks to their diodes
      - XMu* (2/4 um), XMd0 to XMd9
      - akiden_dac's sink grid, diodes at its centre, point-symmetric for every bit
@@ -668,14 +669,14 @@ The DAC takes nothing from the mirror: its unit current is (vdd - Vgs)/Rref from
 and resistors in its own cell, so the step is a ratio of matched parts of one array.
 
 With one copy opened at a time (bias_cut bench, tt, extracted cells, circuits of commit
-180184c), each stage fails on its own and the other is untouched:
+950dd8a), each stage fails on its own and the other is untouched:
 
 ======================  ==========  ===============  =======  ====  ========
 Case                    Stack (mA)  Gain stage (mA)  mid (V)  Code  S21 (dB)
 ======================  ==========  ===============  =======  ====  ========
-Both copies in place    6.63        4.70             0.897    17    16.3
-Copy to M1 cut          0.0         4.70             1.356    31    -2.3
-Copy to M3 cut          6.63        0.0              0.897    17    -28.2
+Both copies in place    6.63        4.68             0.897    17    16.3
+Copy to M1 cut          0.0         4.68             1.356    31    -2.3
+Copy to M3 cut          6.63        0.0              0.897    17    -28.3
 ======================  ==========  ===============  =======  ====  ========
 
 Without M1's copy the stack carries no current, mid rises towards vg2 and the trim runs to its

@@ -31,7 +31,7 @@ schematic, and their figures below are from that same run.
      - akiden_output is drawn with each device in its own deep n-well tub (M1's body on
        vss_pa, M2's on mid). Its LVS matches, and the planted fault that leaves M2's deep
        n-well out is caught by LVS (signoff/akiden_output.toml). calib at ss_cold and ff_hot
-       with 8 samples trims within 2.8 and 4.5 mV.
+       with 8 samples trims within 2.8 and 5.0 mV.
    * - R2
      - "mid above vdd/2 keeps the bit" leaves the midpoint 0 to 1 whole step above vdd/2,
        one-sided, which at the slow and hot corner reached the limit.
@@ -40,7 +40,7 @@ schematic, and their figures below are from that same run.
        benches' operating-point trim switches it on too.
      - The controller testbench places the trim point 0.05, 0.2, 0.8 and 0.95 of a step above
        code boundaries and checks the held point is within half a step: no failure. calib at
-       ss_hot with 8 samples: at most 4.7 mV, and 6.8 mV over all corners and samples.
+       ss_hot with 8 samples: at most 5.1 mV, and 5.7 mV over all corners and samples.
    * - R3
      - The trim range is short at ff_hot, because the need is vdd/2 - vb1, not the drop the
        plan had sized.
@@ -59,7 +59,7 @@ schematic, and their figures below are from that same run.
      - Gain stage at 4 mA (mirror 1:40) with a kit poly resistor across L1 that sets S21.
      - p1db prints the gain stage's least drain current at P1dB: 0.20 mA at ss_cold and
        0.36 mA at ss_hot, so the gain stage still conducts when the output stage compresses.
-       ip3 gives 19.0 dBm at ss_hot and 18.3 dBm at ff_cold. S21 at ff_cold is 18.8 dB.
+       ip3 gives 18.9 dBm at ss_hot and 18.3 dBm at ff_cold. S21 at ff_cold is 18.8 dB.
    * - R5
      - Cmid carries L2's tank current when d1 is tuned to ground, so M2 delivers much less
        RF current than M1.
@@ -82,8 +82,8 @@ schematic, and their figures below are from that same run.
      - medium
      - reltol 1e-5 or tighter, 4 ps or less, a second level at -36 dBm, and no figure unless
        the IM3 slope is 3 within 0.3.
-     - ip3 runs at reltol 1e-6 and 2 ps at both levels. The slope is 2.99 to 3.05, and
-       OIP3 at ss_hot is 19.0 dBm and at ff_cold 18.3 dBm. A run at 4 ps and 1e-5 agreed with
+     - ip3 runs at reltol 1e-6 and 2 ps at both levels. The slope is 2.99 to 3.04, and
+       OIP3 at ss_hot is 18.9 dBm and at ff_cold 18.3 dBm. A run at 4 ps and 1e-5 agreed with
        1 ps within 0.3 dB. The check once withheld the figure, which led to the tub-diode
        artefact in the design notes.
    * - R8
@@ -91,7 +91,7 @@ schematic, and their figures below are from that same run.
        another, came to about 38 minutes of wall time.
      - medium
      - Faults aimed at short rows, a short calib run, configurations started side by side.
-     - The CI log prints its wall time: 1238 s on 8 cores in the last clean-clone run, with
+     - The CI log prints its wall time: 1181 s on 8 cores in the last clean-clone run, with
        the five configurations started side by side by ``make signoff``. calib runs 1.7 us,
        slightly longer than the 1.6 us budgeted in *Akiden architecture* (Budgets).
    * - R9
@@ -102,9 +102,9 @@ schematic, and their figures below are from that same run.
        the output stage on its own supply and ground with damped MIM decoupling, and damped
        decoupling in the gain stage. L2, L3 and the output nodes over vss_pa shields, and M3
        in its own tub with its body on src (design notes).
-     - Every bench feeds the board side of the bond wires. K is 1.04 to 1.09 (least at the
+     - Every bench feeds the board side of the bond wires. K is 1.08 to 1.16 (least at the
        10 GHz edge at every corner), abs(delta) at most 0.984, S21 15.6 to 18.8 dB, OP1dB 8.6
-       to 9.7 dBm, OIP3 18.3 to 19.7 dBm and whole 15.5 to 18.7 dB. sparam prints where K and
+       to 9.7 dBm, OIP3 18.3 to 19.6 dBm and whole 15.5 to 18.7 dB. sparam prints where K and
        abs(delta) are worst (k_min_ghz, delta_max_ghz).
    * - R10
      - The code is held after start-up while the midpoint follows the supply and the
@@ -115,7 +115,7 @@ schematic, and their figures below are from that same run.
        drift per volt at ff_hot from 422 to 248 mV/V (244 mV/V with Rref inside the DAC).
      - drift at every corner: the worst held error is 138 mV (trimmed at ss_cold, held at
        1.89 V and 85 C), the drift 244 to 413 mV/V and 0.35 to 0.49 mV/K, and OP1dB at the
-       worst held point 8.5 dBm or more.
+       worst held point 8.6 dBm or more.
    * - R11
      - The gain stage's load resistor was 1 um wide and carried 4.7 mA rms at the p1db
        bench's last step.
@@ -152,7 +152,7 @@ schematic, and their figures below are from that same run.
        input admittance against drive comes from the output stage's own run. The gain stage is
        a compressing current source into its own load plus that admittance (design notes).
      - The model bench names in its log each deck it ran and the terms each fed, and none is
-       akiden_top. model_p1db: 0.50, 0.50, 0.45, 0.77 and 0.59 dB (tt, ss_cold, ss_hot, ff_cold, ff_hot), the model
+       akiden_top. model_p1db: 0.51, 0.51, 0.45, 0.78 and 0.60 dB (tt, ss_cold, ss_hot, ff_cold, ff_hot), the model
        always compressing first.
    * - R15
      - The p1db bench's last step, -6 dBm available, compressed the chain by only 1.04 dB at
@@ -162,7 +162,7 @@ schematic, and their figures below are from that same run.
        crossing, in the sign-off deck and the model bench alike. The load resistor was widened
        to 20 um for the higher last step (design notes).
      - p1db prints last_compression_db, judged by the project's row p1db_reach (at least 2 dB):
-       3.3, 3.5, 3.3, 4.9 and 3.6 dB. The crossings reach 3.1 to 4.0 dB (datasheet), and the model's own last step
+       3.3, 3.5, 3.2, 4.9 and 3.6 dB. The crossings reach 3.1 to 4.0 dB (datasheet), and the model's own last step
        compresses it by 3.8 to 5.4 dB (model bench).
    * - R16
      - No ratio that the bias set shared a centroid. The mirror's reference finger matched M1
@@ -175,7 +175,7 @@ schematic, and their figures below are from that same run.
        diodes sit at the centre of its sink grid (R21).
      - LVS matches uniquely for akiden_output, akiden_mirror and akiden_dac, and DRC is clean.
        akiden_mirror's rows stack_copy and gain_copy hold each copy within 0.9 to 1.1 of iref
-       at mean plus and minus 3 sigma over 30 samples: 0.933 to 1.021 over tt, ss_cold and ff_hot. The datasheet gives every ratio
+       at mean plus and minus 3 sigma over 30 samples: 0.928 to 1.018 over tt, ss_cold and ff_hot. The datasheet gives every ratio
        with the array that holds it.
    * - R17
      - No planted fault was judged on a figure of the model, and the Rdac fault reran 40 calib
@@ -185,7 +185,7 @@ schematic, and their figures below are from that same run.
        own from the trim budget: at most 21 mV at ss_hot and ff_hot, and at least 8.5 mV at
        ff_hot, where 29 codes must cover the need. The Rdac fault aims at the second.
      - model_step_quantisation and model_step_range: 8.39 mV at ss_hot and 9.36 mV at ff_hot. The faults check catches
-       rdac_tenth_length on model_step_range at 1.32 mV a code (ff_hot), and the whole faults check took 230 s.
+       rdac_tenth_length on model_step_range at 1.32 mV a code (ff_hot), and the whole faults check took 201 s.
    * - R20
      - Low findings: the spur test checked the upper sideband only, the README described
        output_ratio with ideal inductors, whole drove its clock to the full supply while the

@@ -31,7 +31,7 @@ the load current on the same bias.
 
 ## Results
 
-The figures below come from `make signoff` in the CI run on commit 180184c, which starts
+The figures below come from `make signoff` in the CI run on commit 950dd8a, which starts
 `signoff run` on every configuration in signoff/ side by side. In the whole-circuit runs
 (signoff/akiden.toml) the output stage, mirror, DAC and comparator are their extracted
 layouts (capacitance only) and the gain stage is its schematic with estimated wire loads,
@@ -43,19 +43,19 @@ the worst of 8 fixed-seed samples. A dash means the row gave no figure.
 |---|---|---|---|---|---|---|---|
 | S21 at 2.44 GHz (dB) | at least 12 | extracted | 16.3 | 16.2 | 15.6 | 18.8 | 16.8 |
 | Output P1dB at 2.44 GHz (dBm) | at least 0 | extracted | 9.4 | 9.2 | 8.6 | 9.7 | 9.2 |
-| OIP3, -30 dBm tones at 2.42 and 2.46 GHz (dBm) | at least 9 | extracted | 19.7 | 18.9 | 19.0 | 18.3 | 18.8 |
-| Rollett K, least from 0.1 to 10 GHz | above 1 | extracted | 1.07 | 1.05 | 1.06 | 1.04 | 1.09 |
-| Rollett \|delta\|, greatest from 0.1 to 10 GHz | below 1 | extracted | 0.981 | 0.979 | 0.979 | 0.984 | 0.984 |
-| Midpoint error after trim, 8 samples (mV) | at most 50 | extracted | 5.3 | 2.8 | 4.7 | 6.8 | 4.5 |
+| OIP3, -30 dBm tones at 2.42 and 2.46 GHz (dBm) | at least 9 | extracted | 19.6 | 18.9 | 18.9 | 18.3 | 18.8 |
+| Rollett K, least from 0.1 to 10 GHz | above 1 | extracted | 1.13 | 1.10 | 1.11 | 1.08 | 1.16 |
+| Rollett \|delta\|, greatest from 0.1 to 10 GHz | below 1 | extracted | 0.981 | 0.979 | 0.979 | 0.983 | 0.984 |
+| Midpoint error after trim, 8 samples (mV) | at most 50 | extracted | 5.7 | 2.8 | 5.1 | 4.4 | 5.0 |
 | Clock cycles from reset release to done, 8 samples | at most 16 | extracted | 13 | 13 | 13 | 13 | 13 |
-| Midpoint error before trim, 8 samples (mV) | reported | extracted | 10 | 84 | 29 | 44 | 89 |
+| Midpoint error before trim, 8 samples (mV) | reported | extracted | 15 | 83 | 28 | 49 | 94 |
 | Whole circuit, controller as kit cells, gain after calibration (dB) | at least 12 | extracted | 16.3 | 16.2 | 15.5 | 18.7 | 16.8 |
-| OP1dB at the worst held point of supply and temperature (dBm) | at least 0 | extracted | 9.1 | 9.4 | 9.5 | 8.8 | 8.5 |
+| OP1dB at the worst held point of supply and temperature (dBm) | at least 0 | extracted | 9.1 | 9.5 | 9.5 | 8.8 | 8.6 |
 | Worst held midpoint error over supply and temperature (mV) | reported | extracted | 63 | 138 | 69 | 49 | 88 |
 | Supply current, RF off (mA) | at most 14 | extracted | 11.9 | | | | |
-| Output-stage drain efficiency at P1dB (%) | at least 15 (stretch) | extracted | 44.6 | | | | |
-| S11, greatest from 2.40 to 2.48 GHz (dB) | at most -10 (stretch) | extracted | -17.2 | | | | |
-| Model P1dB against the transistors (dB) | at most 1 | model against extracted | 0.50 | 0.50 | 0.45 | 0.77 | 0.59 |
+| Output-stage drain efficiency at P1dB (%) | at least 15 (stretch) | extracted | 44.7 | | | | |
+| S11, greatest from 2.40 to 2.48 GHz (dB) | at most -10 (stretch) | extracted | -16.9 | | | | |
+| Model P1dB against the transistors (dB) | at most 1 | model against extracted | 0.51 | 0.51 | 0.45 | 0.78 | 0.60 |
 | Controller testbench failures, unknowns after reset | 0, 0 | RTL | 0, 0 | | | | |
 | Controller in the stock flow: violations, worst setup and hold slack (ns) | 0, above 0, above 0 | routed sky130hd | 0, 9.48, 0.159 | | | | |
 
@@ -63,7 +63,7 @@ Three rows of the project's own sit beside the specification's in the same run:
 
 | Row | Limit | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Compression at the p1db bench's last step (dB) | at least 2 | extracted | 3.3 | 3.5 | 3.3 | 4.9 | 3.6 |
+| Compression at the p1db bench's last step (dB) | at least 2 | extracted | 3.3 | 3.5 | 3.2 | 4.9 | 3.6 |
 | Model's midpoint step per code (mV) | at most 21 | model | | | 8.39 | | 9.36 |
 | Model's midpoint step per code, trim range (mV) | at least 8.5 | model | | | | | 9.36 |
 
@@ -74,7 +74,7 @@ extremes. DRC (KLayout and Magic) is clean and LVS matches for all four.
 |---|---|---|---|---|---|---|
 | akiden_output | M2 to M1 RF current at 2.44 GHz | 0.9 to 1.1 | 0.987 | 1.001 (ss_hot), 0.940 (ff_cold) | 75,495 | signoff/akiden_output.toml |
 | akiden_mirror | copy into M1's diode over iref, mean plus and minus 3 sigma over 30 samples | 0.9 to 1.1 | 0.963 to 1.004 | 0.937 to 0.985 (ss_cold), 0.980 to 1.018 (ff_hot) | 3,491 | signoff/akiden_mirror.toml |
-| akiden_mirror | copy into M3's diode over iref, as above | 0.9 to 1.1 | 0.959 to 1.007 | 0.933 to 0.988 (ss_cold), 0.977 to 1.021 (ff_hot) | | |
+| akiden_mirror | copy into M3's diode, behind its 3.3 kohm, over iref, as above | 0.9 to 1.1 | 0.955 to 1.002 | 0.928 to 0.982 (ss_cold), 0.973 to 1.017 (ff_hot) | | |
 | akiden_dac | worst step error over 20 samples (LSB) | at most 0.5 | 0.24 | 0.29 (ss_cold), 0.20 (ff_hot) | 5,050 | signoff/akiden_dac.toml |
 | akiden_dac | unit current, sigma/mean over 30 samples | at most 0.045 | 0.015 | 0.018 (ss_cold), 0.012 (ff_hot) | | |
 | akiden_comp | offset, mean plus and minus 3 sigma over 40 samples (mV) | within 6 | -3.1 to 3.8 | -2.7 to 3.4 (ss_cold), -3.4 to 4.0 (ff_hot) | 3,031 | signoff/akiden_comp.toml |
@@ -87,15 +87,15 @@ caught:
 |---|---|---|---|
 | m2_no_dnw | M2's tub drawn without its deep n-well | LVS of akiden_output | LVS mismatch |
 | rdac_tenth_length | Rdac at a tenth of its length, schematic and layout | model_step_range | 1.32 mV a code against at least 8.5 (ff_hot) |
-| gain_mirror_x10 | M3 drawn with ten times its fingers against its own diode finger | idd | 46.9 mA against 14 |
+| gain_mirror_x10 | M3 drawn with ten times its fingers against its own diode finger | idd | 46.8 mA against 14 |
 | sar_polarity | the controller keeps the trial bit when cmp is low | sar_bench | 33 failures |
 
-The trim yield, the held drift, the crossings, the model's long records and the clock spur are
+The trim yield, the crossings, the model's long records and the clock spur are
 longer runs, recorded in the datasheet from their make targets. The last CI run on a clean
-clone (8 cores, empty HOME) took 1238 s of wall time on commit 180184c, and every
+clone (8 cores, empty HOME) took 1181 s of wall time on commit 950dd8a, and every
 configuration gave SIGNOFF PASS. Its three longest checks, from report.json, were the spec of
-signoff/akiden.toml (963 s on 8 jobs), the spec of signoff/akiden_comp.toml (586 s on one core,
-beside it) and the faults of signoff/akiden.toml (230 s, after the spec). The items still
+signoff/akiden.toml (931 s on 8 jobs), the spec of signoff/akiden_comp.toml (559 s on one core,
+beside it) and the faults of signoff/akiden.toml (201 s, after the spec). The items still
 open, each with its reason, are listed in signoff/pending, which CI prints.
 
 ## Pins
@@ -120,7 +120,7 @@ open, each with its reason, are listed in signoff/pending, which CI prints.
 |---|---|
 | Output stack | M1, M2 nfet_01v8 720/0.15 um (60 fingers), each in its own deep n-well tub, 6.6 mA at tt, M1 as two 30-finger halves about its diode finger |
 | Gain stage | M3, M4 nfet_01v8 480/0.15 um, 4.7 mA at tt, M3 in its own tub with its body on src, 85 ohm poly resistor (20 um wide) across L1 |
-| Bias | 100 uA copies of iref into a 12 um diode finger at the centre of M1's array (1:60) and of M3's (1:40); the mirror's nfet and pfet rows are common-centroid with dummies |
+| Bias | 100 uA copies of iref into a 12 um diode finger at the centre of M1's array (1:60) and of M3's (1:40, behind 3.3 kohm); the mirror's nfet and pfet rows are common-centroid with dummies |
 | Inductors (lumped, outside the core) | L1 1.8 nH, L2 and L3 2.8 nH, Q 8; Lg 4.3 nH, Q 30 |
 | Package | bond wires of 1 nH and 0.1 ohm each, n wires of one pad as 1 nH (1 + 0.3 (n - 1)) / n |
 | Decoupling | output stage 10 pF plus 30 pF through 1.4 ohm, gain stage 5 pF plus 15 pF through 3 ohm (MIM) |
@@ -133,15 +133,15 @@ open, each with its reason, are listed in signoff/pending, which CI prints.
 
 The trimmed code is held until the next reset, while the midpoint keeps moving with the supply
 and the temperature. The drift bench trims at each corner, then holds the code over 1.71, 1.8
-and 1.89 V and -40, 27 and 85 C (`make drift` on the circuits of commit 180184c, and the held
-rows in the sign-off run):
+and 1.89 V and -40, 27 and 85 C (the drift bench of the CI run on commit 950dd8a, also
+`make drift`):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Midpoint error per volt of supply, at 27 C (mV/V) | 311 | 413 | 357 | 283 | 244 |
 | Midpoint error per kelvin, at 1.8 V (mV/K) | 0.47 | 0.49 | 0.46 | 0.36 | 0.35 |
 | Worst held midpoint error (mV) | 63 | 138 | 69 | 49 | 88 |
-| OP1dB at that point (dBm) | 9.1 | 9.4 | 9.5 | 8.8 | 8.5 |
+| OP1dB at that point (dBm) | 9.1 | 9.5 | 9.5 | 8.8 | 8.6 |
 
 A calibration takes 13 clock cycles (1.3 us at 10 MHz), so the rule is to calibrate at every
 transmit enable: pulse rst_n low for at least one clock period, and start RF once done is high.
