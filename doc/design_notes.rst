@@ -362,13 +362,30 @@ Taking each diode's drain to the vbdac track on metal1 passed 0.12 um from the s
 (met1.2). Each diode now ties its drain to its gate inside the device, and only the gate
 reaches the track.
 
+Layout: the mirror's and the DAC's tap rings
+--------------------------------------------
+
+The first tap rings broke li.3 and licon.7 at their corners, and in the DAC also where the ring
+met the array's bottom rail. The strips now overlap at the corners, and the contacts stop short
+of the corners and crossings. A square via1 on M1's 0.23 um diode drain strip broke via.5a, so
+it is 2 um long. In the DAC the via stack on the vbdac riser broke the metal3 minimum area and
+got a wider metal3 pad, and LVS missed vdd while its label sat on a generator subcell's pad, so
+the label is on a top-cell bridge.
+
+bias_cut read the gain stage's current through L1
+-------------------------------------------------
+
+Taken through L1, the gain stage's current read 4.50 mA against M3's 4.70 mA, because L1's
+series resistance sends part of it through Rl. The bench takes M3's drain current, as idd does.
+
 Gain-stage load resistor at the longer p1db steps
 -------------------------------------------------
 
 Once the p1db steps ran to -2 dBm available, 3 dB past the input P1dB everywhere, the 12 um
 load resistor carried 0.59 (tt) to 0.79 (ff_cold) mA rms per um at the last step, over the
 0.5 mA per um that the resistor is held to there. It is 20 um wide and 33.2 um long now, the
-same 1.66 squares, and carries 0.47 mA rms per um at ff_cold (p1db, ff_cold).
+same 1.66 squares, and carries 0.47 mA rms per um at ff_cold on the schematic (p1db, ff_cold)
+and 0.41 on the extracted cells (CI run on commit 950dd8a).
 
 Rdac slip lowers the step to a seventh
 --------------------------------------

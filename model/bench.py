@@ -137,7 +137,8 @@ def main(argv=None):
     vdd = supply(None)
     log = FitLog(folder)
 
-    # midpoint against code, printed first so that a later failure still leaves the step
+    # Midpoint against code. The step is printed first, so that the log keeps it where a later
+    # deck fails, though signoff then judges no figure of the run.
     text = decks.run_ngspice(decks.sweep_deck(header, netlist), "sweep", folder)
     sweep_codes, sweep_halves, sweep_mids = mid_sweep(text)
     mid0, step, mid_error = fit.mid_line(sweep_codes, sweep_halves, sweep_mids)

@@ -38,6 +38,6 @@ XMp3_ob vbgain p3 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4
 * The pfet threshold is near 1.16 V at ss_cold, so only a low overdrive leaves the nfet copies
 * any drain voltage. Four 16 um fingers 2 um long take it to 0.17 V with p1 at 0.38 V.
 * With 8 by 1 um nfets and 12 by 1 um pfets the copies averaged 0.93 of iref at ss_cold with
-* a sigma of 1.8%, which missed the copy rows. These sizes give 0.96 and at most 0.9%.
+* a sigma of 1.8%, which missed the copy rows. These sizes give 0.96 and at most 1%.
 
 .ends akiden_mirror
