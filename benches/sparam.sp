@@ -14,6 +14,23 @@ V2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 .control
 set num_threads=1
 .include $ROOT/benches/include/trim.inc
+
+* stage currents and bias ratios on the trimmed operating point
+* vdd_pa feeds M2 alone, so its wire carries the stack current. vss_pa returns M1 and its
+* diode finger, and the difference is the diode's current.
+let stack_a = l.xdut.xwvdd_pa.lbond#branch
+let diode1_a = l.xdut.xwvss_pa.lbond#branch - stack_a
+let gain_a = @m.xdut.xcore.xgain.xm3.msky130_fd_pr__nfet_01v8[id]
+let diode3_a = @m.xdut.xcore.xgain.xmd3.msky130_fd_pr__nfet_01v8[id]
+let m1_ratio = stack_a / diode1_a
+let m3_ratio = gain_a / diode3_a
+let stack_ma = 1000*stack_a
+let gain_ma = 1000*gain_a
+echo "m1_ratio = $&m1_ratio"
+echo "m3_ratio = $&m3_ratio"
+echo "stack_ma = $&stack_ma"
+echo "gain_ma = $&gain_ma"
+
 sp dec 400 1e8 1e10
 let s11 = s_1_1
 let s21 = s_2_1

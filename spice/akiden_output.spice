@@ -7,12 +7,17 @@ XM1 d1 g1 vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=720 l=0.15 nf=60
 * 60 fingers of 12 um, 1:60 to its own diode finger for 6 mA; wide fingers keep Vgs low for vg2 headroom
 
 * M1's diode, one finger at the centre of M1's array, fed 100 uA by akiden_mirror
-XMd1 vb1 vb1 vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCd1_1 vb1 vss_pa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCd1_2 vb1 vss_pa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCd1_3 vb1 vss_pa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCd1_4 vb1 vss_pa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRiso vb1 diode vss sky130_fd_pr__res_high_po w=0.69 l=6
+* 3.3 kohm keeps the mirror's pfet drains, and their well capacitance to vdd, off vss_pa
+XMd1 diode diode vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=13.7 l=0.15 nf=1
++ ad=3.973 as=3.973 pd=27.98 ps=27.98
+* 13.7 um, not 12. The diode sits at its own Vgs while M1's drain sits at mid, so at L 0.15 the
+* copy runs high, and more so at the fast corners. This width centres M1's current over the
+* corners on the trimmed operating point.
+XCd1_1 diode vss_pa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCd1_2 diode vss_pa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCd1_3 diode vss_pa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCd1_4 diode vss_pa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * 2 pF to M1's own source. Referred to vss_pa, the diode sees none of the ground's RF
 * bounce, which it would otherwise rectify and so lower M1's current.
 
@@ -31,7 +36,7 @@ XCc2_1 g2 in sky130_fd_pr__cap_mim_m3_1 w=24.69 l=24.69
 XCc2_2 g2 in sky130_fd_pr__cap_mim_m3_1 w=24.69 l=24.69
 * 2.45 pF in two units, larger than Cc1 because mid's residual swing (about 7% of the drive) degenerates M2.
 * M2's RF current then stays at 0.97 to 1.04 of M1's over the corners.
-XRb1 vb1 g1 vss sky130_fd_pr__res_high_po w=0.69 l=6
+XRb1 diode g1 vss sky130_fd_pr__res_high_po w=0.69 l=6
 XRb2 vg2 g2 vss sky130_fd_pr__res_high_po w=0.69 l=6
 * about 3.3 kohm: 50x the gate node's RF impedance, and 9 ns with the gate node for the trim step
 
