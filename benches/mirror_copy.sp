@@ -5,17 +5,17 @@ Xdut vdd 0 iref vb1 vbgain akiden_mirror
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
 
-* stand-in diode fingers, sources on 0 V like vss_pa and src
-* The ammeters sit between the copies and the diodes, so each diode's gate and drain stay on
-* its own copy and the copy's output sits at the diode's Vgs, as it will in the RF arrays.
-Vstack vb1 dstack 0
-XMstack dstack dstack 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
+* stand-in diode fingers behind their isolating resistors, sources on 0 V like vss_pa and src
+* The ammeters sit between the copies and the resistors, so each copy's output sits at its
+* diode's Vgs plus the resistor's drop, as it will in the RF arrays.
+Vstack vb1 stack_feed 0
+XRstack stack_feed dstack 0 sky130_fd_pr__res_high_po w=0.69 l=6
+XMstack dstack dstack 0 0 sky130_fd_pr__nfet_01v8 w=13.7 l=0.15 nf=1
++ ad=3.973 as=3.973 pd=27.98 ps=27.98
 Vgain vbgain gain_feed 0
-Rgain gain_feed dgain 3.3k
+XRgain gain_feed dgain 0 sky130_fd_pr__res_high_po w=0.69 l=6
 XMgain dgain dgain 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1
 + ad=3.48 as=3.48 pd=24.58 ps=24.58
-* M3's diode sits behind akiden_gain's 3.3 kohm isolating resistor
 
 .control
 set num_threads=1

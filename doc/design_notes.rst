@@ -334,7 +334,8 @@ the pfet threshold is near 1.15 V, so the pfet diodes left the nfet copies' drai
 against the reference's 0.83 V, and the pfets' mismatch put sigma near 1.8%. The copies' mean
 minus 3 sigma came to 0.88 of iref (mirror_copy, ss_cold, 30 samples). The devices are now
 2 um long and the pfets four 16 um fingers a side, which raises the copies' drains to 0.38 V
-and holds both copies within 0.93 to 1.02 of iref at every corner.
+and holds both copies within 0.93 to 1.02 of iref at tt, ss_cold and ff_hot, the three corners
+at which akiden_mirror's rows run.
 
 K fell with M3's diode bypassed to src
 --------------------------------------
