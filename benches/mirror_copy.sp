@@ -14,8 +14,8 @@ XMstack dstack dstack 0 0 sky130_fd_pr__nfet_01v8 w=13.7 l=0.15 nf=1
 + ad=3.973 as=3.973 pd=27.98 ps=27.98
 Vgain vbgain gain_feed 0
 XRgain gain_feed dgain 0 sky130_fd_pr__res_high_po w=0.69 l=6
-XMgain dgain dgain 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMgain dgain dgain 0 0 sky130_fd_pr__nfet_01v8 w=11.7 l=0.15 nf=1
++ ad=3.393 as=3.393 pd=23.98 ps=23.98
 
 .control
 set num_threads=1
