@@ -102,7 +102,7 @@ proc topbar {array ybar1 ybar2} {
 
 proc place_device {name x y args} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w 12 l 0.15 guard 0 {*}$args
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name {*}[dict merge {w 12 l 0.15 guard 0} $args]
 }
 
 # One output device in its own deep n-well tub, centred at (cx, cy). Drains go up to metal2
@@ -113,7 +113,7 @@ proc place_device {name x y args} {
 # side of it between them, which widens the tub by grow (2.1 um) on each side. The diode's
 # drain leaves on metal2 through a gap in the drain sheet under a break in the gate ring's top
 # bar. The middle fingers have gate contacts on top only, so the halves can share the bottom bar.
-proc tub {name cx cy gate_side {diode ""} {grow 0.0}} {
+proc tub {name cx cy gate_side {diode ""} {grow 0.0} {diode_w 12.0}} {
     set xw [expr {$cx - $grow}]
     set xe [expr {$cx + $grow}]
 
@@ -134,14 +134,15 @@ proc tub {name cx cy gate_side {diode ""} {grow 0.0}} {
             }
         }
 
-        # middle fingers, raised 0.155 um so that their diffusion lines up with the halves'
-        foreach {finger offset} [list ${diode}_dummy_w -1.16 $diode 0.0 ${diode}_dummy_e 1.16] {
+        # middle fingers, each centred on the halves' diffusion
+        foreach {finger offset width} [list ${diode}_dummy_w -1.16 12.0 $diode 0.0 $diode_w ${diode}_dummy_e 1.16 12.0] {
             set x [expr {$cx + $offset}]
-            place_device $finger [expr {$x - 0.365}] [expr {$cy - 6.13}] nf 1 botc 0
+            place_device $finger [expr {$x - 0.365}] [expr {$cy - 0.13 - $width / 2.0}] nf 1 botc 0 w $width
             lappend strips [expr {$x - 0.22}] 0
             if {$finger eq $diode} {
-                rect metal1 [expr {$x + 0.105}] [expr {$cy + 5.7}] [expr {$x + 0.335}] [expr {$cy + 6.5}]
-                rect metal1 [expr {$x - 0.145}] [expr {$cy + 6.16}] [expr {$x + 0.335}] [expr {$cy + 6.5}]
+                set top [expr {$cy + $width / 2.0}]
+                rect metal1 [expr {$x + 0.105}] [expr {$top - 0.3}] [expr {$x + 0.335}] [expr {$top + 0.5}]
+                rect metal1 [expr {$x - 0.145}] [expr {$top + 0.16}] [expr {$x + 0.335}] [expr {$top + 0.5}]
                 rect via1 [expr {$x + 0.09}] [expr {$cy + 1.0}] [expr {$x + 0.35}] [expr {$cy + 3.0}]
                 rect metal2 [expr {$x + 0.02}] [expr {$cy + 0.6}] [expr {$x + 0.42}] [expr {$cy + 4.4}]
                 rect via2 [expr {$x + 0.08}] [expr {$cy + 3.86}] [expr {$x + 0.36}] [expr {$cy + 4.14}]
@@ -160,7 +161,15 @@ proc tub {name cx cy gate_side {diode ""} {grow 0.0}} {
         rect metal1 [expr {$xw - 16.8}] [expr {$cy + 6.16}] [expr {$cx - 1.8}] [expr {$cy + 8.16}]
         rect metal1 [expr {$cx + 1.8}] [expr {$cy + 6.16}] [expr {$xe + 16.8}] [expr {$cy + 8.16}]
     }
-    rect metal1 [expr {$xw - 16.8}] [expr {$cy - 8.16}] [expr {$xe + 16.8}] [expr {$cy - 6.16}]
+    if {$diode eq ""} {
+        rect metal1 [expr {$xw - 16.8}] [expr {$cy - 8.16}] [expr {$xe + 16.8}] [expr {$cy - 6.16}]
+    } else {
+        # The bottom bar dips under the taller diode finger into a gap in the body tap's metal, so
+        # it stays 2 um tall for the east half's gate current.
+        rect metal1 [expr {$xw - 16.8}] [expr {$cy - 8.16}] [expr {$cx - 0.5}] [expr {$cy - 6.16}]
+        rect metal1 [expr {$cx + 0.5}] [expr {$cy - 8.16}] [expr {$xe + 16.8}] [expr {$cy - 6.16}]
+        rect metal1 [expr {$cx - 1.5}] [expr {$cy - 9.2}] [expr {$cx + 1.5}] [expr {$cy - 0.16 - $diode_w / 2.0}]
+    }
     rect metal1 [expr {$xw - 16.8}] [expr {$cy - 8.16}] [expr {$xw - 14.95}] [expr {$cy + 8.16}]
     rect metal1 [expr {$xe + 14.95}] [expr {$cy - 8.16}] [expr {$xe + 16.8}] [expr {$cy + 8.16}]
 
@@ -184,8 +193,14 @@ proc tub {name cx cy gate_side {diode ""} {grow 0.0}} {
 
     # body tap, tied to the source along its south side
     tapring psd psc [expr {$xw - 18.0}] [expr {$cy - 9.4}] [expr {$xe + 18.0}] [expr {$cy + 9.4}]
-    tapmetal [expr {$xw - 16.8}] [expr {$cy - 9.2}] [expr {$xe + 16.8}] [expr {$cy - 8.6}]
-    rect via1 [expr {$xw - 14.5}] [expr {$cy - 9.03}] [expr {$xe + 14.5}] [expr {$cy - 8.77}]
+    set spans [list [expr {$xw - 16.8}] [expr {$xe + 16.8}]]
+    if {$diode ne ""} {
+        set spans [linsert $spans 1 [expr {$cx - 2.0}] [expr {$cx + 2.0}]]
+    }
+    foreach {sx1 sx2} $spans {
+        tapmetal $sx1 [expr {$cy - 9.2}] $sx2 [expr {$cy - 8.6}]
+        rect via1 [expr {$sx1 + 2.3}] [expr {$cy - 9.03}] [expr {$sx2 - 2.3}] [expr {$cy - 8.77}]
+    }
 
     # n-well ring and deep n-well
     ring nwell [expr {$xw - 22.0}] [expr {$cy - 13.4}] [expr {$xe + 22.0}] [expr {$cy + 13.4}] 3.0
@@ -223,6 +238,7 @@ set ty 266.0
 set x1 61.5
 set x2 135.5
 set grow 2.1
+set diode_w 13.7
 set vdd_x1 198.5
 set vdd_x2 212.5
 set yco 293.5
@@ -250,7 +266,7 @@ topbar $cmid 227.5 237.5
 rect metal4 4.0 227.5 197.0 237.5
 
 # output devices
-tub XM1 $x1 $ty w XMd1 $grow
+tub XM1 $x1 $ty w XMd1 $grow $diode_w
 tub XM2 $x2 $ty e
 
 # sources: vss_pa down into Cmid's bottom plate, mid over to the bar and to Ct1
@@ -320,8 +336,9 @@ rect metal2 1.0 180.0 3.0 286.0
 rect metal3 1.0 180.0 4.5 184.0
 stack 1.0 180.0 3.0 184.0 2 3
 
-# vb1: M1's diode, Rb1's lower head and Cd1, which sits above Cc1 with its bottom plate on the
-# vss_pa shield. The diode's feed runs under Cc1 on metal2 and over M1 on metal3.
+# diode node: M1's diode, Rb1's lower head, Riso's upper head and Cd1, which sits above Cc1 with
+# its bottom plate on the vss_pa shield. The diode's feed runs under Cc1 on metal2 and over M1 on
+# metal3.
 stack 5.9 257.0 6.5 259.0 1 4
 rect metal2 5.9 257.8 [expr {$x1 - $grow - 17.0}] 258.2
 stack [expr {$x1 - $grow - 17.6}] 257.7 [expr {$x1 - $grow - 17.0}] 258.3 2 3
@@ -335,17 +352,27 @@ rect metal4 -10.2 325.9 [lindex $cd1 3] 327.9
 rect metal4 -10.2 257.0 -9.2 327.9
 rect metal4 -10.2 257.0 6.5 259.0
 
+# Riso below Rb1, vb1 on its lower head
+box 5.29um [format %.3fum [expr {$ty - 21.935}]] 5.29um [format %.3fum [expr {$ty - 21.935}]]
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 XRiso l 6
+rect metal1 5.9 [expr {$ty - 11.5}] 6.5 [expr {$ty - 8.5}]
+rect metal1 5.9 [expr {$ty - 21.3}] 6.5 [expr {$ty - 19.3}]
+
 # ports
 port_label vdd metal4 $vdd_x1 200.0 $vdd_x2 210.0
 port_label vss metal1 [expr {$x1 + 30.0}] [expr {$ty + 7.0}] [expr {$x1 + 34.0}] [expr {$ty + 9.0}]
 port_label vss_pa metal3 [expr {$x1 - 10.0}] 238.0 [expr {$x1 + 10.0}] 242.0
 port_label in metal1 100.0 238.5 104.0 240.5
-port_label vb1 metal1 5.9 [expr {$ty - 9.0}] 6.5 [expr {$ty - 7.0}]
+port_label vb1 metal1 5.9 [expr {$ty - 21.3}] 6.5 [expr {$ty - 19.3}]
 port_label vg2 metal1 191.0 [expr {$ty - 9.0}] 191.6 [expr {$ty - 7.0}]
 port_label d1 metal3 [expr {$x1 - 10.0}] 284.0 [expr {$x1 + 10.0}] 290.0
 port_label d2 metal3 [expr {$x2 - 10.0}] 284.0 [expr {$x2 + 10.0}] 290.0
 port_label mid metal3 [expr {$x2 - 10.0}] 238.0 [expr {$x2 + 10.0}] 242.0
 port_label out metal4 88.0 [expr {$out_y1 + 4.0}] 109.0 [expr {$out_y2 - 4.0}]
+
+# diode node for probes, not a port
+box 5.9um [format %.3fum [expr {$ty - 11.0}]] 6.5um [format %.3fum [expr {$ty - 9.5}]]
+label diode c metal1
 
 select top cell
 gds write akiden_output.gds
