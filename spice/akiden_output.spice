@@ -4,7 +4,7 @@
 * lower device in its own deep n-well, body on vss_pa
 XM1 d1 g1 vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=720 l=0.15 nf=60
 + ad=104.4 as=107.88 pd=737.4 ps=761.98
-* 60 fingers of 12 um, 1:60 to its own diode finger for 6 mA; wide fingers keep Vgs low for vg2 headroom
+* 60 fingers of 12 um; wide fingers keep Vgs low for vg2 headroom
 
 * M1's diode, one finger at the centre of M1's array, fed 100 uA by akiden_mirror
 XRiso vb1 diode vss sky130_fd_pr__res_high_po w=0.69 l=6
@@ -12,8 +12,8 @@ XRiso vb1 diode vss sky130_fd_pr__res_high_po w=0.69 l=6
 XMd1 diode diode vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=13.7 l=0.15 nf=1
 + ad=3.973 as=3.973 pd=27.98 ps=27.98
 * 13.7 um, not 12. The diode sits at its own Vgs while M1's drain sits at mid, so at L 0.15 the
-* copy runs high, and more so at the fast corners. This width centres M1's current over the
-* corners on the trimmed operating point.
+* copy runs high, and more so at the fast corners. At this width M1 carries 53.5 (ss_cold) to
+* 66.6 (ff_hot) times the diode's current on the trimmed operating point, 5.2 to 6.8 mA.
 XCd1_1 diode vss_pa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCd1_2 diode vss_pa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCd1_3 diode vss_pa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
