@@ -406,3 +406,34 @@ about 1.3 mV a code. The whole bench held a 50 ps step limit over its whole 1.68
 only its 20 ns gain window needs fine steps, and a PWL source with a corner every 20 ps already
 bounds the step there. Without the global limit it takes 162 s instead of 360 s at tt on the
 schematic, with the same done cycles, code, midpoint error and gain.
+
+Diode fingers did not copy their arrays
+---------------------------------------
+
+Drawn as 12 um fingers in the middle of M1's and M3's arrays, the diodes were meant to set 1:60
+and 1:40. On the trimmed operating point M1 ran 60.8 (ss_cold) to 74.6 (ff_hot) times its
+diode's current and M3 40.5 to 57.1 times, so the stack drew 6.0 to 7.6 mA and the supply about
+13.9 mA at ff_hot. Each diode sits at its own Vgs, 0.67 to 0.81 V, while M1's drain sits at
+mid and M3's at vdd less M4's Vgs, and at L 0.15 um that difference in Vds moves the current a
+lot, most at the fast corners where Vgs is lowest and the supply highest.
+
+Sizing cannot narrow the spread, only move it. For M1 it is narrow enough: at 13.7 um the diode
+puts M1 at 53.5 (ss_cold) to 66.6 (ff_hot), inside the 53 to 67 that its row m1_ratio allows,
+with about 1% to spare at each end. The spread on the extracted cell is 1.24 against the row's
+1.26, so a change that widens it (a longer trim range, a lower mid) will show there first. M3's
+spread is wider, and a lower cascode bias or a replica of the cascode had no room at ss_cold
+and 1.71 V, so its diode is sized for 4.0 mA at ss_cold (11.7 um) and the supply current is
+held to 14 mA at every corner by the row idd_corners. It reads 13.3 mA at ff_hot. Both
+figures are from sparam and idd at the five corners on the extracted cells, circuits of commit
+7dfd15e.
+
+Bias copy to M1 without isolation
+---------------------------------
+
+The copy to M3 already passed a 3.3 kohm res_high_po ahead of its bypassed diode node, but the
+copy to M1 went straight onto its 2 pF bypass. The mirror's pfet drains sit in an n-well on
+vdd, so that bypass tied about 0.1 pF from vdd to vss_pa across the domains that the package
+keeps apart. XRiso in akiden_output now does for M1 what XRiso in akiden_gain does for M3, and
+akiden_core carries 40 fF and 30 fF for the two routes. mirror_copy's stand-ins now put the
+same res_high_po in front of each diode. K at ff_cold went from 1.083 to 1.085 on the extracted
+cells (sparam, circuits of commit 7dfd15e).
