@@ -435,5 +435,6 @@ copy to M1 went straight onto its 2 pF bypass. The mirror's pfet drains sit in a
 vdd, so that bypass tied about 0.1 pF from vdd to vss_pa across the domains that the package
 keeps apart. XRiso in akiden_output now does for M1 what XRiso in akiden_gain does for M3, and
 akiden_core carries 40 fF and 30 fF for the two routes. mirror_copy's stand-ins now put the
-same res_high_po in front of each diode. K at ff_cold went from 1.083 to 1.085 on the extracted
-cells (sparam, circuits of commit 7dfd15e).
+same res_high_po in front of each diode. K at ff_cold is 1.085 on the extracted cells (sparam,
+circuits of commit 7dfd15e), against 1.083 before, a run that also carried the old diode sizes,
+so the isolation's own share of that is not separated.
