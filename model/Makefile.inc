@@ -12,8 +12,8 @@ $(MODEL_OSDI): model/akiden.va
 	openvaf $< -o $@
 
 # model bench at each corner; the fitted terms stay in build/model/CORNER
-# --corner also judges the step rows at corners they do not name (model_step_range at ss_cold
-# misses by design), so signoff's status is not the test here: every corner must leave its terms.
+# --corner also judges the code and quantisation rows at corners they do not name, so signoff's
+# status is not the test here: every corner must leave its terms.
 model-fits: setup layout
 	@mkdir -p build/model
 	for corner in $(MODEL_CORNERS); do \

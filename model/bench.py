@@ -137,18 +137,21 @@ def main(argv=None):
     vdd = supply(None)
     log = FitLog(folder)
 
-    # Midpoint against code. The step is printed first, so that the log keeps it where a later
-    # deck fails, though signoff then judges no figure of the run.
+    # Midpoint against code. The step, quantisation and model code are printed first, so that
+    # the log keeps them where a later deck fails, though signoff then judges no figure of the run.
     text = decks.run_ngspice(decks.sweep_deck(header, netlist), "sweep", folder)
     sweep_codes, sweep_halves, sweep_mids = mid_sweep(text)
     mid0, step, mid_error = fit.mid_line(sweep_codes, sweep_halves, sweep_mids)
-    figure("mid_step_mv", abs(1e3 * step))
-    sys.stdout.flush()
+    half_unit = fit.half_step(sweep_codes, sweep_halves, sweep_mids)
     terms = {"mid0_v": mid0, "step_mv": 1e3 * step}
     swept = {(int(each), int(half)): mid
              for each, half, mid in zip(sweep_codes, sweep_halves, sweep_mids)}
     code = fit.trim_code(lambda trial: swept[(trial, 0)], vdd)
     model_code = fit.trim_code(lambda trial: fit.midpoint(terms, trial, 0), vdd)
+    figure("mid_step_mv", abs(1e3 * step))
+    figure("quantisation_mv", 1e3 * fit.held_quantisation(step, half_unit))
+    figure("model_code", model_code)
+    sys.stdout.flush()
     log.deck("sweep", "akiden_output with akiden_mirror, akiden_dac, bond wires and tanks, "
              "operating point at every code with the half-unit off and on",
              "mid0_v, step_mv, half_step_mv, the trimmed code")
@@ -236,13 +239,12 @@ def main(argv=None):
 
     results = {name: terms[name] for name in PRINTED}
     results.update({
-        "half_step_mv": 1e3 * fit.half_step(sweep_codes, sweep_halves, sweep_mids),
+        "half_step_mv": 1e3 * half_unit,
         "mid_fit_error_mv": 1e3 * mid_error,
         "out_fit_error_db": output_error,
         "input_fit_error_ms": input_error,
         "gain_fit_error_db": gain_error,
         "trim_code": code,
-        "model_code": model_code,
         "model_ip1db_dbm": model_input_1db,
         "model_last_compression_db": drop[-1],
         "op1db_transistor_dbm": op1db_transistor,
@@ -251,7 +253,7 @@ def main(argv=None):
     })
     for name, value in results.items():
         figure(name, value)
-    kept = dict(results, gain_smooth=terms["gain_smooth"], vdd_v=vdd)
+    kept = dict(results, model_code=model_code, gain_smooth=terms["gain_smooth"], vdd_v=vdd)
     (folder / "terms.txt").write_text("".join(
         f"{name} = {value}\n" if isinstance(value, int) else f"{name} = {float(value)!r}\n"
         for name, value in kept.items()))

@@ -37,6 +37,20 @@ def half_step(codes, halves, mids):
     return float(np.mean(changes))
 
 
+def held_quantisation(step, half):
+    """Largest midpoint error (V) that the trim can leave once done switches the half-unit on.
+
+    step and half are the midpoint's changes (V) per code and with the half-unit on, and mid
+    must fall with code. The search ends with mid up to one step above vdd/2, and the
+    half-unit then moves it by half, so the error runs from half below vdd/2 to the step less
+    half above it. A half-unit short of half a step leaves the larger error above.
+    """
+    if not step < 0:
+        raise MeasureError(f"the midpoint rises by {1e3 * step:.3f} mV a code, so the trim "
+                           "cannot settle on it")
+    return max(-half, -step + half)
+
+
 def trim_code(mid_of_code, vdd):
     """The controller's search: MSB first, a trial bit is kept while mid stays above vdd/2."""
     code = 0

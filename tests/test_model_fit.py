@@ -54,6 +54,32 @@ def test_mid_line_needs_two_codes():
         fit.mid_line([4, 4, 4], [0, 1, 0], [0.9, 0.89, 0.9])
 
 
+# held quantisation
+
+@pytest.mark.parametrize("half, expected", [(-4.2e-3, 5.2e-3), (-5.3e-3, 5.3e-3)])
+def test_held_quantisation_takes_the_larger_side(half, expected):
+    # a half-unit short of half a step leaves the step less it above, a larger one itself below
+    assert fit.held_quantisation(-9.4e-3, half) == pytest.approx(expected, abs=1e-12)
+
+
+def test_held_quantisation_of_the_typed_sweep():
+    codes, halves, mids = mid_sweep((CASES / "model_mid_sweep.txt").read_text())
+    _, step, _ = fit.mid_line(codes, halves, mids)
+    half = fit.half_step(codes, halves, mids)
+    # by hand: 8.77 - 4.03 mV
+    assert 1e3 * fit.held_quantisation(step, half) == pytest.approx(4.74, abs=0.05)
+
+
+def test_held_quantisation_of_a_half_unit_the_wrong_way():
+    # a half-unit that lifts mid adds to the step
+    assert fit.held_quantisation(-9.0e-3, 4.0e-3) == pytest.approx(13.0e-3, abs=1e-12)
+
+
+def test_held_quantisation_needs_a_falling_midpoint():
+    with pytest.raises(MeasureError, match="rises"):
+        fit.held_quantisation(9.0e-3, 4.5e-3)
+
+
 # controller's search on the line
 
 @pytest.mark.parametrize("vdd", [1.71, 1.8, 1.89])
