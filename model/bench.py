@@ -82,6 +82,20 @@ def transistor_p1db(folder):
     return float(found[0])
 
 
+def echoed_code(log):
+    """The code that a deck's trim.inc echoed, as 'code = N'."""
+    found = re.findall(r"^code\s*=\s*(.*?)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"the deck echoed {len(found)} trimmed codes, one was expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"the trimmed code is not a number: {found[0]}")
+    if value != round(value) or not 0 <= value < fit.CODES:
+        raise MeasureError(f"the trimmed code {found[0]} is not one of 0 to {fit.CODES - 1}")
+    return int(value)
+
+
 def mid_sweep(log):
     rows = [(int(code), int(half), float(value)) for code, half, value in
             re.findall(r"^mid_sweep\s+(\d+)\s+([01])\s+(\S+)\s*$", log, re.MULTILINE)]
@@ -210,32 +224,35 @@ def main(argv=None):
              f"stepped from {GAIN_STEPS_DBM[0]} to {GAIN_STEPS_DBM[-1]} dBm",
              "gain_gm_ms, gain_expand_per_v2, gain_sat_ma, gain_pm_deg, gain_g_ms, gain_b_ms")
 
+    # Transistors' P1dB, the figure compared and no term. The chain trims itself in the deck, and
+    # the model then runs at that same code, which can differ by one from the model's own.
+    text = decks.run_ngspice(decks.p1db_deck(header, netlist), "p1db", folder)
+    chain_code = echoed_code(text)
+    op1db_transistor = transistor_p1db(folder)
+    log.deck("p1db", "benches/p1db.sp on akiden_top", "no term, op1db_transistor_dbm and the "
+             f"chain's trimmed code {chain_code} only")
+
     card = fit.model_card(terms)
     (folder / "akiden_terms.sp").write_text(
         f"* model terms fitted by the model bench at {environment('SIGNOFF_CORNER')}, "
-        f"vdd {vdd:g} V, model code {model_code}\n" + card)
+        f"vdd {vdd:g} V, model code {model_code}, chain code {chain_code}\n" + card)
 
-    # model's P1dB at its own trimmed code
-    model_offset = fit.midpoint(terms, model_code, 1) - vdd / 2
+    # model's P1dB at the chain's code
+    model_offset = fit.midpoint(terms, chain_code, 1) - vdd / 2
     levels = model_levels(terms, model_offset, emf_of_dbm(GAIN_STEPS_DBM[-1]))
     reach = float(fit.gout_amplitude(levels[-1] / 2, terms, model_offset))
     if reach > np.max(np.abs(trimmed_run["vin"])):
         raise MeasureError(f"the model's last step drives gout to {reach:.3f} V, past the "
                            "output stage's block run")
-    decks.run_ngspice(decks.model_deck(osdi, card, vdd, levels, model_code), "model", folder)
+    decks.run_ngspice(decks.model_deck(osdi, card, vdd, levels, chain_code), "model", folder)
     model_run = step_tones(read_table(folder / "model_p1db.txt", "time"), ["out"])
     _, _, model_input_1db, op1db_model = p1db_point(model_run["emf"], model_run["out"])
     available, _, drop = compression(model_run["emf"], model_run["out"])
     past = available[-1] - model_input_1db
     if past < PAST_P1DB_DB:
         raise MeasureError(f"the model's last step lies {past:.2f} dB past its input P1dB")
-    log.deck("model", f"the model between 50 ohm source and load at code {model_code}, "
-             f"stepped to {available[-1]:.1f} dBm", "op1db_model_dbm")
-
-    # transistors' P1dB, the figure compared and no term
-    decks.run_ngspice(decks.p1db_deck(header, netlist), "p1db", folder)
-    op1db_transistor = transistor_p1db(folder)
-    log.deck("p1db", "benches/p1db.sp on akiden_top", "no term, op1db_transistor_dbm only")
+    log.deck("model", f"the model between 50 ohm source and load at the chain's code "
+             f"{chain_code}, stepped to {available[-1]:.1f} dBm", "op1db_model_dbm")
 
     results = {name: terms[name] for name in PRINTED}
     results.update({
@@ -245,6 +262,7 @@ def main(argv=None):
         "input_fit_error_ms": input_error,
         "gain_fit_error_db": gain_error,
         "trim_code": code,
+        "chain_code": chain_code,
         "model_ip1db_dbm": model_input_1db,
         "model_last_compression_db": drop[-1],
         "op1db_transistor_dbm": op1db_transistor,

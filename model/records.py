@@ -177,7 +177,7 @@ def main(argv=None):
 
     lines = ["Model records (python3 -m model.records), with the terms that the model bench "
              f"fitted in {base}/CORNER", "",
-             "| Corner | Model code | OP1dB model (dBm) | OP1dB transistors (dBm) "
+             "| Corner | Chain code | OP1dB model (dBm) | OP1dB transistors (dBm) "
              "| Gain (dB) | AM-PM at P1dB (deg) | Input P1dB (dBm) | Last drive (dBm, compression) "
              "| OIP3 at -30 dBm (dBm) | IM3 slope | Mid, code 0 to 31 (V) "
              "| Mid against transistors (mV) |",
@@ -185,7 +185,10 @@ def main(argv=None):
     for corner in args.corners:
         folder = run_folder(base, corner).resolve()
         terms = read_terms(folder / "terms.txt")
-        code = int(terms["model_code"])
+        # the transistors' chain trimmed itself to this code, and its OP1dB is beside the model's
+        if "chain_code" not in terms:
+            raise MeasureError(f"{folder / 'terms.txt'} holds no chain_code (rerun the model bench)")
+        code = int(terms["chain_code"])
         curve = amam(folder, osdi, terms, code)
         tones = two_tone(folder, osdi, terms, code)
         mid = midpoint(folder, osdi, terms)

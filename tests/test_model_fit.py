@@ -5,7 +5,7 @@ import pytest
 
 from measure.wave import MeasureError
 from model import fit
-from model.bench import admittance, mid_sweep, model_levels, output_codes
+from model.bench import admittance, echoed_code, mid_sweep, model_levels, output_codes
 from model.records import read_terms
 
 CASES = Path(__file__).parent / "cases"
@@ -206,6 +206,25 @@ def test_admittance_line():
         admittance(log + log, "input_admittance")
     with pytest.raises(MeasureError, match="not a pair"):
         admittance("own_admittance 1.0e-3 nan?\n", "own_admittance")
+
+
+def test_chain_code_of_the_p1db_log():
+    log = (CASES / "model_p1db_deck.log").read_text()
+    assert echoed_code(log) == 25
+    assert echoed_code(log.replace("code = 25", "code = 3")) == 3
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda log: log.replace("code = 25\n", ""), "0 trimmed codes"),
+    (lambda log: log + "code = 25\n", "2 trimmed codes"),
+    (lambda log: log.replace("code = 25", "code = 2x5"), "not a number"),
+    (lambda log: log.replace("code = 25", "code = 32"), "not one of"),
+    (lambda log: log.replace("code = 25", "code = 24.5"), "not one of"),
+])
+def test_chain_code_refuses_a_missing_or_garbled_line(change, message):
+    log = (CASES / "model_p1db_deck.log").read_text()
+    with pytest.raises(MeasureError, match=message):
+        echoed_code(change(log))
 
 
 def test_model_levels_run_past_p1db():
