@@ -187,7 +187,8 @@ def main(argv=None):
         terms = read_terms(folder / "terms.txt")
         # the transistors' chain trimmed itself to this code, and its OP1dB is beside the model's
         if "chain_code" not in terms:
-            raise MeasureError(f"{folder / 'terms.txt'} holds no chain_code (rerun the model bench)")
+            raise MeasureError(f"{folder / 'terms.txt'} holds no chain_code (rerun the model "
+                               "bench)")
         code = int(terms["chain_code"])
         curve = amam(folder, osdi, terms, code)
         tones = two_tone(folder, osdi, terms, code)
