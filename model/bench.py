@@ -11,7 +11,8 @@ import numpy as np
 
 from measure.wave import MeasureError, figure, read_table, run, supply
 from model import decks, fit
-from model.steps import compression, emf_of_dbm, p1db_point, step_tones
+from model.steps import (compression, emf_of_dbm, p1db_point, step_means, step_peaks,
+                         step_tones)
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "model" / "akiden.va"
@@ -21,6 +22,13 @@ SOURCE = ROOT / "model" / "akiden.va"
 GAIN_STEPS_DBM = np.arange(-30, 5, 3)
 OUTPUT_STEPS_V = 0.04 * 1.4 ** np.arange(10)
 END_CODES = (1, 31)
+
+# The kit's 1.8 V models hold up to 1.95 V between any two terminals (SkyWater PDK
+# documentation, Device details, 1.8V NMOS FET). Past that the output stage's run is no
+# longer a model of the devices, so its terms are fitted below it.
+DEVICE_LIMIT_V = 1.95
+DEVICE_VOLTAGES = {"vds1": "M1 Vds", "vgd1": "M1 Vgd", "vds2": "M2 Vds", "vgd2": "M2 Vgd"}
+MIN_OUTPUT_STEPS = 5
 PAST_P1DB_DB = 3
 
 # fitted terms, printed in this order; gain_smooth is held, not fitted
@@ -57,15 +65,19 @@ def compile_model(folder):
     return osdi
 
 
-def admittance(log, label):
-    """Complex value of the one line 'label real imag' that a deck echoed."""
+def echoed_pair(log, label):
+    """The two numbers of the one line 'label first second' that a deck echoed."""
     found = re.findall(rf"^{label}\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE)
     if len(found) != 1:
         raise MeasureError(f"the deck printed {len(found)} lines of {label}, one was expected")
     try:
-        return complex(float(found[0][0]), float(found[0][1]))
+        return float(found[0][0]), float(found[0][1])
     except ValueError:
         raise MeasureError(f"{label} is not a pair of numbers: {' '.join(found[0])}")
+
+
+def admittance(log, label):
+    return complex(*echoed_pair(log, label))
 
 
 def transistor_p1db(folder):
@@ -112,6 +124,41 @@ def output_codes(trim):
     return sorted(codes)
 
 
+def steps_within(peaks, limit=DEVICE_LIMIT_V):
+    """Number of steps, from the first, at which every device voltage stays within limit."""
+    worst = np.max(np.vstack(list(peaks.values())), axis=0)
+    over = np.nonzero(worst > limit)[0]
+    return int(over[0]) if len(over) else len(worst)
+
+
+def worst_voltage(peaks, index):
+    """Name and value of the largest device voltage at one step."""
+    name = max(peaks, key=lambda each: peaks[each][index])
+    return DEVICE_VOLTAGES[name], float(peaks[name][index])
+
+
+def peak_lines(code, drive, peaks):
+    for index, level in enumerate(drive):
+        voltages = ", ".join(f"{DEVICE_VOLTAGES[name]} {values[index]:.3f}"
+                             for name, values in peaks.items())
+        yield (f"output code {code}, step {index + 1} of {len(drive)}: gin {level:.3f} V peak, "
+               f"device peaks {voltages} V")
+
+
+def kept_line(code, drive, peaks, kept):
+    if kept == 0:
+        name, value = worst_voltage(peaks, 0)
+        return (f"output code {code}: no step within {DEVICE_LIMIT_V} V, the first reaches "
+                f"{value:.3f} V on {name}")
+    name, value = worst_voltage(peaks, kept - 1)
+    line = (f"output code {code}: fitted over steps 1 to {kept} of {len(drive)}, gin up to "
+            f"{drive[kept - 1]:.3f} V peak, device peak {value:.3f} V on {name}")
+    if kept < len(drive):
+        name, value = worst_voltage(peaks, kept)
+        line += f"; step {kept + 1} reaches {value:.3f} V on {name}"
+    return line
+
+
 class FitLog:
     """Each deck that ran and the terms that it fed, on stdout and in fit_log.txt."""
 
@@ -121,10 +168,12 @@ class FitLog:
         print(f"decks and the terms they feed: {self.path}")
 
     def deck(self, name, what, fed):
-        line = f"deck {name}.sp, {what}: {fed}\n"
+        self.note(f"deck {name}.sp, {what}: {fed}")
+
+    def note(self, line):
         with open(self.path, "a") as log:
-            log.write(line)
-        sys.stdout.write(line)
+            log.write(line + "\n")
+        sys.stdout.write(line + "\n")
         sys.stdout.flush()
 
 
@@ -171,36 +220,54 @@ def main(argv=None):
              "mid0_v, step_mv, half_step_mv, the trimmed code")
     osdi = compile_model(folder)
 
-    # output stage alone, driven through 85 ohm
+    # Output stage alone, driven through 85 ohm. Its own terms come only from the steps at
+    # which M1 and M2 stay within the range of the kit's models.
     codes = output_codes(code)
-    text = decks.run_ngspice(decks.output_deck(header, netlist, OUTPUT_STEPS_V, codes, code),
-                             "output", folder)
+    gates = decks.gate_nets(netlist)
+    text = decks.run_ngspice(
+        decks.output_deck(header, netlist, OUTPUT_STEPS_V, codes, code, gates), "output", folder)
     standin = admittance(text, "input_admittance")
-    runs, trimmed_run = [], None
+    runs, trimmed_run, trimmed_kept = [], None, 0
     for each in codes:
-        tones = step_tones(read_table(folder / f"output_{each}.txt", "time"),
-                           ["vin", "iin", "out"])
-        runs.append((fit.midpoint(terms, each, 1), np.abs(tones["vin"]), np.abs(tones["out"])))
+        table = read_table(folder / f"output_{each}.txt", "time")
+        tones = step_tones(table, ["vin", "iin", "out"])
+        peaks = step_peaks(table, list(DEVICE_VOLTAGES))
+        for line in peak_lines(each, np.abs(tones["vin"]), peaks):
+            log.note(line)
+        kept = steps_within(peaks)
+        log.note(kept_line(each, np.abs(tones["vin"]), peaks, kept))
+        if kept < MIN_OUTPUT_STEPS:
+            raise MeasureError(f"at code {each} only {kept} steps of the output stage's run keep "
+                               f"M1 and M2 within {DEVICE_LIMIT_V} V, and its fit needs "
+                               f"{MIN_OUTPUT_STEPS}")
+        runs.append((fit.midpoint(terms, each, 1), np.abs(tones["vin"][:kept]),
+                     np.abs(tones["out"][:kept])))
         if each == code:
-            trimmed_run = tones
+            trimmed_run, trimmed_kept = tones, kept
     output_terms, output_error = fit.fit_output(runs, vdd)
     terms.update(output_terms)
+    for name, edge in fit.at_bounds(output_terms, fit.OUTPUT_BOUNDS).items():
+        log.note(f"output stage: {name} sits at its bound of {edge:g}")
     offset = fit.midpoint(terms, code, 1) - vdd / 2
     _, saturation = fit.output_terms_at(terms, offset)
-    shape = fit.saturation_shape(np.abs(trimmed_run["out"]), saturation)
-    angles = np.degrees(np.angle(trimmed_run["out"] / trimmed_run["vin"]))
+    within = {name: values[:trimmed_kept] for name, values in trimmed_run.items()}
+    shape = fit.saturation_shape(np.abs(within["out"]), saturation)
+    angles = np.degrees(np.angle(within["out"] / within["vin"]))
     terms["out_pm_deg"], _ = fit.fit_phase(shape, angles)
     input_terms, input_error = fit.fit_input_admittance(
-        np.abs(trimmed_run["vin"]), trimmed_run["iin"] / trimmed_run["vin"], terms, offset)
+        np.abs(within["vin"]), within["iin"] / within["vin"], terms, offset)
     terms.update(input_terms)
     log.deck("output", "akiden_output with akiden_mirror, akiden_dac, bond wires and tanks, "
              f"driven through {decks.SOURCE_OHM} ohm and L1 in steps at codes "
-             f"{', '.join(map(str, codes))}",
-             "out_gain_db, out_gain_db_per_v, out_sat_v, out_sat_per_v, out_smooth, out_slope, "
-             f"out_pm_deg; at code {code}, in_g_ms, in_b_ms, in_dg_ms, in_db_ms and the gain "
-             "stage's stand-in load")
+             f"{', '.join(map(str, codes))}, each fitted only up to its last step within "
+             f"{DEVICE_LIMIT_V} V", "out_gain_db, out_gain_db_per_v, out_sat_v, out_sat_per_v, "
+             f"out_smooth, out_slope, out_pm_deg; at code {code}, in_g_ms, in_b_ms, in_dg_ms, "
+             "in_db_ms, and at small signal the gain stage's stand-in load")
 
-    # gain stage alone, into the output stage's small-signal input
+    # Gain stage alone, into the output stage's small-signal input. Driven hard, M3 goes class
+    # AB and its mean current rises well past its bias, so the bias does not bound the stage's
+    # saturation. gout cannot swing further below its DC level than that level, so the current
+    # into the admittance there saturates at that level times the admittance at most.
     text = decks.run_ngspice(decks.gain_deck(header, netlist, GAIN_STEPS_DBM, standin), "gain",
                              folder)
     total = admittance(text, "total_admittance")
@@ -210,19 +277,36 @@ def main(argv=None):
         raise MeasureError(f"the gain deck's admittance at gout moved by "
                            f"{1e3 * (total - own):.3f} mS with the stand-in, which is "
                            f"{1e3 * blocked:.3f} mS")
-    gain_run = step_tones(read_table(folder / "gain.txt", "time"), ["gout"])
+    bias, gout_level = echoed_pair(text, "gain_operating_point")
+    if not (bias > 0 and gout_level > 0):
+        raise MeasureError(f"the gain stage's operating point gives M3 {1e3 * bias:.3f} mA and "
+                           f"gout {gout_level:.3f} V")
+    table = read_table(folder / "gain.txt", "time")
+    gain_run = step_tones(table, ["gout"])
+    mean_current = step_means(table, ["current"])["current"]
     inputs = np.abs(gain_run["emf"]) / 2
     currents = gain_run["gout"] * total
-    gain_terms, gain_error = fit.fit_gain(inputs, currents)
+    ceiling = 1e3 * gout_level * abs(total)
+    gain_terms, gain_error = fit.fit_gain(inputs, currents, ceiling_ma=ceiling)
     terms.update(gain_terms)
     terms["gain_g_ms"], terms["gain_b_ms"] = 1e3 * own.real, 1e3 * own.imag
     angles = np.degrees(np.angle(currents / gain_run["emf"]))
     shape = fit.saturation_shape(np.abs(currents), 1e-3 * terms["gain_sat_ma"])
     terms["gain_pm_deg"], _ = fit.fit_phase(shape, angles)
+    log.note(f"gain stage: M3 at {1e3 * bias:.2f} mA and gout at {gout_level:.3f} V on the "
+             f"operating point; at the top step M3's mean current is {1e3 * mean_current[-1]:.2f} "
+             f"mA and the current into gout {1e3 * np.max(np.abs(currents)):.2f} mA peak")
+    note = (f"gain stage: gain_sat_ma {terms['gain_sat_ma']:.2f} mA, bounded by gout's DC level "
+            f"times the admittance there, {ceiling:.2f} mA")
+    if "gain_sat_ma" in fit.at_bounds(terms, {"gain_sat_ma": (0.0, ceiling)}):
+        note += ("; the stage does not saturate within its run, so gain_sat_ma sits at that "
+                 "bound and gain_pm_deg is the run's lag scaled to it")
+    log.note(note)
     log.deck("gain", "akiden_gain with Lg from 50 ohm, its src bond wire, L1, akiden_mirror's "
-             "copy for its bias and the output stage's small-signal input as its load, AC and "
-             f"stepped from {GAIN_STEPS_DBM[0]} to {GAIN_STEPS_DBM[-1]} dBm",
-             "gain_gm_ms, gain_expand_per_v2, gain_sat_ma, gain_pm_deg, gain_g_ms, gain_b_ms")
+             "copy for its bias and the output stage's small-signal input as its load, "
+             f"operating point, AC and stepped from {GAIN_STEPS_DBM[0]} to {GAIN_STEPS_DBM[-1]} "
+             "dBm", "gain_gm_ms, gain_expand_per_v2, gain_sat_ma, gain_pm_deg, gain_g_ms, "
+             "gain_b_ms")
 
     # Transistors' P1dB, the figure compared and no term. The chain trims itself in the deck, and
     # the model then runs at that same code, which can differ by one from the model's own.
@@ -253,6 +337,10 @@ def main(argv=None):
         raise MeasureError(f"the model's last step lies {past:.2f} dB past its input P1dB")
     log.deck("model", f"the model between 50 ohm source and load at the chain's code "
              f"{chain_code}, stepped to {available[-1]:.1f} dBm", "op1db_model_dbm")
+    at_p1db = float(fit.gout_amplitude(emf_of_dbm(model_input_1db) / 2, terms, model_offset))
+    log.note(f"model: gout at {at_p1db:.3f} V peak at its input P1dB of {model_input_1db:.2f} "
+             f"dBm, against {np.abs(within['vin'][-1]):.3f} V at the output stage's last step "
+             f"within {DEVICE_LIMIT_V} V (code {code})")
 
     results = {name: terms[name] for name in PRINTED}
     results.update({

@@ -53,6 +53,9 @@ XLg rf_in in akiden_ind_board l=4.3n
 
 DC_BLOCK_F = 1e-9
 
+# The gain stage is simulated from its schematic, so M3 keeps its own name.
+M3_CURRENT = "@m.xdut.xgain.xm3.msky130_fd_pr__nfet_01v8[id]"
+
 WRITE = "set wr_singlescale\nset wr_vecnames\n"
 
 
@@ -117,13 +120,45 @@ end
 """
 
 
-def output_deck(header, netlist, levels_v, codes, trimmed):
+def gate_nets(netlist, cell="akiden_output"):
+    """Gate nets of M1 (drain d1, source vss_pa) and M2 (drain d2, source mid) in cell.
+
+    An extracted cell renumbers its devices and names its inner nets by position, so the
+    gates are found from the fingers' drain and source nets, in either order.
+    """
+    text = Path(netlist).read_text(errors="replace")
+    text = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends\b", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise MeasureError(f"{netlist} holds no subcircuit {cell}")
+    gates = {("d1", "vss_pa"): set(), ("d2", "mid"): set()}
+    for line in found.group(0).lower().splitlines():
+        words = line.split()
+        if len(words) < 6 or words[0][0] not in "xm" or "nfet" not in words[5]:
+            continue
+        drain, gate, source = words[1:4]
+        for pair, nets in gates.items():
+            if {drain, source} == set(pair):
+                nets.add(gate)
+    names = []
+    for (drain, source), nets in gates.items():
+        if len(nets) != 1:
+            raise MeasureError(f"{cell} in {netlist} has {len(nets)} gate nets on its nfets from "
+                               f"{drain} to {source}, one was expected")
+        names.append(nets.pop())
+    return tuple(names)
+
+
+def output_deck(header, netlist, levels_v, codes, trimmed, gates):
     """Output stage alone, driven in steps at each code, with the current into its input.
 
     levels_v are the small-signal peak amplitudes wanted at gin. The source sits
     behind the gain stage's load resistance and L1, and its scale comes from an
-    AC run at the trimmed code, which also gives the input admittance.
+    AC run at the trimmed code, which also gives the input admittance. gates are
+    M1's and M2's gate nets inside akiden_output, for the devices' Vds and Vgd.
     """
+    gate1, gate2 = (f"v(xdut.xoutput.{name})" for name in gates)
     runs = []
     for code in codes:
         runs.append(f"""
@@ -135,7 +170,11 @@ alter vhalf dc = $&vsup
 let vin = v(gin)
 let iin = v.xdut.vsense#branch
 let out = v(rf_out)
-{WRITE}wrdata output_{code}.txt emf vin iin out
+let vds1 = v(xdut.d1) - v(xdut.vss_pa)
+let vgd1 = {gate1} - v(xdut.d1)
+let vds2 = v(xdut.d2) - v(xdut.mid)
+let vgd2 = {gate2} - v(xdut.d2)
+{WRITE}wrdata output_{code}.txt emf vin iin out vds1 vgd1 vds2 vgd2
 destroy all
 """)
     return output_head(header, netlist, "Akiden model fit, output stage alone at 2.44 GHz") + f"""
@@ -148,6 +187,7 @@ Rsrc e2 gin {SOURCE_OHM}
 Rl rf_out 0 50
 
 .save v(e1) v(vdd) v(gin) v(rf_out) v.xdut.vsense#branch
+.save v(xdut.d1) v(xdut.d2) v(xdut.mid) v(xdut.vss_pa) {gate1} {gate2}
 
 .control
 set num_threads=1
@@ -211,10 +251,17 @@ Bemf e1 0 V = v(amp)*sin(6.283185307*{FREQ:g}*time)
 Rs e1 rf_in 50
 Itest 0 gout dc 0 ac 1
 
-.save v(e1) v(gout)
+.save v(e1) v(gout) {M3_CURRENT}
 
 .control
 set num_threads=1
+
+* M3's drain current and gout at the operating point
+op
+let current = {M3_CURRENT}
+let level = v(gout)
+echo "gain_operating_point $&current $&level"
+destroy all
 
 * admittance at gout with the stand-in in place and lifted
 {admittance_probe("total_admittance")}alter rstandin = 1e12
@@ -224,7 +271,8 @@ alter cstandin = {capacitance:.6g}
 
 {transient(len(levels_dbm))}let emf = v(e1)
 let gout = v(gout)
-{WRITE}wrdata gain.txt emf gout
+let current = {M3_CURRENT}
+{WRITE}wrdata gain.txt emf gout current
 .endc
 .end
 """

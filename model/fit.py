@@ -82,6 +82,11 @@ def output_amplitude(amplitude, terms, offset):
     return gain * amplitude * output_compression(amplitude, terms, offset)
 
 
+OUTPUT_BOUNDS = {"out_gain_db": (-40, 60), "out_gain_db_per_v": (-40, 40),
+                 "out_sat_v": (0.05, 20), "out_sat_per_v": (-20, 20), "out_smooth": (0.3, 20),
+                 "out_slope": (0.0, 0.9)}
+
+
 def fit_output(runs, vdd):
     """Output stage's terms from stepped runs at several codes.
 
@@ -109,12 +114,23 @@ def fit_output(runs, vdd):
                  for offset, (_, inputs, outputs) in zip(offsets, runs)]
         return np.concatenate(parts)
 
+    lower, upper = zip(*(OUTPUT_BOUNDS[name] for name in names))
     result = least_squares(residual, [start_gain, 0.0, start_sat, 0.0, 2.0, 0.1],
-                           bounds=([-40, -40, 0.05, -20, 0.3, 0.0], [60, 40, 20, 20, 20, 0.9]))
+                           bounds=(lower, upper))
     if not result.success:
         raise MeasureError(f"output stage fit failed: {result.message}")
     terms = unpack(result.x)
     return terms, float(np.max(np.abs(residual(result.x))))
+
+
+def at_bounds(terms, bounds):
+    """Names of the terms that a fit left on one of their bounds, with that bound."""
+    found = {}
+    for name, (lower, upper) in bounds.items():
+        for edge in (lower, upper):
+            if abs(terms[name] - edge) <= 1e-6 * max(1.0, abs(edge)):
+                found[name] = edge
+    return found
 
 
 # output stage's input
@@ -188,18 +204,23 @@ def gout_amplitude(amplitude, terms, offset):
     return level
 
 
-def fit_gain(inputs, currents, smooth=2.0):
+def fit_gain(inputs, currents, smooth=2.0, ceiling_ma=math.inf):
     """Gain stage's current terms from its stepped block run.
 
     inputs are peak amplitudes at the matched input and currents the short-circuit current
     at gout (peak A) at each step. The stage saturates at or past the top of the run, so its
-    smoothness is held at a plain Rapp's rather than fitted.
+    smoothness is held at a plain Rapp's rather than fitted. gain_sat_ma stays within
+    ceiling_ma, for a run that ends before the stage saturates.
     """
     inputs, currents = np.asarray(inputs), np.abs(np.asarray(currents))
     if len(inputs) < 5:
         raise MeasureError("the gain stage fit needs five steps at least")
     names = ["gain_gm_ms", "gain_expand_per_v2", "gain_sat_ma"]
     peak = 1e3 * float(np.max(currents))
+    if not ceiling_ma > peak:
+        raise MeasureError(f"the gain stage's current reaches {peak:.2f} mA in its run, past "
+                           f"the bound of {ceiling_ma:.2f} mA on its saturation")
+    top = min(50 * peak, ceiling_ma)
 
     def unpack(vector):
         return dict(zip(names, vector), gain_smooth=smooth)
@@ -208,8 +229,8 @@ def fit_gain(inputs, currents, smooth=2.0):
         return db(gain_current(inputs, unpack(vector)) / currents)
 
     start = 1e3 * float(currents[0] / inputs[0])
-    result = least_squares(residual, [start, 0.0, 2 * peak],
-                           bounds=([0.1, -50, peak], [1e4, 50, 50 * peak]))
+    result = least_squares(residual, [start, 0.0, min(2 * peak, (peak + top) / 2)],
+                           bounds=([0.1, -50, peak], [1e4, 50, top]))
     if not result.success:
         raise MeasureError(f"gain stage fit failed: {result.message}")
     return unpack(result.x), float(np.max(np.abs(residual(result.x))))
@@ -221,6 +242,11 @@ def saturation_shape(amplitude, saturation):
     """Output stage's AM-PM shape, (a/sat)^2 / (1 + (a/sat)^2) of its output amplitude."""
     ratio = (np.asarray(amplitude) / saturation) ** 2
     return ratio / (1 + ratio)
+
+
+# A tuned load's angle lies within 90 degrees either side of its resonance, so the AM-PM
+# at full saturation cannot move further than that.
+PHASE_LIMIT_DEG = 90
 
 
 def fit_phase(shape, phases_deg):
@@ -237,6 +263,9 @@ def fit_phase(shape, phases_deg):
     if not weight > 0:
         raise MeasureError("no drive to fit the AM-PM to")
     pm = float(np.sum(shape * lag) / weight)
+    if abs(pm) > PHASE_LIMIT_DEG:
+        raise MeasureError(f"the lag at full saturation comes out at {pm:.1f} deg, past "
+                           f"{PHASE_LIMIT_DEG} deg, because the run ends far short of saturation")
     return pm, float(np.max(np.abs(lag - pm * shape)))
 
 

@@ -4,8 +4,8 @@ import math
 
 import numpy as np
 
-from measure.wave import (MeasureError, available_power, dbm, load_power, source_tone, tone,
-                          whole_periods_start)
+from measure.wave import (MeasureError, available_power, average, dbm, load_power, source_tone,
+                          tone, whole_periods_start)
 
 FREQ = 2.44e9
 STEP = 5e-9
@@ -31,12 +31,8 @@ def stepped_pwl(levels, step=STEP, edge=1e-12):
     return "pwl(" + " ".join(f"{time * 1e9:.4f}n {value:.6g}" for time, value in points) + ")"
 
 
-def step_tones(table, columns, source="emf", step=STEP, window=WINDOW, freq=FREQ):
-    """Complex tone of each column in the last whole periods of every step.
-
-    The source column must carry its tone in every step. Returns a dict of
-    arrays, one entry a step, with the source under its own name.
-    """
+def step_count(table, step=STEP):
+    """Number of whole steps in a stepped transient, which must start at 0."""
     t = table.x
     if abs(t[0]) > 1e-3 * step:
         raise MeasureError(f"{table.path}: the transient starts at {t[0] * 1e9:g} ns, "
@@ -44,6 +40,49 @@ def step_tones(table, columns, source="emf", step=STEP, window=WINDOW, freq=FREQ
     count = math.floor((t[-1] - t[0]) / step + 1e-6)
     if count < 2:
         raise MeasureError(f"{table.path}: fewer than two {step * 1e9:g} ns steps")
+    return count
+
+
+def step_peaks(table, columns, step=STEP):
+    """Largest magnitude of each column over the whole of every step, one array a column.
+
+    The whole step is taken, its settling included, since a device outside its model's range
+    during the settling is outside it all the same.
+    """
+    t = table.x
+    peaks = {name: [] for name in columns}
+    for index in range(step_count(table, step)):
+        inside = (t >= index * step) & (t <= (index + 1) * step)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"{table.path}: step {index} holds fewer than two samples")
+        for name in columns:
+            values = table.real(name)[inside]
+            if not np.all(np.isfinite(values)):
+                raise MeasureError(f"{table.path}: {name} is not finite in step {index}")
+            peaks[name].append(float(np.max(np.abs(values))))
+    return {name: np.array(values) for name, values in peaks.items()}
+
+
+def step_means(table, columns, step=STEP, window=WINDOW, freq=FREQ):
+    """Mean of each column over the same whole periods that step_tones takes in every step."""
+    t = table.x
+    means = {name: [] for name in columns}
+    for index in range(step_count(table, step)):
+        stop = min((index + 1) * step, t[-1]) - GUARD
+        start = whole_periods_start(stop, window, freq)
+        for name in columns:
+            means[name].append(average(t, table.real(name), start, stop))
+    return {name: np.array(values) for name, values in means.items()}
+
+
+def step_tones(table, columns, source="emf", step=STEP, window=WINDOW, freq=FREQ):
+    """Complex tone of each column in the last whole periods of every step.
+
+    The source column must carry its tone in every step. Returns a dict of
+    arrays, one entry a step, with the source under its own name.
+    """
+    t = table.x
+    count = step_count(table, step)
     if window > step:
         raise MeasureError("the analysis window is longer than a step")
 

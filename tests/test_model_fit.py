@@ -5,7 +5,9 @@ import pytest
 
 from measure.wave import MeasureError
 from model import fit
-from model.bench import admittance, echoed_code, mid_sweep, model_levels, output_codes
+from model.bench import (admittance, echoed_code, echoed_pair, kept_line, mid_sweep,
+                         model_levels,
+                         output_codes, steps_within, worst_voltage)
 from model.records import read_terms
 
 CASES = Path(__file__).parent / "cases"
@@ -106,6 +108,32 @@ def test_output_codes_cover_the_range():
 
 # output stage
 
+def device_peaks(vds1, vgd2):
+    quiet = np.full(len(vds1), 1.0)
+    return {"vds1": np.array(vds1), "vgd1": quiet, "vds2": quiet, "vgd2": np.array(vgd2)}
+
+
+@pytest.mark.parametrize("vds1, vgd2, kept, name", [
+    ([1.2, 1.5, 1.9, 2.0, 2.2], [1.1, 1.3, 1.6, 1.8, 1.9], 3, "M1 Vds"),
+    ([1.1, 1.3, 1.6, 1.8, 1.9], [1.2, 1.5, 1.9, 2.0, 2.2], 3, "M2 Vgd"),
+])
+def test_steps_within_the_models_range(vds1, vgd2, kept, name):
+    peaks = device_peaks(vds1, vgd2)
+    assert steps_within(peaks) == kept
+    assert worst_voltage(peaks, kept) == (name, 2.0)
+    assert worst_voltage(peaks, kept - 1) == (name, 1.9)
+    assert kept_line(25, np.arange(1, 6) / 10, peaks, kept) == (
+        f"output code 25: fitted over steps 1 to 3 of 5, gin up to 0.300 V peak, device peak "
+        f"1.900 V on {name}; step 4 reaches 2.000 V on {name}")
+
+
+def test_steps_within_stop_at_the_first_step_over():
+    # a later step back under the limit does not count
+    assert steps_within(device_peaks([1.0, 1.96, 1.5, 1.2], [1.0] * 4)) == 1
+    assert steps_within(device_peaks([2.1, 1.0], [1.0, 1.0])) == 0
+    assert steps_within(device_peaks([1.0, 1.95], [1.0, 1.95])) == 2
+
+
 def test_output_fit_recovers_terms():
     runs = output_runs(TERMS, [-0.13, 0.0, 0.12])
     terms, error = fit.fit_output(runs, 1.8)
@@ -170,6 +198,29 @@ def test_gain_fit_recovers_terms():
         assert terms[name] == pytest.approx(TERMS[name], rel=2e-2)
 
 
+def test_gain_fit_held_below_its_ceiling():
+    # a run that ends far short of saturation: the fit would take gain_sat_ma far past the run
+    inputs = 0.01 * 10 ** (np.arange(0, 34, 3) / 20)
+    late = dict(TERMS, gain_expand_per_v2=-0.07, gain_sat_ma=1500.0)
+    currents = fit.gain_current(inputs, late)
+    peak = 1e3 * np.max(currents)
+    free, _ = fit.fit_gain(inputs, currents)
+    assert free["gain_sat_ma"] > 10 * peak
+    held, _ = fit.fit_gain(inputs, currents, ceiling_ma=2 * peak)
+    assert held["gain_sat_ma"] == pytest.approx(2 * peak, rel=1e-6)
+    assert fit.at_bounds(held, {"gain_sat_ma": (0.0, 2 * peak)}) == {"gain_sat_ma": 2 * peak}
+    assert fit.at_bounds(free, {"gain_sat_ma": (0.0, 100 * peak)}) == {}
+    # a ceiling that the run already passes
+    with pytest.raises(MeasureError, match="past the bound"):
+        fit.fit_gain(inputs, currents, ceiling_ma=0.9 * peak)
+
+
+def test_gain_fit_ceiling_leaves_a_saturating_run_alone():
+    inputs = 0.01 * 10 ** (np.arange(0, 34, 3) / 20)
+    terms, _ = fit.fit_gain(inputs, fit.gain_current(inputs, TERMS), ceiling_ma=60.0)
+    assert terms["gain_sat_ma"] == pytest.approx(TERMS["gain_sat_ma"], rel=2e-2)
+
+
 def test_gain_current_saturates():
     # far past gain_sat_ma the current stays at it
     assert fit.gain_current(50.0, TERMS) == pytest.approx(1e-3 * TERMS["gain_sat_ma"], rel=1e-3)
@@ -206,6 +257,11 @@ def test_admittance_line():
         admittance(log + log, "input_admittance")
     with pytest.raises(MeasureError, match="not a pair"):
         admittance("own_admittance 1.0e-3 nan?\n", "own_admittance")
+    # M3's current and gout's level, as the gain deck echoes them
+    assert echoed_pair("gain_operating_point 0.00582054 1.8702\n", "gain_operating_point") == (
+        pytest.approx(5.82054e-3), pytest.approx(1.8702))
+    with pytest.raises(MeasureError, match="0 lines"):
+        echoed_pair("gain_operating_point 0.0058\n", "gain_operating_point")
 
 
 def test_chain_code_of_the_p1db_log():
@@ -260,6 +316,15 @@ def test_phase_fit_across_the_wrap():
     angles = (angles + 180) % 360 - 180
     found, _ = fit.fit_phase(shape, angles)
     assert found == pytest.approx(-5.0, abs=1e-6)
+
+
+def test_phase_fit_refuses_a_lag_past_a_quarter_period():
+    # 2 degrees of lead over a run that reaches only 1% of saturation's shape
+    shape = np.linspace(0.0, 0.01, 6)
+    with pytest.raises(MeasureError, match="past 90 deg"):
+        fit.fit_phase(shape, 100.0 + 200.0 * shape)
+    found, _ = fit.fit_phase(shape * 25, 100.0 + 8.0 * shape * 25)
+    assert found == pytest.approx(-8.0, abs=1e-9)
 
 
 def test_phase_fit_needs_drive():

@@ -7,8 +7,8 @@ import pytest
 
 from measure.wave import MeasureError, read_table, write_table
 from model import decks, fit
-from model.steps import (FREQ, STEP, emf_of_dbm, p1db, p1db_point, step_tones,
-                         stepped_pwl)
+from model.steps import (FREQ, STEP, emf_of_dbm, p1db, p1db_point, step_means,
+                         step_peaks, step_tones, stepped_pwl)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -82,6 +82,47 @@ def test_step_tones_refuse_a_late_start(tmp_path):
     table.columns["time"] = table.columns["time"] + 1e-9
     with pytest.raises(MeasureError, match="starts at"):
         step_tones(table, ["out"])
+
+
+def test_step_peaks_of_known_waves(tmp_path):
+    t = np.arange(0, 3 * STEP + 1e-15, 2e-12)
+    index = np.clip(np.ceil(t / STEP - 1e-9).astype(int) - 1, 0, 2)
+    wave = np.sin(2 * np.pi * FREQ * t)
+    rising = np.array([0.5, 1.0, 2.0])[index] * wave
+    # a negative offset that swings further below zero than above
+    sagging = -1.2 + 0.3 * wave
+    # one sample of settling early in the second step
+    settling = 0.1 * wave
+    settling[np.argmin(np.abs(t - 1.2 * STEP))] = -3.0
+    write_table(tmp_path / "peaks.txt", "time",
+                {"time": t, "rising": rising, "sagging": sagging, "settling": settling})
+    peaks = step_peaks(read_table(tmp_path / "peaks.txt", "time"),
+                       ["rising", "sagging", "settling"])
+    assert peaks["rising"] == pytest.approx([0.5, 1.0, 2.0], rel=1e-3)
+    assert peaks["sagging"] == pytest.approx([1.5, 1.5, 1.5], rel=1e-3)
+    assert peaks["settling"] == pytest.approx([0.1, 3.0, 0.1], rel=1e-3)
+
+
+def test_step_means_of_known_waves(tmp_path):
+    t = np.arange(0, 3 * STEP + 1e-15, 2e-12)
+    index = np.clip(np.ceil(t / STEP - 1e-9).astype(int) - 1, 0, 2)
+    wave = np.sin(2 * np.pi * FREQ * t)
+    # a class-B current: the half sine's mean is its peak over pi
+    peak = np.array([1.0, 2.0, 4.0])[index]
+    current = np.maximum(peak * wave, 0.0) + np.array([0.5, -0.5, 0.0])[index]
+    write_table(tmp_path / "means.txt", "time", {"time": t, "current": current})
+    means = step_means(read_table(tmp_path / "means.txt", "time"), ["current"])
+    assert means["current"] == pytest.approx([1 / np.pi + 0.5, 2 / np.pi - 0.5, 4 / np.pi],
+                                             rel=1e-3)
+
+
+def test_step_peaks_refuse_a_missing_column_or_nan(tmp_path):
+    table = stepped_table(tmp_path / "steps.txt", [0.1, 0.2, 0.4], gain=1.0)
+    with pytest.raises(MeasureError):
+        step_peaks(table, ["vds1"])
+    table.columns["out"][len(table.x) // 2] = np.nan
+    with pytest.raises(MeasureError, match="not finite in step 1"):
+        step_peaks(table, ["out"])
 
 
 def test_p1db_levels_follow_the_include():
