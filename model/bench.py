@@ -359,10 +359,10 @@ def main(argv=None):
     })
     for name, value in results.items():
         figure(name, value)
-    kept = dict(results, model_code=model_code, gain_smooth=terms["gain_smooth"], vdd_v=vdd)
+    saved = dict(results, model_code=model_code, gain_smooth=terms["gain_smooth"], vdd_v=vdd)
     (folder / "terms.txt").write_text("".join(
         f"{name} = {value}\n" if isinstance(value, int) else f"{name} = {float(value)!r}\n"
-        for name, value in kept.items()))
+        for name, value in saved.items()))
 
 
 if __name__ == "__main__":
