@@ -1,5 +1,6 @@
 """Model bench: block runs at one corner, the fitted terms, and P1dB of model and transistors."""
 
+import argparse
 import os
 import re
 import shutil
@@ -194,14 +195,18 @@ def model_levels(terms, offset, top_emf):
 
 
 def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.bench")
+    parser.add_argument("--midpoint", action="store_true",
+                        help="fit the midpoint line alone and print its step, quantisation and code")
+    args = parser.parse_args(argv)
     folder = Path(environment("SIGNOFF_DIR")).resolve()
     header = existing(environment("SIGNOFF_HEADER"))
     netlist = existing(environment("SIGNOFF_NETLIST"))
     vdd = supply(None)
     log = FitLog(folder)
 
-    # Midpoint against code. The step, quantisation and model code are printed first, so that
-    # the log keeps them where a later deck fails, though signoff then judges no figure of the run.
+    # Midpoint against code. With --midpoint the bench stops after this, so that the code rows
+    # get their figure even where the trim runs out of range and the drive fits below cannot work.
     text = decks.run_ngspice(decks.sweep_deck(header, netlist), "sweep", folder)
     sweep_codes, sweep_halves, sweep_mids = mid_sweep(text)
     mid0, step, mid_error = fit.mid_line(sweep_codes, sweep_halves, sweep_mids)
@@ -218,6 +223,11 @@ def main(argv=None):
     log.deck("sweep", "akiden_output with akiden_mirror, akiden_dac, bond wires and tanks, "
              "operating point at every code with the half-unit off and on",
              "mid0_v, step_mv, half_step_mv, the trimmed code")
+    if args.midpoint:
+        figure("half_step_mv", 1e3 * half_unit)
+        figure("mid_fit_error_mv", 1e3 * mid_error)
+        figure("trim_code", code)
+        return 0
     osdi = compile_model(folder)
 
     # Output stage alone, driven through 85 ohm. Its own terms come only from the steps at
