@@ -4,9 +4,11 @@ Design review
 The architecture plan (*Akiden architecture*) was reviewed before design work by reviewers who
 had no part in it and who worked concrete cases through it. Each fault they could show is
 listed below with the fix that went into the plan and the test or run that covers it. R9 to
-R13 come from a second review, of the first whole circuit, and R14 to R21 from a third, of
-the drawn core, the model and the flow, and of the plan's next steps (R18, R19 and R22 to R26
-belong to the RF line-up and the gain step, not built yet). The results quoted are from the
+R13 come from a second review, of the first whole circuit, R14 to R21 from a third, of
+the drawn core, the model and the flow, and of the plan's next steps, and R27 to R36 from a
+fourth, of the block-run model and the common-centroid bias, and of the plan that answered it.
+R18, R19, R22 to R26 and the p1db part of R28 belong to the RF line-up and the gain step, not
+built yet. The results quoted are from the
 sign-off run named in the README (output stage, mirror, DAC and comparator extracted, gain
 stage on its schematic) unless a row names another run. R1 to R8 were first closed on the
 schematic, and their figures below are from that same run.
@@ -31,7 +33,7 @@ schematic, and their figures below are from that same run.
      - akiden_output is drawn with each device in its own deep n-well tub (M1's body on
        vss_pa, M2's on mid). Its LVS matches, and the planted fault that leaves M2's deep
        n-well out is caught by LVS (signoff/akiden_output.toml). calib at ss_cold and ff_hot
-       with 8 samples trims within 2.8 and 5.0 mV.
+       with 8 samples trims within 5.8 and 5.6 mV.
    * - R2
      - "mid above vdd/2 keeps the bit" leaves the midpoint 0 to 1 whole step above vdd/2,
        one-sided, which at the slow and hot corner reached the limit.
@@ -40,7 +42,7 @@ schematic, and their figures below are from that same run.
        benches' operating-point trim switches it on too.
      - The controller testbench places the trim point 0.05, 0.2, 0.8 and 0.95 of a step above
        code boundaries and checks the held point is within half a step: no failure. calib at
-       ss_hot with 8 samples: at most 5.1 mV, and 5.7 mV over all corners and samples.
+       ss_hot with 8 samples: at most 5.2 mV, and 5.8 mV over all corners and samples.
    * - R3
      - The trim range is short at ff_hot, because the need is vdd/2 - vb1, not the drop the
        plan had sized.
@@ -49,31 +51,31 @@ schematic, and their figures below are from that same run.
        steps. Here the smallest need (ss_cold) is only about five steps, so the offset sink
        sized to nothing and was left out (design notes), and the unit devices were enlarged
        for the spread at the top.
-     - calib prints the trimmed code: 5 to 25 over 8 samples at every corner, inside 2 to
-       29. sparam prints it on the operating point (5 to 25). The unit current now tracks the
+     - calib prints the trimmed code: 6 to 26 over 8 samples at every corner, inside 2 to
+       29. sparam prints it on the operating point (6 to 26). The unit current now tracks the
        need (R12 and the design notes). The trim yield over 40 samples is under R12.
    * - R4
      - The gain line-up lets the gain stage clip first, and an unloaded chain drives the
        -30 dBm tones past P1dB.
      - high
      - Gain stage at 4 mA (mirror 1:40) with a kit poly resistor across L1 that sets S21.
-     - p1db prints the gain stage's least drain current at P1dB: 0.20 mA at ss_cold and
-       0.36 mA at ss_hot, so the gain stage still conducts when the output stage compresses.
-       ip3 gives 18.9 dBm at ss_hot and 18.3 dBm at ff_cold. S21 at ff_cold is 18.8 dB.
+     - p1db prints the gain stage's least drain current at P1dB: 0.21 mA at ss_cold and
+       0.38 mA at ss_hot, so the gain stage still conducts when the output stage compresses.
+       ip3 gives 18.3 dBm at ss_hot and 17.6 dBm at ff_cold. S21 at ff_cold is 18.7 dB.
    * - R5
      - Cmid carries L2's tank current when d1 is tuned to ground, so M2 delivers much less
        RF current than M1.
      - medium
      - d1's tuning capacitor is across L2 (d1 to mid), and Cmid is 31 pF.
      - p1db prints the ratio of M2's to M1's RF current, measured across the equal Co2 and
-       Co1: 0.96 at tt, 0.98 at ss_hot and 0.90 at ff_cold, after Cc2 was enlarged (design
-       notes). akiden_output's own row gives 0.94 to 1.00 on the extracted cell.
+       Co1: 0.97 at tt, 0.98 at ss_hot and 0.92 at ff_cold, after Cc2 was enlarged (design
+       notes). akiden_output's own row gives 0.95 to 1.00 on the extracted cell.
    * - R6
      - Settling at ss_cold leaves part of the step at the decision when it comes one clock
        period after the code change.
      - medium
      - The comparator decides on the falling edge 150 ns after the code changes.
-     - calib at ss_cold with 8 samples trims within 2.8 mV. The controller testbench cases at
+     - calib at ss_cold with 8 samples trims within 5.8 mV. The controller testbench cases at
        0.2 and 0.8 of a step pass, and its midpoint model settles with 25 ns, so a decision
        taken too early fails.
    * - R7
@@ -82,8 +84,8 @@ schematic, and their figures below are from that same run.
      - medium
      - reltol 1e-5 or tighter, 4 ps or less, a second level at -36 dBm, and no figure unless
        the IM3 slope is 3 within 0.3.
-     - ip3 runs at reltol 1e-6 and 2 ps at both levels. The slope is 2.99 to 3.04, and
-       OIP3 at ss_hot is 18.9 dBm and at ff_cold 18.3 dBm. A run at 4 ps and 1e-5 agreed with
+     - ip3 runs at reltol 1e-6 and 2 ps at both levels. The slope is 2.95 to 3.00, and
+       OIP3 at ss_hot is 18.3 dBm and at ff_cold 17.6 dBm. A run at 4 ps and 1e-5 agreed with
        1 ps within 0.3 dB. The check once withheld the figure, which led to the tub-diode
        artefact in the design notes.
    * - R8
@@ -91,7 +93,7 @@ schematic, and their figures below are from that same run.
        another, came to about 38 minutes of wall time.
      - medium
      - Faults aimed at short rows, a short calib run, configurations started side by side.
-     - The CI log prints its wall time: 1181 s on 8 cores in the last clean-clone run, with
+     - The CI log prints its wall time: 1032 s on 8 cores in the last clean-clone run, with
        the five configurations started side by side by ``make signoff``. calib runs 1.7 us,
        slightly longer than the 1.6 us budgeted in *Akiden architecture* (Budgets).
    * - R9
@@ -102,9 +104,9 @@ schematic, and their figures below are from that same run.
        the output stage on its own supply and ground with damped MIM decoupling, and damped
        decoupling in the gain stage. L2, L3 and the output nodes over vss_pa shields, and M3
        in its own tub with its body on src (design notes).
-     - Every bench feeds the board side of the bond wires. K is 1.08 to 1.16 (least at the
-       10 GHz edge at every corner), abs(delta) at most 0.984, S21 15.6 to 18.8 dB, OP1dB 8.6
-       to 9.7 dBm, OIP3 18.3 to 19.6 dBm and whole 15.5 to 18.7 dB. sparam prints where K and
+     - Every bench feeds the board side of the bond wires. K is 1.08 to 1.15 (least at the
+       10 GHz edge at every corner), abs(delta) at most 0.983, S21 15.5 to 18.7 dB, OP1dB 8.6
+       to 9.7 dBm, OIP3 17.6 to 18.9 dBm and whole 15.4 to 18.7 dB. sparam prints where K and
        abs(delta) are worst (k_min_ghz, delta_max_ghz).
    * - R10
      - The code is held after start-up while the midpoint follows the supply and the
@@ -113,8 +115,8 @@ schematic, and their figures below are from that same run.
      - A drift bench, ``make drift`` and a row of the sign-off run, and the rule to calibrate
        at every transmit enable (README). The unit current from a resistor (R12) lowered the
        drift per volt at ff_hot from 422 to 248 mV/V (244 mV/V with Rref inside the DAC).
-     - drift at every corner: the worst held error is 138 mV (trimmed at ss_cold, held at
-       1.89 V and 85 C), the drift 244 to 413 mV/V and 0.35 to 0.49 mV/K, and OP1dB at the
+     - drift at every corner: the worst held error is 137 mV (trimmed at ss_cold, held at
+       1.89 V and 85 C), the drift 236 to 405 mV/V and 0.37 to 0.50 mV/K, and OP1dB at the
        worst held point 8.6 dBm or more.
    * - R11
      - The gain stage's load resistor was 1 um wide and carried 4.7 mA rms at the p1db
@@ -122,7 +124,7 @@ schematic, and their figures below are from that same run.
      - medium
      - 12 um wide for the first p1db steps, then 20 um wide and 33.2 um long for the steps to
        -2 dBm (R15), the same 1.66 squares, for at most 0.5 mA rms per um.
-     - p1db prints load_rms_ma_um and load_rms_last_ma_um: at most 0.16 at P1dB and 0.41
+     - p1db prints load_rms_ma_um and load_rms_last_ma_um: at most 0.16 at P1dB and 0.42
        mA/um at the last step (ff_cold).
    * - R12
      - The trimmed code spread by about 2.5 codes at ff_cold over 8 samples, so code 29 was
@@ -131,9 +133,10 @@ schematic, and their figures below are from that same run.
      - A long-channel reference copy took the unit current's spread from 9.1% to 2.9%. That
        exposed ff_hot at code 30, so the unit current now comes from a resistor of Rdac's
        kind (design notes), and with R21 that resistor sits in the DAC beside Rdac.
-     - ``make trim-yield``, calib with 40 samples at ss_cold, ff_cold and ff_hot: codes
-       5.13, 20.00 and 24.85 with sigmas 0.56, 0.51 and 0.36, so mean minus 3 sigma is 3.4
-       (ss_cold) and mean plus 3 sigma 25.9 (ff_hot). Midpoint errors -5.3 to 6.8 mV.
+     - ``make trim-yield``, calib with 40 samples at ss_cold, ff_cold and ff_hot (circuits of
+       commit 7dfd15e): codes 6.33, 20.85 and 25.90 with sigmas 0.53, 0.36 and 0.30, so mean
+       minus 3 sigma is 4.75 (ss_cold) and mean plus 3 sigma 26.8 (ff_hot). Midpoint errors
+       -6.4 to 6.4 mV.
        akiden_dac's row holds the unit current's spread to 4.5% (1.8% at ss_cold).
    * - R13
      - The plan's comparator pair of 2.5 um2 gave about 10.4 mV at 3 sigma.
@@ -152,8 +155,8 @@ schematic, and their figures below are from that same run.
        input admittance against drive comes from the output stage's own run. The gain stage is
        a compressing current source into its own load plus that admittance (design notes).
      - The model bench names in its log each deck it ran and the terms each fed, and none is
-       akiden_top. model_p1db: 0.51, 0.51, 0.45, 0.78 and 0.60 dB (tt, ss_cold, ss_hot, ff_cold, ff_hot), the model
-       always compressing first.
+       akiden_top. model_p1db: 0.52, 0.52, 0.44, 0.38 and 0.40 dB (tt, ss_cold, ss_hot,
+       ff_cold, ff_hot), the model always compressing first.
    * - R15
      - The p1db bench's last step, -6 dBm available, compressed the chain by only 1.04 dB at
        tt and 0.996 dB at ff with high resistors and capacitors, where it gave no figure.
@@ -162,8 +165,8 @@ schematic, and their figures below are from that same run.
        crossing, in the sign-off deck and the model bench alike. The load resistor was widened
        to 20 um for the higher last step (design notes).
      - p1db prints last_compression_db, judged by the project's row p1db_reach (at least 2 dB):
-       3.3, 3.5, 3.2, 4.9 and 3.6 dB. The crossings reach 3.1 to 4.0 dB (datasheet), and the model's own last step
-       compresses it by 3.8 to 5.4 dB (model bench).
+       3.3, 3.4, 3.2, 4.8 and 3.6 dB. The crossings reach 3.1 to 3.9 dB (datasheet), and the
+       model's own last step compresses it by 3.7 to 5.0 dB (model bench).
    * - R16
      - No ratio that the bias set shared a centroid. The mirror's reference finger matched M1
        and M3 from 100 um and more away, and the DAC's diodes sat in a row in the mirror.
@@ -175,17 +178,17 @@ schematic, and their figures below are from that same run.
        diodes sit at the centre of its sink grid (R21).
      - LVS matches uniquely for akiden_output, akiden_mirror and akiden_dac, and DRC is clean.
        akiden_mirror's rows stack_copy and gain_copy hold each copy within 0.9 to 1.1 of iref
-       at mean plus and minus 3 sigma over 30 samples: 0.928 to 1.018 over tt, ss_cold and ff_hot. The datasheet gives every ratio
+       at mean plus and minus 3 sigma over 30 samples: 0.928 to 1.017 over tt, ss_cold and ff_hot. The datasheet gives every ratio
        with the array that holds it.
    * - R17
      - No planted fault was judged on a figure of the model, and the Rdac fault reran 40 calib
        samples one at a time, 1833 s of a 3930 s CI run.
      - medium
-     - The model bench prints the midpoint step per code, judged by two rows of the project's
-       own from the trim budget: at most 21 mV at ss_hot and ff_hot, and at least 8.5 mV at
-       ff_hot, where 29 codes must cover the need. The Rdac fault aims at the second.
-     - model_step_quantisation and model_step_range: 8.39 mV at ss_hot and 9.36 mV at ff_hot. The faults check catches
-       rdac_tenth_length on model_step_range at 1.32 mV a code (ff_hot), and the whole faults check took 201 s.
+     - The Rdac fault aims at a row on the model's midpoint line. First that was the step per
+       code at ff_hot. Since R29 it is the model's trimmed code at ff_hot, judged on model_mid,
+       a command bench that fits the midpoint line alone from its DC sweep.
+     - The faults check catches rdac_tenth_length on model_code_top: the model trims to code 31
+       against at most 27 (ff_hot), with the step at 1.32 mV a code. The rerun is one DC sweep.
    * - R20
      - Low findings: the spur test checked the upper sideband only, the README described
        output_ratio with ideal inductors, whole drove its clock to the full supply while the
@@ -204,6 +207,102 @@ schematic, and their figures below are from that same run.
      - Rref moved into akiden_dac as twelve segments of Rdac's width, six on each side of
        Rdac in one row with dummies, and its ten diodes sit at the centre of the sink grid. The
        DAC takes nothing from akiden_mirror.
-     - ``make trim-yield`` on the new bias: code mean minus 3 sigma 3.4 at ss_cold and mean
-       plus 3 sigma 25.9 at ff_hot (circuits of commit 180184c). akiden_dac's row unit_current_spread: sigma/mean 0.015, 0.018 and 0.012 (tt, ss_cold, ff_hot). Held drift at
-       ff_hot 244 mV/V (``make drift``).
+     - ``make trim-yield``: code mean minus 3 sigma 4.75 at ss_cold and mean plus 3 sigma 26.8
+       at ff_hot (circuits of commit 7dfd15e, R35). akiden_dac's row unit_current_spread:
+       sigma/mean 0.015, 0.018 and 0.012 (tt, ss_cold, ff_hot). Held drift at ff_hot 236 mV/V
+       (drift bench).
+   * - R27
+     - The diode fingers did not set the ratios drawn. Each sat at its own Vgs while its array's
+       drain sat at mid (M1) or at vdd less M4's Vgs (M3), at L 0.15 um. M1 ran 61.8 to 73.7
+       times its diode against 60 and M3 40.5 to 57.1 against 40, and the supply reached about
+       13.9 mA at ff_hot, while the comments said 1:60 and 1:40.
+     - medium
+     - Md1 is 13.7 um, which centres M1's current over the corners, and a row of the
+       project's own holds M1's current over Md1's within 53 to 67 at every corner on the
+       trimmed operating point. Md3 is 11.7 um, for 4.0 mA at ss_cold, and the supply current
+       with RF off is held to 14 mA at every corner (R32). The cells' comments and the
+       datasheet give the as-built ratios.
+     - m1_ratio (sparam): 58.4, 53.5, 55.2, 64.0 and 66.6 (tt, ss_cold, ss_hot, ff_cold,
+       ff_hot). idd_corners: 11.2, 9.8, 10.4, 12.5 and 13.3 mA. The margin of m1_ratio is about
+       1% at each end (design notes).
+   * - R28
+     - The p1db steps drive the output devices past 1.95 V at the fast corners (M2 2.16 V
+       peak Vds at ff_cold on the schematic), and the model's output-stage terms were fitted
+       partly from that region.
+     - medium
+     - The model's output-stage run prints the peak Vds and Vgd of M1 and M2 at every step,
+       and its terms are fitted only over the steps that keep all four within 1.95 V. The
+       p1db bench's stress figures and their row come with the RF line-up.
+     - Model bench: fit_log.txt names the steps kept at each code. At the trimmed code the fit
+       keeps 9 of 10 steps at tt, ss_cold, ss_hot and ff_hot, and 7 at ff_cold, where M2's Vds
+       reaches 1.96 V at the eighth.
+       model_p1db stays met (R34).
+   * - R29
+     - The model's step rows rested on a stale premise. The step is largest at the fast
+       corners, not the hot ones, and the range row bounded only the step, so a slip that
+       raised the need or moved mid at code 0 passed it. The datasheet printed both rows as one
+       and tagged DC points on the extracted cells as model.
+     - low
+     - The quantisation row moved to the fast corners and the range rows judge the model's
+       trimmed code (R34). The Rdac slip aims at the top one. The datasheet gives the model's
+       rows apart and tags the midpoint step by its source.
+     - model_mid's rows and the faults check (R17, R34).
+   * - R30
+     - The pending row on the DAC's step error was not true. The plan's line is absolute,
+       6.3 mV, and the built DAC's step error is about 2.4 mV at ss_cold.
+     - low
+     - The row left signoff/pending.
+     - signoff/pending holds only the kit's standard-cell junctions.
+   * - R31
+     - The copy to Md1 had no isolating resistor, so the mirror's pfet drains put their well
+       capacitance from vdd onto vss_pa through Cd1, across the domains of R9. akiden_core had
+       no wire loads on the copies' routes.
+     - low
+     - XRiso, 3.3 kohm of res_high_po, sits ahead of Md1's bypassed node as it does ahead of
+       Md3's. akiden_core carries 40 fF and 30 fF on the two routes. mirror_copy's stand-ins
+       are the kit's res_high_po.
+     - sparam at every corner: K 1.12, 1.10, 1.10, 1.08 and 1.15, least at the 10 GHz edge
+       everywhere. akiden_mirror's copy rows hold 0.931 to 1.015 (stack) and 0.928 to 1.017
+       (gain) with the resistors in place.
+   * - R32
+     - No sizing or lower vcas brings M3's ratio within a band like 36 to 44, because both
+       shift every corner alike, and a replica stack needs 1.715 V at ss_cold.
+     - high
+     - M3 gets no ratio row. Its diode keeps ss_cold at the gain stage's 4 mA, and idd is held
+       to 14 mA at every corner.
+     - idd_corners (R27). M3 runs 41.5 to 58.3 times its diode, 4.04 to 5.94 mA (sparam,
+       datasheet).
+   * - R33
+     - A cascoded diode with a level shift has no room at ss_cold and 1.71 V, and with a
+       series resistor in the copy's path none at all. Built with a follower it had 16 to 23
+       degrees of phase margin.
+     - high
+     - Not built. No remedy for M3 that holds at 1.71 V and ss_cold was found.
+     - none
+   * - R34
+     - The quantisation row did not hold its budget line. The half-unit is 0.45 to 0.47 of a
+       step, so the held error reaches 0.55 of a step, 11.5 mV at the row's 21 mV.
+     - low
+     - model_quantisation judges the larger of the half-unit and the step less the half-unit,
+       at most 10.5 mV at ff_cold and ff_hot. model_code_top and model_code_bottom hold the
+       model's trimmed code to at most 27 at ff_hot and at least 4 at ss_cold, derived beside
+       the rows from the trim yield. The model's P1dB is compared with the transistors' at the
+       chain's own trimmed code.
+     - model_quantisation 4.95 and 5.14 mV (ff_cold, ff_hot). Model code 26 at ff_hot and 6
+       at ss_cold. model_p1db 0.52, 0.52, 0.44, 0.38 and 0.40 dB, the model and the chain at
+       one code at every corner.
+   * - R35
+     - Centring the stack raises the code that ff_hot needs, from 25 to about 27.
+     - medium
+     - The DAC's range was checked again on the new bias, and needs no change.
+     - ``make trim-yield`` on the circuits of commit 7dfd15e: code mean minus 3 sigma 4.75 at
+       ss_cold, mean plus 3 sigma 26.8 at ff_hot, inside 2 to 29.
+   * - R36
+     - The CI budget had no margin left for the RF line-up and the gain step.
+     - medium
+     - The budget is rebuilt from report.json after each addition (README gives the longest
+       checks). The bias rows added here cost seconds (idd at five corners, model_mid at three),
+       and the Rdac fault now reruns a DC sweep instead of a model run.
+     - The clean-clone run on commit 422d035 took 1032 s of wall time: akiden's spec 973 s on
+       8 jobs, akiden_comp's 546 s beside it, and akiden's faults 16 s. whole took 183 to 231 s
+       a corner, ip3 201 to 222 s, model 194 to 231 s, p1db 133 to 147 s (README).

@@ -31,50 +31,53 @@ the load current on the same bias.
 
 ## Results
 
-The figures below come from `make signoff` in the CI run on commit 950dd8a, which starts
+The figures below come from `make signoff` in the CI run on commit 422d035, which starts
 `signoff run` on every configuration in signoff/ side by side. In the whole-circuit runs
 (signoff/akiden.toml) the output stage, mirror, DAC and comparator are their extracted
 layouts (capacitance only) and the gain stage is its schematic with estimated wire loads,
 so signoff labels those figures schematic. In the Netlist column below, "extracted" means
 exactly that mix. The package bond wires are in every bench. Rows judged over mismatch give
-the worst of 8 fixed-seed samples. A dash means the row gave no figure.
+the worst of 8 fixed-seed samples.
 
 | Row | Limit | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | at least 12 | extracted | 16.3 | 16.2 | 15.6 | 18.8 | 16.8 |
-| Output P1dB at 2.44 GHz (dBm) | at least 0 | extracted | 9.4 | 9.2 | 8.6 | 9.7 | 9.2 |
-| OIP3, -30 dBm tones at 2.42 and 2.46 GHz (dBm) | at least 9 | extracted | 19.6 | 18.9 | 18.9 | 18.3 | 18.8 |
-| Rollett K, least from 0.1 to 10 GHz | above 1 | extracted | 1.13 | 1.10 | 1.11 | 1.08 | 1.16 |
-| Rollett \|delta\|, greatest from 0.1 to 10 GHz | below 1 | extracted | 0.981 | 0.979 | 0.979 | 0.983 | 0.984 |
-| Midpoint error after trim, 8 samples (mV) | at most 50 | extracted | 5.7 | 2.8 | 5.1 | 4.4 | 5.0 |
+| S21 at 2.44 GHz (dB) | at least 12 | extracted | 16.2 | 16.1 | 15.5 | 18.7 | 16.8 |
+| Output P1dB at 2.44 GHz (dBm) | at least 0 | extracted | 9.4 | 9.2 | 8.6 | 9.7 | 9.1 |
+| OIP3, -30 dBm tones at 2.42 and 2.46 GHz (dBm) | at least 9 | extracted | 18.9 | 18.2 | 18.3 | 17.6 | 18.1 |
+| Rollett K, least from 0.1 to 10 GHz | above 1 | extracted | 1.12 | 1.10 | 1.10 | 1.08 | 1.15 |
+| Rollett \|delta\|, greatest from 0.1 to 10 GHz | below 1 | extracted | 0.981 | 0.979 | 0.978 | 0.983 | 0.983 |
+| Midpoint error after trim, 8 samples (mV) | at most 50 | extracted | 4.4 | 5.8 | 5.2 | 4.5 | 5.6 |
 | Clock cycles from reset release to done, 8 samples | at most 16 | extracted | 13 | 13 | 13 | 13 | 13 |
-| Midpoint error before trim, 8 samples (mV) | reported | extracted | 15 | 83 | 28 | 49 | 94 |
-| Whole circuit, controller as kit cells, gain after calibration (dB) | at least 12 | extracted | 16.3 | 16.2 | 15.5 | 18.7 | 16.8 |
-| OP1dB at the worst held point of supply and temperature (dBm) | at least 0 | extracted | 9.1 | 9.5 | 9.5 | 8.8 | 8.6 |
-| Worst held midpoint error over supply and temperature (mV) | reported | extracted | 63 | 138 | 69 | 49 | 88 |
-| Supply current, RF off (mA) | at most 14 | extracted | 11.9 | | | | |
-| Output-stage drain efficiency at P1dB (%) | at least 15 (stretch) | extracted | 44.7 | | | | |
-| S11, greatest from 2.40 to 2.48 GHz (dB) | at most -10 (stretch) | extracted | -16.9 | | | | |
-| Model P1dB against the transistors (dB) | at most 1 | model against extracted | 0.51 | 0.51 | 0.45 | 0.78 | 0.60 |
+| Midpoint error before trim, 8 samples (mV) | reported | extracted | 22 | 75 | 18 | 54 | 102 |
+| Whole circuit, controller as kit cells, gain after calibration (dB) | at least 12 | extracted | 16.2 | 16.1 | 15.4 | 18.7 | 16.7 |
+| OP1dB at the worst held point of supply and temperature (dBm) | at least 0 | extracted | 9.1 | 9.5 | 9.0 | 8.8 | 8.6 |
+| Worst held midpoint error over supply and temperature (mV) | reported | extracted | 64 | 137 | 61 | 51 | 90 |
+| Supply current, RF off (mA) | at most 14 | extracted | 11.2 | | | | |
+| Output-stage drain efficiency at P1dB (%) | at least 15 (stretch) | extracted | 45.6 | | | | |
+| S11, greatest from 2.40 to 2.48 GHz (dB) | at most -10 (stretch) | extracted | -17.1 | | | | |
+| Model P1dB against the transistors (dB) | at most 1 | model against extracted | 0.52 | 0.52 | 0.44 | 0.38 | 0.40 |
 | Controller testbench failures, unknowns after reset | 0, 0 | RTL | 0, 0 | | | | |
 | Controller in the stock flow: violations, worst setup and hold slack (ns) | 0, above 0, above 0 | routed sky130hd | 0, 9.48, 0.159 | | | | |
 
-Three rows of the project's own sit beside the specification's in the same run:
+Rows of the project's own sit beside the specification's in the same run. The model's rows
+judge its midpoint line, fitted from DC points of the extracted output stage, mirror and DAC.
 
 | Row | Limit | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Compression at the p1db bench's last step (dB) | at least 2 | extracted | 3.3 | 3.5 | 3.2 | 4.9 | 3.6 |
-| Model's midpoint step per code (mV) | at most 21 | model | | | 8.39 | | 9.36 |
-| Model's midpoint step per code, trim range (mV) | at least 8.5 | model | | | | | 9.36 |
+| M1's current over its diode finger's, trimmed operating point (m1_ratio) | 53 to 67 | extracted | 58.4 | 53.5 | 55.2 | 64.0 | 66.6 |
+| Supply current, RF off, every corner (idd_corners, mA) | at most 14 | extracted | 11.2 | 9.79 | 10.4 | 12.5 | 13.3 |
+| Compression at the p1db bench's last step (p1db_reach, dB) | at least 2 | extracted | 3.3 | 3.4 | 3.2 | 4.8 | 3.6 |
+| Held quantisation of the model's midpoint line (model_quantisation, mV) | at most 10.5 | model | | | | 4.95 | 5.14 |
+| Model's trimmed code (model_code_top, model_code_bottom) | at most 27 at ff_hot, at least 4 at ss_cold | model | | 6 | | | 26 |
 
 Each drawn cell has its own configuration, judged on its extracted netlist at tt and two
 extremes. DRC (KLayout and Magic) is clean and LVS matches for all four.
 
 | Cell | Row | Limit | tt | Extremes | Area (um2) | Run |
 |---|---|---|---|---|---|---|
-| akiden_output | M2 to M1 RF current at 2.44 GHz | 0.9 to 1.1 | 0.987 | 1.001 (ss_hot), 0.940 (ff_cold) | 75,495 | signoff/akiden_output.toml |
-| akiden_mirror | copy into M1's diode over iref, mean plus and minus 3 sigma over 30 samples | 0.9 to 1.1 | 0.963 to 1.004 | 0.937 to 0.985 (ss_cold), 0.980 to 1.018 (ff_hot) | 3,491 | signoff/akiden_mirror.toml |
-| akiden_mirror | copy into M3's diode, behind its 3.3 kohm, over iref, as above | 0.9 to 1.1 | 0.955 to 1.002 | 0.928 to 0.982 (ss_cold), 0.973 to 1.017 (ff_hot) | | |
+| akiden_output | M2 to M1 RF current at 2.44 GHz | 0.9 to 1.1 | 0.993 | 1.005 (ss_hot), 0.951 (ff_cold) | 75,495 | signoff/akiden_output.toml |
+| akiden_mirror | copy into M1's diode, behind its 3.3 kohm, over iref, mean plus and minus 3 sigma over 30 samples | 0.9 to 1.1 | 0.959 to 1.000 | 0.931 to 0.979 (ss_cold), 0.977 to 1.015 (ff_hot) | 3,491 | signoff/akiden_mirror.toml |
+| akiden_mirror | copy into M3's diode, behind its 3.3 kohm, over iref, as above | 0.9 to 1.1 | 0.955 to 1.002 | 0.928 to 0.981 (ss_cold), 0.974 to 1.017 (ff_hot) | | |
 | akiden_dac | worst step error over 20 samples (LSB) | at most 0.5 | 0.24 | 0.29 (ss_cold), 0.20 (ff_hot) | 5,050 | signoff/akiden_dac.toml |
 | akiden_dac | unit current, sigma/mean over 30 samples | at most 0.045 | 0.015 | 0.018 (ss_cold), 0.012 (ff_hot) | | |
 | akiden_comp | offset, mean plus and minus 3 sigma over 40 samples (mV) | within 6 | -3.1 to 3.8 | -2.7 to 3.4 (ss_cold), -3.4 to 4.0 (ff_hot) | 3,031 | signoff/akiden_comp.toml |
@@ -86,16 +89,20 @@ caught:
 | Fault | Slip | Row it fails | Result |
 |---|---|---|---|
 | m2_no_dnw | M2's tub drawn without its deep n-well | LVS of akiden_output | LVS mismatch |
-| rdac_tenth_length | Rdac at a tenth of its length, schematic and layout | model_step_range | 1.32 mV a code against at least 8.5 (ff_hot) |
+| rdac_tenth_length | Rdac at a tenth of its length, schematic and layout | model_code_top | code 31 against at most 27 (ff_hot) |
 | gain_mirror_x10 | M3 drawn with ten times its fingers against its own diode finger | idd | 46.8 mA against 14 |
 | sar_polarity | the controller keeps the trial bit when cmp is low | sar_bench | 33 failures |
 
 The trim yield, the crossings, the model's long records and the clock spur are
 longer runs, recorded in the datasheet from their make targets. The last CI run on a clean
-clone (8 cores, empty HOME) took 1181 s of wall time on commit 950dd8a, and every
+clone (8 cores, empty HOME) took 1032 s of wall time on commit 422d035, and every
 configuration gave SIGNOFF PASS. Its three longest checks, from report.json, were the spec of
-signoff/akiden.toml (931 s on 8 jobs), the spec of signoff/akiden_comp.toml (559 s on one core,
-beside it) and the faults of signoff/akiden.toml (201 s, after the spec). The items still
+signoff/akiden.toml (973 s on 8 jobs), the spec of signoff/akiden_comp.toml (546 s on one core,
+beside it) and the spec of signoff/akiden_dac.toml (117 s). The faults of signoff/akiden.toml
+took 16 s after its spec, since the Rdac fault now reruns one DC sweep. Within akiden's spec a
+run of whole took 183 to 231 s a corner, ip3 201 to 222 s, model 194 to 231 s, p1db 133 to
+147 s and drift 112 to 128 s (from the run folders' file times); idd, sparam and model_mid
+take seconds. The items still
 open, each with its reason, are listed in signoff/pending, which CI prints.
 
 ## Pins
@@ -118,9 +125,9 @@ open, each with its reason, are listed in signoff/pending, which CI prints.
 
 | Parameter | Value |
 |---|---|
-| Output stack | M1, M2 nfet_01v8 720/0.15 um (60 fingers), each in its own deep n-well tub, 6.6 mA at tt, M1 as two 30-finger halves about its diode finger |
-| Gain stage | M3, M4 nfet_01v8 480/0.15 um, 4.7 mA at tt, M3 in its own tub with its body on src, 85 ohm poly resistor (20 um wide) across L1 |
-| Bias | 100 uA copies of iref into a 12 um diode finger at the centre of M1's array (1:60) and of M3's (1:40, behind 3.3 kohm); the mirror's nfet and pfet rows are common-centroid with dummies |
+| Output stack | M1, M2 nfet_01v8 720/0.15 um (60 fingers), each in its own deep n-well tub, 5.8 mA at tt (5.2 to 6.8 mA over the corners), M1 as two 30-finger halves about its diode finger |
+| Gain stage | M3, M4 nfet_01v8 480/0.15 um, 4.8 mA at tt (4.0 to 5.9 mA), M3 in its own tub with its body on src, 85 ohm poly resistor (20 um wide) across L1 |
+| Bias | 100 uA copies of iref, each through 3.3 kohm into a diode finger at the centre of the array it biases: 13.7 um in M1's (M1 runs 53.5 to 66.6 times its current over the corners) and 11.7 um in M3's (41.5 to 58.3 times); the mirror's nfet and pfet rows are common-centroid with dummies |
 | Inductors (lumped, outside the core) | L1 1.8 nH, L2 and L3 2.8 nH, Q 8; Lg 4.3 nH, Q 30 |
 | Package | bond wires of 1 nH and 0.1 ohm each, n wires of one pad as 1 nH (1 + 0.3 (n - 1)) / n |
 | Decoupling | output stage 10 pF plus 30 pF through 1.4 ohm, gain stage 5 pF plus 15 pF through 3 ohm (MIM) |
@@ -133,15 +140,15 @@ open, each with its reason, are listed in signoff/pending, which CI prints.
 
 The trimmed code is held until the next reset, while the midpoint keeps moving with the supply
 and the temperature. The drift bench trims at each corner, then holds the code over 1.71, 1.8
-and 1.89 V and -40, 27 and 85 C (the drift bench of the CI run on commit 950dd8a, also
+and 1.89 V and -40, 27 and 85 C (the drift bench of the CI run on commit 422d035, also
 `make drift`):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Midpoint error per volt of supply, at 27 C (mV/V) | 311 | 413 | 357 | 283 | 244 |
-| Midpoint error per kelvin, at 1.8 V (mV/K) | 0.47 | 0.49 | 0.46 | 0.36 | 0.35 |
-| Worst held midpoint error (mV) | 63 | 138 | 69 | 49 | 88 |
-| OP1dB at that point (dBm) | 9.1 | 9.5 | 9.5 | 8.8 | 8.6 |
+| Midpoint error per volt of supply, at 27 C (mV/V) | 304 | 405 | 341 | 276 | 236 |
+| Midpoint error per kelvin, at 1.8 V (mV/K) | 0.48 | 0.50 | 0.47 | 0.38 | 0.37 |
+| Worst held midpoint error (mV) | 64 | 137 | 61 | 51 | 90 |
+| OP1dB at that point (dBm) | 9.1 | 9.5 | 9.0 | 8.8 | 8.6 |
 
 A calibration takes 13 clock cycles (1.3 us at 10 MHz), so the rule is to calibrate at every
 transmit enable: pulse rst_n low for at least one clock period, and start RF once done is high.
@@ -198,7 +205,7 @@ While designing, one bench runs at one corner with `make bench BENCH=p1db CORNER
 
 | Bench | What it does |
 |---|---|
-| sparam | trims on the operating point, then S-parameters from 0.1 to 10 GHz (ngspice sp analysis) |
+| sparam | trims on the operating point, prints the stage currents and each array's current over its diode finger's there, then S-parameters from 0.1 to 10 GHz (ngspice sp analysis) |
 | p1db | trims, then 34 steps of 5 ns from -35 to -2 dBm available at 2.44 GHz, at least 3 dB past the input P1dB; also prints the compression at the last step and the gain load's rms current per um of width |
 | ip3 | trims, then tones at 2.42 and 2.46 GHz at -30 and -36 dBm each, 70 ns at a 2 ps step and reltol 1e-6 |
 | idd | trims, then 300 ns with the clock running and RF off, mean supply current over the last 200 ns |
@@ -208,12 +215,13 @@ While designing, one bench runs at one corner with `make bench BENCH=p1db CORNER
 | comp | comparator offset, decision time and current, judged in akiden_comp's configuration |
 | noise | trims, then .noise at 2.44 GHz with noiseless terminations; the noise figure is an estimate, judged by no row |
 | output_ratio | akiden_output alone with L2 and L3 as the Q 8 inductor models and 100 uA into vb1, ratio of the two devices' RF currents |
-| mirror_copy | akiden_mirror alone, each copy's current into a stand-in 12 um diode finger over iref |
+| mirror_copy | akiden_mirror alone, each copy's current over iref, into a stand-in diode finger of M1's or M3's size behind its 3.3 kohm res_high_po |
 | dac_step | akiden_dac alone, vg2 at every code and the worst step error |
 | dac_unit | akiden_dac alone with bit 0 on and vg2 held at vdd, the current of one unit sink |
 | bias_cut | akiden_top with one bias copy opened at a time, stage currents, mid, trim code and S21; judged by no row |
 | sar | controller testbench and reset test in Icarus |
-| model | fits the Verilog-A model's terms from block runs of akiden_output and akiden_gain at the corner, runs the model's stepped P1dB and compares it with the transistors' chain; also prints the midpoint step |
+| model | fits the Verilog-A model's terms from block runs of akiden_output and akiden_gain at the corner (the output stage's only over the drive that keeps M1 and M2 within 1.95 V), runs the model's stepped P1dB at the code the transistors' chain trimmed to and compares the two |
+| model_mid | the model's midpoint line alone, from a DC sweep of akiden_output with the mirror and DAC at every code, and the held quantisation and trimmed code that it gives |
 | flow | the controller through the stock OpenROAD flow on sky130hd, then violations and the worst slack at the slow and fast Liberty corners with a 5% derate |
 
 The RF benches trim with the controller's own rule, MSB first with the comparison made on the
