@@ -520,10 +520,11 @@ alone and fits the line, so its figures come from DC points of the extracted out
 mirror and DAC, and the code is the model's own trim of that line. The quantisation row takes
 the larger of the half-unit and the step less the half-unit, the most that the held midpoint
 can sit from vdd/2 with the half-unit on. The code rows keep the trim yield's 3 sigma inside
-codes 2 to 29 (the derivation is beside the rows in signoff/akiden.toml).
+codes 2 to 29 (the derivation is beside the rows in signoff/akiden.toml). The figures are from
+model_mid in the CI run on commit 422d035.
 
 ====================================================  ==================  =======  =======  =======
-Row (project's own), model_mid of the CI run on commit 422d035               Limit              ss_cold  ff_cold  ff_hot
+Row of the project's own (model_mid)                  Limit               ss_cold  ff_cold  ff_hot
 ====================================================  ==================  =======  =======  =======
 Held quantisation, model_quantisation (mV)            at most 10.5                 4.95     5.14
 Model's trimmed code, model_code_top                  at most 27                            26
@@ -532,18 +533,16 @@ Midpoint step per code, no row (mV)                   reported            7.88  
 ====================================================  ==================  =======  =======  =======
 
 Records too long for CI come from the model as fitted by ``make model-records`` (the model
-bench at the five corners, then the records) on the circuits of commit 180184c, before the gain
-stage's 3.3 kohm isolating resistor. Only its gain-stage terms differ from those above:
-gain_sat_ma by up to 6% and gain_pm_deg by up to 1.8 degrees, at ff_cold. The
-compression curve goes 5 dB past the input P1dB in 1 dB steps. The two-tone sweep uses tones at
-2.42 and 2.46 GHz from -40 to -10 dBm each. The midpoint error compares the model's line with
-the transistors' DC points over the 32 codes.
+bench at the five corners, then the records) on the circuits of commit 422d035, whose terms are
+those above. The compression curve goes 5 dB past the input P1dB in 1 dB steps, at the chain's
+trimmed code. The two-tone sweep uses tones at 2.42 and 2.46 GHz from -40 to -10 dBm each. The
+midpoint error compares the model's line with the transistors' DC points over the 32 codes.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Model code
+     - Chain code
      - OP1dB model (dBm)
      - OP1dB transistors (dBm)
      - Gain (dB)
@@ -555,71 +554,73 @@ the transistors' DC points over the 32 codes.
      - Mid, code 0 to 31 (V)
      - Mid against transistors (mV)
    * - tt
-     - 17
-     - 8.88
+     - 18
+     - 8.85
      - 9.38
-     - 16.51
-     - 0.0
-     - -6.6
-     - -1 (4.6 dB)
-     - 18.9
-     - 2.97
-     - 1.050 to 0.774
+     - 16.39
+     - 0.4
+     - -6.5
+     - -1 (4.5 dB)
+     - 18.7
+     - 2.98
+     - 1.059 to 0.782
      - 0.4
    * - ss_cold
-     - 5
-     - 8.66
-     - 9.16
-     - 16.53
-     - 2.8
-     - -6.9
-     - -1 (4.8 dB)
-     - 16.1
-     - 2.98
-     - 0.901 to 0.653
-     - 0.4
-   * - ss_hot
-     - 13
-     - 8.15
-     - 8.60
-     - 15.80
-     - 2.4
-     - -6.6
-     - -1 (4.5 dB)
+     - 6
+     - 8.68
+     - 9.19
+     - 16.40
+     - 2.7
+     - -6.7
+     - -1 (4.6 dB)
      - 16.3
      - 2.98
-     - 0.964 to 0.700
+     - 0.909 to 0.661
+     - 0.4
+   * - ss_hot
+     - 14
+     - 8.15
+     - 8.59
+     - 15.67
+     - 2.4
+     - -6.5
+     - -1 (4.4 dB)
+     - 16.5
+     - 2.98
+     - 0.974 to 0.710
      - 0.4
    * - ff_cold
-     - 20
-     - 8.95
-     - 9.72
-     - 18.94
-     - -0.2
-     - -9.0
-     - -3 (4.6 dB)
-     - 19.6
-     - 2.92
-     - 1.138 to 0.846
+     - 21
+     - 9.33
+     - 9.71
+     - 18.86
+     - 1.7
+     - -8.5
+     - -3 (4.1 dB)
+     - 19.5
+     - 2.98
+     - 1.144 to 0.852
      - 0.5
    * - ff_hot
-     - 25
-     - 8.59
-     - 9.18
-     - 16.92
-     - -1.7
-     - -7.3
+     - 26
+     - 8.73
+     - 9.13
+     - 16.82
+     - -1.0
+     - -7.1
      - -2 (4.0 dB)
-     - 22.7
-     - 2.92
-     - 1.184 to 0.889
+     - 21.8
+     - 2.93
+     - 1.193 to 0.898
      - 0.6
 
-The model's OIP3 is 16.1 to 22.7 dBm against the transistors' 18.3 to 19.7 dBm (ip3 bench), up
-to 3.9 dB away at ff_hot, because the terms are fitted on single-tone compression and the
+The model's OIP3 is 16.3 to 21.8 dBm against the transistors' 17.6 to 18.9 dBm (ip3 bench), up
+to 3.7 dB away at ff_hot, because the terms are fitted on single-tone compression and the
 gain stage's expansion term and the output stage's knee only approximate the third-order
 products. Its OIP3 is given as a model figure only, and the ip3 row is judged on the
-transistors.
+transistors. Past the 1.95 V range of the output stage's fit (at ff_cold from about its input P1dB, -8.5 dBm
+available) the model extrapolates its fitted knee, so the records' last steps there are the
+model's, not a prediction that the devices survive.
 
 .. image:: model_amam.png
 

@@ -67,8 +67,8 @@ judge its midpoint line, fitted from DC points of the extracted output stage, mi
 | M1's current over its diode finger's, trimmed operating point (m1_ratio) | 53 to 67 | extracted | 58.4 | 53.5 | 55.2 | 64.0 | 66.6 |
 | Supply current, RF off, every corner (idd_corners, mA) | at most 14 | extracted | 11.2 | 9.79 | 10.4 | 12.5 | 13.3 |
 | Compression at the p1db bench's last step (p1db_reach, dB) | at least 2 | extracted | 3.3 | 3.4 | 3.2 | 4.8 | 3.6 |
-| Held quantisation of the model's midpoint line (model_quantisation, mV) | at most 10.5 | model | | | | 4.95 | 5.14 |
-| Model's trimmed code (model_code_top, model_code_bottom) | at most 27 at ff_hot, at least 4 at ss_cold | model | | 6 | | | 26 |
+| Held quantisation of the model's midpoint line (model_quantisation, mV) | at most 10.5 | model's line, from extracted DC points | | | | 4.95 | 5.14 |
+| Model's trimmed code (model_code_top, model_code_bottom) | at most 27 at ff_hot, at least 4 at ss_cold | model's line, from extracted DC points | | 6 | | | 26 |
 
 Each drawn cell has its own configuration, judged on its extracted netlist at tt and two
 extremes. DRC (KLayout and Magic) is clean and LVS matches for all four.
