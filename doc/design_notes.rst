@@ -438,3 +438,26 @@ akiden_core carries 40 fF and 30 fF for the two routes. mirror_copy's stand-ins 
 same res_high_po in front of each diode. K at ff_cold is 1.085 on the extracted cells (sparam,
 circuits of commit 7dfd15e), against 1.083 before, a run that also carried the old diode sizes,
 so the isolation's own share of that is not separated.
+
+Model: terms with no meaning at the fast corners
+------------------------------------------------
+
+At ff_hot the gain stage's block run never saturated, so its fitted saturation came out at
+1513 mA and the lag at full saturation at -5296 degrees. M3's bias does not bound it, because
+driven hard the stage goes class AB (at ff_hot its mean current reaches about three times its
+5.9 mA bias at the top step). gout cannot swing further below its DC level than that level, so
+gain_sat_ma is now held to gout's DC level times the admittance there, and the fit log says when
+it sits on that bound (ff_cold and ff_hot). A lag past 90 degrees fails the bench. The output
+stage's terms had come partly from drive past 1.95 V on M2, and are now fitted only over the
+steps that keep M1 and M2 within it. model_p1db went from 0.45 to 0.78 dB to 0.38 to 0.52 dB
+(model bench, circuits of commit 422d035).
+
+Rdac slip left the code row without a figure
+--------------------------------------------
+
+With the code rows on the model bench, the Rdac slip trimmed to code 31, where mid sits far
+above vdd/2 and M1's Vds passes 1.95 V after 1.5 dB of compression. Too few steps were left to
+fit the input admittance, the bench stopped, and signoff judged the row on no figure. The code
+and quantisation rows now sit on model_mid, which fits the midpoint line from the DC sweep
+alone, so the slip fails model_code_top on its value (31 against 27) and the faults check reruns
+one sweep of a few seconds.
