@@ -7,7 +7,7 @@ Akiden with one bias copy cut, stage currents, midpoint, trim code and S21
 .param rcut_stack=1m rcut_gain=1m
 .subckt bias_cut_top vdd vss rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half
 Xgain vddc vssc in src gout bias akiden_gain
-Xoutput vdd_pa vssc vss_pa gout vb1_out vg2 d1 d2 mid rf_out akiden_output
+Xoutput vdd_pa vssc vss_pa gout vb1_out vg2 d1 d2 mid out akiden_output
 Xmirror vddc vssc iref vb1 vbgain akiden_mirror
 Xdac vddc vssc b0 b1 b2 b3 b4 half vg2 akiden_dac
 Xcomp vddc vssc clk mid cmp akiden_comp
@@ -20,11 +20,13 @@ Vstack vdd_pa_pad vdd_pa 0
 XWvss vssc vss akiden_bondwire n=2
 XWvss_pa vss_pa vss akiden_bondwire n=3
 XWsrc src vss akiden_bondwire n=1
+XWin in_board in akiden_bondwire n=1
+XWout out rf_out akiden_bondwire n=1
 
-XL1 vddc gout vssc akiden_ind_onchip l=1.8n
-XL2 d1 mid vss_pa akiden_ind_onchip l=2.8n
-XL3 vdd_pa d2 vss_pa akiden_ind_onchip l=2.8n
-XLg rf_in in akiden_ind_board l=4.3n
+XL1 vddc gout vssc akiden_ind_onchip l={ind_l1}
+XL2 d1 mid vss_pa akiden_ind_onchip l={ind_l2}
+XL3 vdd_pa d2 vss_pa akiden_ind_onchip l={ind_l3}
+XLg rf_in in_board akiden_ind_board l={ind_lg}
 .ends bias_cut_top
 
 Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half bias_cut_top

@@ -9,9 +9,10 @@ Vg2 vg2 0 {vdd}
 Ib1 vdd vb1 100u
 
 * output tanks and load
-XL2 d1 mid 0 akiden_ind_onchip l=2.8n
-XL3 vdd d2 0 akiden_ind_onchip l=2.8n
-Rl out 0 50
+XL2 d1 mid 0 akiden_ind_onchip l={ind_l2}
+XL3 vdd d2 0 akiden_ind_onchip l={ind_l3}
+XWout out rf_out akiden_bondwire n=1
+Rl rf_out 0 50
 
 * drive through a DC block
 Vin src 0 dc 0 ac 1

@@ -23,16 +23,17 @@ set ngbehavior=hsa
 # Vsense carries the current into akiden_output's input alone, without L1's.
 OUTPUT_BLOCK = """.subckt model_output_block vdd vss gin rf_out iref b0 b1 b2 b3 b4 half
 Vsense gin gate 0
-Xoutput vdd_pa vssc vss_pa gate vb1 vg2 d1 d2 mid rf_out akiden_output
+Xoutput vdd_pa vssc vss_pa gate vb1 vg2 d1 d2 mid out akiden_output
 Xmirror vddc vssc iref vb1 vbgain akiden_mirror
 Xdac vddc vssc b0 b1 b2 b3 b4 half vg2 akiden_dac
 XWvdd vdd vddc akiden_bondwire n=1
 XWvdd_pa vdd vdd_pa akiden_bondwire n=2
 XWvss vssc vss akiden_bondwire n=2
 XWvss_pa vss_pa vss akiden_bondwire n=3
-XL1 vddc gin vssc akiden_ind_onchip l=1.8n
-XL2 d1 mid vss_pa akiden_ind_onchip l=2.8n
-XL3 vdd_pa d2 vss_pa akiden_ind_onchip l=2.8n
+XWout out rf_out akiden_bondwire n=1
+XL1 vddc gin vssc akiden_ind_onchip l={ind_l1}
+XL2 d1 mid vss_pa akiden_ind_onchip l={ind_l2}
+XL3 vdd_pa d2 vss_pa akiden_ind_onchip l={ind_l3}
 .ends model_output_block
 """
 
@@ -46,8 +47,9 @@ XMd1 vb1 vb1 vssc vssc sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1
 XWvdd vdd vddc akiden_bondwire n=1
 XWvss vssc vss akiden_bondwire n=2
 XWsrc src vss akiden_bondwire n=1
-XL1 vddc gout vssc akiden_ind_onchip l=1.8n
-XLg rf_in in akiden_ind_board l=4.3n
+XWin in_board in akiden_bondwire n=1
+XL1 vddc gout vssc akiden_ind_onchip l={ind_l1}
+XLg rf_in in_board akiden_ind_board l={ind_lg}
 .ends model_gain_block
 """
 

@@ -4,7 +4,7 @@
 
 * vdd and vss are the board's supply and ground
 .subckt akiden_top vdd vss rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half
-Xcore vddc vssc vdd_pa vss_pa in src gout d1 d2 mid rf_out iref clk cmp b0 b1 b2 b3 b4 half akiden_core
+Xcore vddc vssc vdd_pa vss_pa in src gout d1 d2 mid out iref clk cmp b0 b1 b2 b3 b4 half akiden_core
 
 * package
 XWvdd vdd vddc akiden_bondwire n=1
@@ -12,15 +12,17 @@ XWvdd_pa vdd vdd_pa akiden_bondwire n=2
 XWvss vssc vss akiden_bondwire n=2
 XWvss_pa vss_pa vss akiden_bondwire n=3
 XWsrc src vss akiden_bondwire n=1
+XWin in_board in akiden_bondwire n=1
+XWout out rf_out akiden_bondwire n=1
 
 * gain-stage load and output tanks
 * L2 and L3 lie over a patterned ground shield tied to vss_pa. With their end capacitance on the
 * substrate, the output swing drove the gain stage's ground through the vss bond wires and K fell
 * to 1.13 at 1.95 GHz.
-XL1 vddc gout vssc akiden_ind_onchip l=1.8n
-XL2 d1 mid vss_pa akiden_ind_onchip l=2.8n
-XL3 vdd_pa d2 vss_pa akiden_ind_onchip l=2.8n
+XL1 vddc gout vssc akiden_ind_onchip l={ind_l1}
+XL2 d1 mid vss_pa akiden_ind_onchip l={ind_l2}
+XL3 vdd_pa d2 vss_pa akiden_ind_onchip l={ind_l3}
 
-* input match, off chip
-XLg rf_in in akiden_ind_board l=4.3n
+* input match, off chip, with the input bond wire as part of it
+XLg rf_in in_board akiden_ind_board l={ind_lg}
 .ends akiden_top

@@ -18,5 +18,5 @@ Bemf e1 0 V = {drive}*v(amp)*sin(6.283185307*fin*time)
 Rs e1 rf_in 50
 Rl rf_out 0 50
 
-.save v(e1) v(rf_out) v(xdut.d1) v(xdut.d2) @m.xdut.xcore.xgain.xm3.msky130_fd_pr__nfet_01v8[id]
+.save v(e1) v(rf_out) v(xdut.out) v(xdut.d1) v(xdut.d2) @m.xdut.xcore.xgain.xm3.msky130_fd_pr__nfet_01v8[id]
 + @l.xdut.xl3.lind[i] @r.xdut.xcore.xgain.xrl.rsky130_fd_pr__res_generic_po[i] v(xdut.mid)
