@@ -2,7 +2,7 @@
 
 * values of the gain-stage load (L1), the output tanks (L2, L3) and the board's input inductor
 * (Lg), shared by akiden_top and the benches that build their own top level
-.param ind_l1=1.8n ind_l2=2.8n ind_l3=2.8n ind_lg=3.2n
+.param ind_l1=1.05n ind_l2=2.8n ind_l3=2.8n ind_lg=3.2n
 
 * on-chip load, Q 8 at 2.44 GHz, 100 fF to vss at each end
 .subckt akiden_ind_onchip a b vss l=2.8n

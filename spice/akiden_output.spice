@@ -26,14 +26,21 @@ XM2 d2 g2 mid mid sky130_fd_pr__nfet_01v8 w=720 l=0.15 nf=60
 + ad=104.4 as=107.88 pd=737.4 ps=761.98
 * equal to M1, so the loop settles where Vgs2 equals vb1
 
+* stopper ahead of both gates
+XRstop in feed sky130_fd_pr__res_generic_po w=16.9 l=1.65
+* About 5 ohm. With L1 retuned to 1.05 nH towards the band, gout's tank and the output tanks both
+* run inductive below their resonances and the Miller feedback of Cgd gave K below 1 near 2 GHz.
+* Damping the output stage's input holds K where the signal power is small. Across the output
+* tanks the same damping took drain efficiency at P1dB from 45% to 18% (design notes).
+
 * gate coupling and bias feeds
 * A MIM from the kit's generator is 30 um on a side at most, so the larger capacitors are equal
 * units in parallel, sized on area and perimeter for the value given beside each group.
-XCc1_1 g1 in sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57
-XCc1_2 g1 in sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57
+XCc1_1 g1 feed sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57
+XCc1_2 g1 feed sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57
 * 2 pF in two units, against about 1.7 pF of gate with its Miller part, which leaves g1 0.54 of the gain stage's swing
-XCc2_1 g2 in sky130_fd_pr__cap_mim_m3_1 w=24.69 l=24.69
-XCc2_2 g2 in sky130_fd_pr__cap_mim_m3_1 w=24.69 l=24.69
+XCc2_1 g2 feed sky130_fd_pr__cap_mim_m3_1 w=24.69 l=24.69
+XCc2_2 g2 feed sky130_fd_pr__cap_mim_m3_1 w=24.69 l=24.69
 * 2.45 pF in two units, larger than Cc1 because mid's residual swing (about 7% of the drive) degenerates M2.
 * M2's RF current then stays at 0.97 to 1.04 of M1's over the corners.
 XRb1 diode g1 vss sky130_fd_pr__res_high_po w=0.69 l=6
@@ -60,9 +67,11 @@ XCmid_16 mid vss_pa sky130_fd_pr__cap_mim_m3_1 w=29.32 l=29.32
 XCmid_17 mid vss_pa sky130_fd_pr__cap_mim_m3_1 w=29.32 l=29.32
 XCmid_18 mid vss_pa sky130_fd_pr__cap_mim_m3_1 w=29.32 l=29.32
 * 31 pF in 18 units keeps mid at RF ground
-XCt1 d1 mid sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XCt2 d2 vdd sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-* 0.75 pF each, with the device and output loading, tunes L2 and L3 with the package in place
+XCt1 d1 mid sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9
+XCt2 d2 vdd sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9
+* 0.4 pF each. The drawn drains already hold most of the tank capacitance, so Ct is only the fine
+* tune. At 0.25 pF the peak of S21 moved up by 0.03 GHz, but M2's Vds at P1dB reached 1.94 V at
+* ff_cold and drain efficiency fell to 35.8% at ff_hot.
 
 * output coupling
 XCo1_1 out d1 sky130_fd_pr__cap_mim_m3_1 w=28.23 l=28.23
