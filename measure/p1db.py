@@ -1,4 +1,4 @@
-"""Output 1 dB compression from the stepped-amplitude transient."""
+"""Output 1 dB compression and device stress from the stepped-amplitude transient."""
 
 import argparse
 import math
@@ -11,6 +11,13 @@ from measure.wave import (MeasureError, available_power, average, clip, data_pat
                           whole_periods_start)
 
 MIN_RISE_DB = 0.01
+
+# The kit's 1.8 V models hold up to 1.95 V between any two terminals (SkyWater PDK
+# documentation, Device details, 1.8V NMOS FET).
+DEVICE_LIMIT_V = 1.95
+DEVICES = ("m1", "m2", "m3", "m4")
+VOLTAGES = ("vds", "vgd")
+STRESS_COLUMNS = [f"{voltage}{device[1:]}" for device in DEVICES for voltage in VOLTAGES]
 
 
 def rms(t, values, start, stop):
@@ -71,6 +78,37 @@ def steps(table, step, freq, window, load_width_um):
     return rows
 
 
+def between(values, lower, fraction):
+    return values[lower] + fraction * (values[lower + 1] - values[lower])
+
+
+def step_peaks(table, step, columns):
+    """Largest magnitude of each column over the whole of every step, settling included."""
+    t = table.x
+    count = math.floor((t[-1] - t[0]) / step + 1e-6)
+    peaks = {name: np.empty(count) for name in columns}
+    for index in range(count):
+        inside = (t >= index * step) & (t <= (index + 1) * step)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"step {index} holds fewer than two samples")
+        for name in columns:
+            peaks[name][index] = np.max(np.abs(table.real(name)[inside]))
+    return peaks
+
+
+def crossing_dbm(levels_dbm, worst, limit=DEVICE_LIMIT_V):
+    """Available power at which worst first reaches limit, or None if no step reaches it."""
+    over = np.nonzero(worst >= limit)[0]
+    if len(over) == 0:
+        return None
+    upper = int(over[0])
+    if upper == 0:
+        raise MeasureError(f"a device already reaches {worst[0]:.3f} V in the first step, "
+                           f"past {limit} V")
+    lower = upper - 1
+    return between(levels_dbm, lower, (limit - worst[lower]) / (worst[upper] - worst[lower]))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.p1db")
     parser.add_argument("path", nargs="?")
@@ -89,6 +127,10 @@ def main(argv=None):
     table = read_table(data, "time")
     for name in ("v_co1", "v_co2", "id_gain"):
         table.real(name)
+    missing = [name for name in STRESS_COLUMNS if name not in table.columns]
+    if missing:
+        raise MeasureError(f"{data} lacks the device stress columns {', '.join(missing)} "
+                           "(benches/include/p1db_run.inc writes vds1 to vgd4)")
 
     width = args.load_width_um
     if width is None:
@@ -132,6 +174,15 @@ def main(argv=None):
     density = np.array([row[5] for row in rows]) * 1e3
     density_p1db = density[lower] + fraction * (density[upper] - density[lower])
 
+    # device stress
+    available_dbm = np.array([dbm(power) for power in available])
+    ip1db_dbm = between(available_dbm, lower, fraction)
+    peaks = step_peaks(table, args.step_ns * 1e-9, STRESS_COLUMNS)
+    stress = {f"{device}_{voltage}": peaks[f"{voltage}{device[1:]}"]
+              for device in DEVICES for voltage in VOLTAGES}
+    worst = np.max(np.vstack(list(stress.values())), axis=0)
+    overdrive_dbm = crossing_dbm(available_dbm, worst)
+
     figure("op1db_dbm", op1db_dbm)
     figure("gain_ss_db", gain_db[0])
     figure("drain_eff_pct", drain_eff_pct)
@@ -140,6 +191,17 @@ def main(argv=None):
     figure("load_rms_ma_um", density_p1db)
     figure("load_rms_last_ma_um", density[-1])
     figure("last_compression_db", compression[-1])
+    figure("ip1db_dbm", ip1db_dbm)
+    for name, values in stress.items():
+        figure(f"{name}_p1db_v", between(values, lower, fraction))
+    for name, values in stress.items():
+        figure(f"{name}_last_v", values[-1])
+    figure("stress_p1db_v", max(between(values, lower, fraction) for values in stress.values()))
+    if overdrive_dbm is None:
+        figure("overdrive_above_dbm", available_dbm[-1])
+    else:
+        figure("overdrive_in_dbm", overdrive_dbm)
+        figure("overdrive_past_p1db_db", overdrive_dbm - ip1db_dbm)
 
 
 if __name__ == "__main__":

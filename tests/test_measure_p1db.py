@@ -25,7 +25,36 @@ def time_axis(steps, seed=5):
     return np.unique(t)
 
 
-def stepped(compression, available_dbm, gain_db=20.0):
+# Peak device voltage of each step k, as (start, rise per step). Over ten steps vgd1 is the
+# worst at step 8 (1.93 V) and vds4 at step 9 (2.09 V).
+STRESS = {"vds1": (0.90, 0.08), "vgd1": (0.97, 0.12), "vds2": (0.95, 0.06), "vgd2": (0.40, 0.05),
+          "vds3": (0.60, 0.03), "vgd3": (0.70, 0.05), "vds4": (0.02, 0.23), "vgd4": (0.30, 0.04)}
+SETTLING = 1e-9
+
+
+def stress_peaks(steps, scale=1.0):
+    k = np.arange(steps)
+    return {name: scale * (start + rise * k) for name, (start, rise) in STRESS.items()}
+
+
+def stress_waves(t, index, phase, peaks):
+    """Clipped tones whose largest magnitude in step k is exactly peaks[name][k].
+
+    The clipped tops last about 75 ps a period, so the 4 ps samples always land on them. The
+    gate-drain voltages peak on their negative side. vds3 sits at 0.8 of its peak but for the
+    first nanosecond of each step, where it settles from above.
+    """
+    waves = {}
+    for number, (name, values) in enumerate(peaks.items()):
+        tone = 1.2 * np.cos(phase + 0.3 * number)
+        shape = np.clip(tone, -1, 0.5) if name.startswith("vgd") else np.clip(tone, -0.3, 1)
+        waves[name] = values[index] * shape
+    settled = t - index * STEP > SETTLING
+    waves["vds3"] = waves["vds3"] * np.where(settled, 0.8, 1)
+    return waves
+
+
+def stepped(compression, available_dbm, gain_db=20.0, stress_scale=1.0):
     """A stepped-amplitude run with the given compression per step."""
     steps = len(compression)
     t = time_axis(steps)
@@ -51,6 +80,7 @@ def stepped(compression, available_dbm, gain_db=20.0):
         "id_gain": 4e-3 - swing * np.cos(phase + 0.2),
         "i_load": 5 * density * np.sqrt(2) * np.cos(phase + 0.7),
     }
+    data.update(stress_waves(t, index, phase, stress_peaks(steps, stress_scale)))
     return data, output, current
 
 
@@ -98,6 +128,74 @@ def test_known_compression(tmp_path, capsys, upper_compression, fraction, neares
     assert figures["load_rms_ma_um"] == pytest.approx(0.2 * (7 + fraction), rel=2e-3)
     assert figures["load_rms_last_ma_um"] == pytest.approx(2.0, rel=2e-3)
     assert figures["last_compression_db"] == pytest.approx(5.0, abs=0.005)
+
+
+def at_p1db(values, fraction):
+    return values[6] + fraction * (values[7] - values[6])
+
+
+# P1dB lies between steps 6 and 7, where vgd1 is the worst of the eight at 1.69 + 0.12 f V.
+@pytest.mark.parametrize("upper_compression, fraction", [(1.6, 0.25), (1.1, 2 / 3)])
+def test_stress_at_p1db_and_last_step(tmp_path, capsys, upper_compression, fraction):
+    compression = [0, 0, 0, 0, 0.1, 0.3, 0.8, upper_compression, 3, 5]
+    data, _, _ = stepped(compression, AVAILABLE)
+    status, figures, error = measure(tmp_path, capsys, data)
+    assert status == 0, error
+
+    assert figures["ip1db_dbm"] == pytest.approx(-13 + 2 * fraction, abs=1e-4)
+    peaks = stress_peaks(10)
+    for device in ("m1", "m2", "m3", "m4"):
+        for voltage in ("vds", "vgd"):
+            values = peaks[f"{voltage}{device[1:]}"]
+            name = f"{device}_{voltage}"
+            assert figures[f"{name}_p1db_v"] == pytest.approx(at_p1db(values, fraction), abs=1e-5)
+            assert figures[f"{name}_last_v"] == pytest.approx(values[-1], abs=1e-5)
+    # vds3 reaches its peak only while it settles
+    assert figures["m3_vds_last_v"] == pytest.approx(0.87, abs=1e-5)
+    assert figures["m4_vds_last_v"] == pytest.approx(2.09, abs=1e-5)
+    assert figures["stress_p1db_v"] == pytest.approx(1.69 + 0.12 * fraction, abs=1e-5)
+
+
+# The worst voltage goes from vgd1's 1.93 V at step 8 (-9 dBm) to vds4's 2.09 V at step 9
+# (-7 dBm), so it reaches 1.95 V an eighth of the way, at -8.75 dBm. The input P1dB lies a
+# quarter of the way from -13 dBm to -11 dBm.
+def test_overdrive_crossing(tmp_path, capsys):
+    compression = [0, 0, 0, 0, 0.1, 0.3, 0.8, 1.6, 3, 5]
+    data, _, _ = stepped(compression, AVAILABLE)
+    status, figures, error = measure(tmp_path, capsys, data)
+    assert status == 0, error
+    assert figures["overdrive_in_dbm"] == pytest.approx(-8.75, abs=1e-4)
+    assert figures["overdrive_past_p1db_db"] == pytest.approx(3.75, abs=1e-4)
+    assert "overdrive_above_dbm" not in figures
+
+
+def test_overdrive_not_reached(tmp_path, capsys):
+    compression = [0, 0, 0, 0, 0.1, 0.3, 0.8, 1.6, 3, 5]
+    data, _, _ = stepped(compression, AVAILABLE, stress_scale=0.9)
+    status, figures, error = measure(tmp_path, capsys, data)
+    assert status == 0, error
+    assert figures["overdrive_above_dbm"] == pytest.approx(-7, abs=1e-4)
+    assert figures["m4_vds_last_v"] == pytest.approx(0.9 * 2.09, abs=1e-5)
+    assert "overdrive_in_dbm" not in figures
+    assert "overdrive_past_p1db_db" not in figures
+
+
+def test_overdrive_in_first_step_fails(tmp_path, capsys):
+    data, _, _ = stepped([0, 0, 0.5, 1.5, 3], AVAILABLE[:5], stress_scale=2.1)
+    status, figures, error = measure(tmp_path, capsys, data)
+    assert status == 1
+    assert "first step" in error
+    assert figures == {}
+
+
+@pytest.mark.parametrize("column", ["vds1", "vgd3", "vgd4"])
+def test_missing_stress_column_fails(tmp_path, capsys, column):
+    data, _, _ = stepped([0, 0, 0.5, 1.5, 3], AVAILABLE[:5])
+    del data[column]
+    status, figures, error = measure(tmp_path, capsys, data)
+    assert status == 1
+    assert f"device stress columns {column}" in error
+    assert figures == {}
 
 
 def test_expansion_before_compression(tmp_path, capsys):
@@ -167,9 +265,13 @@ def test_command_line(tmp_path):
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert "load_rms_last_ma_um = 0.9999" in result.stdout
+    stress = [f"{device}_{voltage}" for device in ("m1", "m2", "m3", "m4")
+              for voltage in ("vds", "vgd")]
     assert [line.split(" = ")[0] for line in lines] == [
         "op1db_dbm", "gain_ss_db", "drain_eff_pct", "gain_id_min_ma", "m2_m1_ratio",
-        "load_rms_ma_um", "load_rms_last_ma_um", "last_compression_db"]
+        "load_rms_ma_um", "load_rms_last_ma_um", "last_compression_db", "ip1db_dbm",
+        *(f"{name}_p1db_v" for name in stress), *(f"{name}_last_v" for name in stress),
+        "stress_p1db_v", "overdrive_above_dbm"]
 
     text = (tmp_path / "p1db.txt").read_text().splitlines()
     text[100] = text[100][:30]

@@ -20,3 +20,5 @@ Rl rf_out 0 50
 
 .save v(e1) v(rf_out) v(xdut.out) v(xdut.d1) v(xdut.d2) @m.xdut.xcore.xgain.xm3.msky130_fd_pr__nfet_01v8[id]
 + @l.xdut.xl3.lind[i] @r.xdut.xcore.xgain.xrl.rsky130_fd_pr__res_generic_po[i] v(xdut.mid)
++ v(xdut.vss_pa) v(xdut.xcore.xoutput.g1) v(xdut.xcore.xoutput.g2) v(xdut.src) v(xdut.gout)
++ v(xdut.xcore.xgain.x) v(xdut.xcore.xgain.g3) v(xdut.xcore.xgain.vcas)
