@@ -1,4 +1,4 @@
-"""S21, Rollett stability and input match from the AC sweep."""
+"""S21, Rollett stability and the match at both ports from the AC sweep."""
 
 import argparse
 
@@ -34,6 +34,13 @@ def at(ntwk, freqs):
     return ntwk.interpolate(new, coords="polar")
 
 
+def band_db(ntwk, row, col, low, high):
+    """S in dB at every point of the band and at its two edges."""
+    inside = band(ntwk, low, high)
+    edges = at(ntwk, (low, high)).s_db[:, row, col]
+    return np.concatenate((ntwk.s_db[inside, row, col], edges))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.sparam")
     parser.add_argument("path", nargs="?")
@@ -54,9 +61,11 @@ def main(argv=None):
     s21_db = at(ntwk, CENTRE_HZ).s_db[0, 1, 0]
 
     # band edges interpolated, since a log sweep puts few points in 80 MHz
-    matched = band(ntwk, *MATCH_BAND_HZ)
-    edges = at(ntwk, MATCH_BAND_HZ).s_db[:, 0, 0]
-    s11_max_db = max(np.max(ntwk.s_db[matched, 0, 0], initial=-np.inf), np.max(edges))
+    s11_max_db = np.max(band_db(ntwk, 0, 0, *MATCH_BAND_HZ))
+    s22_max_db = np.max(band_db(ntwk, 1, 1, *MATCH_BAND_HZ))
+    s21_band_db = band_db(ntwk, 1, 0, *MATCH_BAND_HZ)
+
+    peak = int(np.argmax(ntwk.s_db[:, 1, 0]))
 
     figure("s21_db", s21_db)
     figure("k_min", k[k_worst])
@@ -64,6 +73,10 @@ def main(argv=None):
     figure("delta_max", delta[delta_worst])
     figure("delta_max_ghz", f[delta_worst] / 1e9)
     figure("s11_max_db", s11_max_db)
+    figure("s21_peak_ghz", ntwk.f[peak] / 1e9)
+    figure("s21_peak_db", ntwk.s_db[peak, 1, 0])
+    figure("s21_flatness_db", np.max(s21_band_db) - np.min(s21_band_db))
+    figure("s22_max_db", s22_max_db)
 
 
 if __name__ == "__main__":

@@ -114,6 +114,68 @@ def test_worst_match_point_in_either_order(tmp_path, capsys, first, last):
     assert figures["s11_max_db"] == pytest.approx(20 * np.log10(0.25), abs=1e-4)
 
 
+@pytest.mark.parametrize("first, last", [(0.25, 0.2), (0.2, 0.25)])
+def test_worst_output_match_point_in_either_order(tmp_path, capsys, first, last):
+    data = columns(sweep())
+    data["s22"] = np.full(len(data["frequency"]), 0.1, dtype=complex)
+    set_at(data, 2.41e9, "s22", first)
+    set_at(data, 2.47e9, "s22", last)
+    set_at(data, 2.39e9, "s22", 0.7)
+    set_at(data, 2.49e9, "s22", 0.7)
+    _, figures, _ = measure(tmp_path, data, capsys)
+    assert figures["s22_max_db"] == pytest.approx(20 * np.log10(0.25), abs=1e-4)
+    assert figures["s11_max_db"] == pytest.approx(20 * np.log10(0.3), abs=1e-4)
+
+
+def edge_sweep():
+    """Log sweep with points inside the band but none on its edges."""
+    band = 2.405e9 + 10e6 * np.arange(8)
+    return np.unique(np.concatenate((np.logspace(np.log10(0.05e9), np.log10(12e9), 81), band)))
+
+
+# |S21| 10 + 5 per GHz and |S22| 0.2 + 0.1 per GHz from 2.44 GHz, held beyond 1 and 4 GHz, so
+# that the edges' linear interpolation is exact. The edges give 9.8 and 10.2, and the points
+# inside alone would give 9.825 and 10.175.
+def test_flatness_and_output_match_at_interpolated_edges(tmp_path, capsys):
+    f = edge_sweep()
+    offset = (np.clip(f, 1e9, 4e9) - 2.44e9) / 1e9
+    data = columns(f)
+    data["s21"] = (10 + 5 * offset) * np.exp(-2j * np.pi * f * 0.1e-9)
+    data["s22"] = (0.2 + 0.1 * offset).astype(complex)
+    status, figures, error = measure(tmp_path, data, capsys)
+    assert status == 0, error
+    assert figures["s21_flatness_db"] == pytest.approx(20 * np.log10(10.2 / 9.8), abs=1e-4)
+    assert figures["s22_max_db"] == pytest.approx(20 * np.log10(0.204), abs=1e-4)
+
+
+def test_flat_two_port_has_no_ripple(tmp_path, capsys):
+    _, figures, _ = measure(tmp_path, columns(sweep()), capsys)
+    assert figures["s21_flatness_db"] == pytest.approx(0, abs=1e-6)
+    assert figures["s22_max_db"] == pytest.approx(20 * np.log10(0.2), abs=1e-4)
+
+
+# S21 of 10 with a bump to 15 at 5 GHz, a point of the sweep
+def test_s21_peak(tmp_path, capsys):
+    data = columns(sweep())
+    f = data["frequency"]
+    data["s21"] = data["s21"] * (1 + 0.5 * np.exp(-((f - 5e9) / 1e9) ** 2))
+    _, figures, _ = measure(tmp_path, data, capsys)
+    assert figures["s21_peak_ghz"] == pytest.approx(5.0, rel=1e-6)
+    assert figures["s21_peak_db"] == pytest.approx(20 * np.log10(15), abs=1e-4)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_s21_peak_at_either_end_of_the_sweep(tmp_path, capsys, rising):
+    data = columns(sweep())
+    f = data["frequency"]
+    slope = f / f[-1] if rising else f[0] / f
+    data["s21"] = data["s21"] * (1 + slope)
+    status, figures, error = measure(tmp_path, data, capsys)
+    assert status == 0, error
+    assert figures["s21_peak_ghz"] == pytest.approx((f[-1] if rising else f[0]) / 1e9, rel=1e-5)
+    assert figures["s21_peak_db"] == pytest.approx(20 * np.log10(20), abs=1e-4)
+
+
 @pytest.mark.parametrize("low, high", [(0.2e9, 12e9), (0.05e9, 9e9), (2.42e9, 12e9)])
 def test_short_sweep_fails(tmp_path, capsys, low, high):
     status, _, error = measure(tmp_path, columns(sweep(low, high)), capsys)
