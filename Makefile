@@ -7,7 +7,7 @@ CONFIG := signoff/akiden.toml
 BENCH ?= sparam
 CORNER ?= tt
 
-.PHONY: all setup test signoff bench crossings plots clean layout trim-yield drift
+.PHONY: all setup test signoff bench crossings plots clean layout trim-yield drift touchstone
 
 all: cosim layout
 
@@ -88,6 +88,18 @@ drift: setup layout
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) drift --corner $$corner --out build/drift/$$corner || exit 1; \
 	done 2>&1 | tee build/drift.log
+
+# S-parameters at each corner as build/touchstone/akiden_CORNER.s2p; the log is build/touchstone.log
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+touchstone: setup layout
+	@rm -rf build/touchstone
+	@mkdir -p build/touchstone
+	signoff sim $(CONFIG) sparam --corner $(subst $(space),$(comma),$(CORNERS)) -j $(JOBS) \
+	  --out build/touchstone/run 2>&1 | tee build/touchstone.log
+	python3 -m measure.touchstone build/touchstone/run/spec/sparam $(CORNERS) --out build/touchstone
 
 # drawn cells, one Magic script a cell; each script writes CELL.gds into build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
