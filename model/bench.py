@@ -21,7 +21,7 @@ SOURCE = ROOT / "model" / "akiden.va"
 # drive of the block runs: available power at the gain stage's input, and small-signal
 # amplitude at gin for the output stage
 GAIN_STEPS_DBM = np.arange(-30, 5, 3)
-OUTPUT_STEPS_V = 0.04 * 1.4 ** np.arange(10)
+OUTPUT_STEPS_V = 0.045 * 1.25 ** np.arange(14)
 END_CODES = (1, 31)
 
 # The kit's 1.8 V models hold up to 1.95 V between any two terminals (SkyWater PDK
@@ -230,8 +230,8 @@ def main(argv=None):
         return 0
     osdi = compile_model(folder)
 
-    # Output stage alone, driven through 85 ohm. Its own terms come only from the steps at
-    # which M1 and M2 stay within the range of the kit's models.
+    # Output stage alone, driven through the gain stage's load resistance. Its own terms come
+    # only from the steps at which M1 and M2 stay within the range of the kit's models.
     codes = output_codes(code)
     gates = decks.gate_nets(netlist)
     text = decks.run_ngspice(

@@ -10,7 +10,7 @@ from model.steps import FREQ, STEP, emf_of_dbm, stepped_pwl
 
 ROOT = Path(__file__).resolve().parents[1]
 INCLUDE = ROOT / "benches" / "include"
-SOURCE_OHM = 85
+SOURCE_OHM = 110
 
 SPICE_INIT = """set num_threads=1
 set ng_nomodcheck
@@ -91,7 +91,7 @@ Xdut vdd 0 gin rf_out iref b0 b1 b2 b3 b4 half model_output_block
 def sweep_deck(header, netlist):
     """Output stage alone, midpoint at every code with the half-unit off and on."""
     return output_head(header, netlist, "Akiden model fit, midpoint against code") + f"""
-* 85 ohm from the gain stage's side, and 50 ohm load
+* the gain stage's load resistance on the drive side, and 50 ohm load
 Rsrc gin vdd {SOURCE_OHM}
 Rl rf_out 0 50
 

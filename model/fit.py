@@ -148,13 +148,18 @@ def input_admittance(amplitude, terms, offset):
     return 1e-3 * (small + moved * lost)
 
 
+MIN_INPUT_LOSS = 0.1
+
+
 def fit_input_admittance(amplitudes, admittances, output_terms, offset):
     """in_g_ms, in_b_ms, in_dg_ms and in_db_ms from the admittance (S) at each step."""
     amplitudes, admittances = np.asarray(amplitudes), np.asarray(admittances)
     if len(amplitudes) < 4:
         raise MeasureError("the input admittance fit needs four steps at least")
+    # Since the passband retune the drains reach 1.95 V after only 1.4 to 1.9 dB of the stage's
+    # compression, so the fit asks for 0.9 dB (a tenth of the gain lost) within the models' range.
     lost = 1 - output_compression(amplitudes, output_terms, offset)
-    if np.max(lost) < 0.2:
+    if np.max(lost) < MIN_INPUT_LOSS:
         raise MeasureError(f"the output stage compresses by {-db(1 - np.max(lost)):.2f} dB at "
                            "most, too little to fit how its input admittance moves")
     basis = np.column_stack((np.ones_like(lost), lost))
