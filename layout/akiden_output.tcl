@@ -3,7 +3,7 @@
 # Wire width rule: at least 1 um of metal width per mA of peak current (DC plus RF peak), on
 # every layer. The stack carries 6 mA and out about 17 mA peak at P1dB, so d1, d2, mid, vss_pa,
 # out and vdd are 10 um wide or more wherever they carry the stack or load current. The gate
-# feeds carry about 3 mA peak and in about 6 mA, so they are 4 um and 6 um wide.
+# feeds carry about 3 mA peak and in and feed about 6 mA, so they are 4 um and 6 um wide.
 
 drc off
 cellname rename (UNNAMED) akiden_output
@@ -284,12 +284,12 @@ rect metal2 [expr {$x2 + 20.2}] [expr {$ty - 9.0}] [expr {$vdd_x1 + 4.0}] [expr 
 stack [expr {$vdd_x1 + 1.0}] [expr {$ty - 9.0}] [expr {$vdd_x1 + 4.0}] [expr {$ty - 7.0}] 2 4
 
 # d1 tuning capacitor between the tubs
-set ct1 [mimarray XCt1 88.0 256.3 19.0 1 1]
-rect metal3 88.0 240.0 108.86 256.3
-rect metal4 88.395 275.0 100.0 [expr {$yco - 0.5}]
+set ct1 [mimarray XCt1 88.0 256.3 13.9 1 1]
+rect metal3 88.0 240.0 103.76 256.3
+rect metal4 88.395 270.0 100.0 [expr {$yco - 0.5}]
 rect via3 88.6 282.8 99.8 [expr {$yco - 0.7}]
 
-# gate coupling capacitors, their bottom plates joined by the in line
+# gate coupling capacitors, their bottom plates joined by the feed bar
 set cc1 [mimarray XCc1 10.5 242.43 22.57 1 2]
 rect metal3 10.5 238.3 34.93 242.43
 stack 10.8 238.5 34.6 240.5 1 3
@@ -297,6 +297,14 @@ set cc2 [mimarray XCc2 163.0 240.31 24.69 1 2]
 rect metal3 163.0 238.3 189.55 240.31
 stack 163.3 238.5 189.2 240.5 1 3
 rect metal1 10.8 234.5 189.2 240.5
+
+# stopper under the middle of the feed bar, upper head on the bar
+box 90.985um 230.46um 90.985um 230.46um
+magic::gencell sky130::sky130_fd_pr__res_generic_po XRstop w 16.9 l 1.65
+
+# The in pad under the lower head is open on metal1 and metal2 eastwards to the cell's edge,
+# so akiden_core's route can come in there below the midpoint bar.
+stack 91.57 227.0 108.43 233.12 1 2
 
 # gate feeds from the gate rings to the bias resistors, stacked up to the top plates
 stack 7.6 [expr {$ty - 2.0}] 9.3 [expr {$ty + 2.0}] 1 4
@@ -324,9 +332,9 @@ topbar $co2 $out_y1 $out_y2
 rect metal4 30.81 $out_y1 166.19 $out_y2
 
 # d2 tuning capacitor against vdd
-set ct2 [mimarray XCt2 167.5 [expr {$yco + 4.0}] 19.0 1 1]
-rect metal4 165.69 [expr {$yco + 4.4}] 168.0 [expr {$yco + 23.0}]
-rect metal4 187.86 [expr {$yco + 8.0}] $vdd_x2 [expr {$yco + 20.0}]
+set ct2 [mimarray XCt2 167.5 [expr {$yco + 4.0}] 13.9 1 1]
+rect metal4 165.69 [expr {$yco + 4.4}] 168.0 [expr {$yco + 17.9}]
+rect metal4 182.76 [expr {$yco + 6.0}] $vdd_x2 [expr {$yco + 18.0}]
 rect metal4 $vdd_x1 92.3 $vdd_x2 [expr {$yco + 20.0}]
 
 # vss_pa shield under d1, d2 and out, tied to Cmid's bottom plate along the west edge
@@ -362,7 +370,7 @@ rect metal1 5.9 [expr {$ty - 21.3}] 6.5 [expr {$ty - 19.3}]
 port_label vdd metal4 $vdd_x1 200.0 $vdd_x2 210.0
 port_label vss metal1 [expr {$x1 + 30.0}] [expr {$ty + 7.0}] [expr {$x1 + 34.0}] [expr {$ty + 9.0}]
 port_label vss_pa metal3 [expr {$x1 - 10.0}] 238.0 [expr {$x1 + 10.0}] 242.0
-port_label in metal1 100.0 238.5 104.0 240.5
+port_label in metal1 98.0 228.0 102.0 232.0
 port_label vb1 metal1 5.9 [expr {$ty - 21.3}] 6.5 [expr {$ty - 19.3}]
 port_label vg2 metal1 191.0 [expr {$ty - 9.0}] 191.6 [expr {$ty - 7.0}]
 port_label d1 metal3 [expr {$x1 - 10.0}] 284.0 [expr {$x1 + 10.0}] 290.0
@@ -370,9 +378,11 @@ port_label d2 metal3 [expr {$x2 - 10.0}] 284.0 [expr {$x2 + 10.0}] 290.0
 port_label mid metal3 [expr {$x2 - 10.0}] 238.0 [expr {$x2 + 10.0}] 242.0
 port_label out metal4 88.0 [expr {$out_y1 + 4.0}] 109.0 [expr {$out_y2 - 4.0}]
 
-# diode node for probes, not a port
+# diode and feed nodes for probes, not ports
 box 5.9um [format %.3fum [expr {$ty - 11.0}]] 6.5um [format %.3fum [expr {$ty - 9.5}]]
 label diode c metal1
+box 100.0um 238.5um 104.0um 240.5um
+label feed c metal1
 
 select top cell
 gds write akiden_output.gds
