@@ -461,3 +461,147 @@ fit the input admittance, the bench stopped, and signoff judged the row on no fi
 and quantisation rows now sit on model_mid, which fits the midpoint line from the DC sweep
 alone, so the slip fails model_code_top on its value (31 against 27) and the faults check reruns
 one sweep of a few seconds.
+
+Passband below the band, and the retunes tried
+----------------------------------------------
+
+As drawn, the output tanks resonated with the drains' extracted capacitance near 1.9 GHz and
+gout's tank (L1 with the output stage's gates) near 2.0 GHz, so S21 peaked at 1.93 to 2.03 GHz,
+about 5 dB above its value at 2.44 GHz, and fell by about 1 dB across the band. Adding the RF pad
+bond wires also took S11 at tt from -17.1 to -10.7 dB. Lg came down from 4.3 to 3.2 nH, since
+the input wire's 1 nH is now part of the match, and S11 at tt is back under -16 dB.
+
+Moving the band up costs the output stage's efficiency, so the retune follows an order:
+the specification's rows and K with the whole package, then drain efficiency at P1dB of at least
+35% at every corner (drain_eff_corners), then M1 to M4 within 1.95 V at P1dB (device_stress),
+and only then the peak and flatness, which are stretch rows. Each trial below ran the sparam
+and p1db decks at the five corners on the extracted output stage of the layout named, with the
+change made in a copy of the netlist. The ranges run over the corners, K is the least from 0.1
+to 10 GHz, and the device voltage is the largest peak Vds or Vgd of M1 to M4 at P1dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - S21 (dB)
+     - Peak (GHz)
+     - Flatness (dB)
+     - K
+     - OP1dB (dBm)
+     - Drain efficiency (%)
+     - Device (V)
+   * - As drawn with the pad wires (L1 1.8 nH, L2 = L3 2.8 nH, Ct 0.75 pF, 85 ohm load, Lg 4.3 nH)
+     - 15.8 to 19.1
+     - 1.93 to 2.03
+     - 1.04
+     - 1.09
+     - 8.5 to 9.7
+     - 44.4 to 48.0
+     - 1.90
+   * - Ct removed
+     - 17.8 to 20.5
+     - 2.04 to 2.14
+     - 1.28
+     - -2.9
+     - 9.4 to 10.1 (3 corners)
+     - 37.4 to 42.5 (3 corners)
+     - 2.19
+   * - L1 1.05 nH, 8 ohm stopper
+     - 13.4 to 16.9
+     - 2.08 to 2.21
+     - 0.57
+     - 1.13
+     - 7.9 to 8.7 (3 corners)
+     - 37.5 to 42.8 (3 corners)
+     - 1.68
+   * - L1 0.9 nH, 8 ohm stopper, Ct removed
+     - 15.2 to 18.1
+     - 2.26 to 2.39
+     - 0.49
+     - 1.27
+     - 7.5 to 9.1
+     - 28.1 to 35.0
+     - 1.90
+   * - L1 1.05 nH, 8 ohm stopper, Ct removed
+     - 15.6 to 18.4
+     - 2.20 to 2.32
+     - 0.66
+     - 1.27
+     - 7.8 to 9.5
+     - 29.8 to 36.9
+     - 1.99
+   * - L1 1.05 nH, 8 ohm stopper, Ct 0.4 pF, 140 ohm load
+     - 15.1 to 18.4
+     - 2.15 to 2.28
+     - 0.65
+     - 1.18
+     - 8.1 to 9.6
+     - 38.0 to 46.1
+     - 1.91
+   * - L1 1.05 nH, 5 ohm stopper, Ct 0.4 pF, 110 ohm load
+     - 16.2 to 19.3
+     - 2.18 to 2.30
+     - 0.74
+     - 1.17
+     - 8.3 to 9.6
+     - 38.9 to 47.5
+     - 1.92
+   * - L1 1.0 nH, 6.5 ohm stopper, Ct 0.25 pF, 110 ohm load
+     - 15.9 to 18.9
+     - 2.21 to 2.33
+     - 0.68
+     - 1.20
+     - 8.2 to 9.6
+     - 35.8 to 44.5
+     - 1.94
+   * - L1 0.9 nH, 6.5 ohm stopper, Ct 0.25 pF, 110 ohm load
+     - 15.5 to 18.7
+     - 2.25 to 2.37
+     - 0.57
+     - 1.14
+     - 8.0 to 9.4
+     - 34.5 to 43.4
+     - 1.90
+   * - Drawn: L1 1.05 nH, 5 ohm stopper in the layout, Ct 0.4 pF, 110 ohm load
+     - 15.9 to 19.9
+     - 2.18 to 2.30
+     - 0.74
+     - 1.16
+     - 8.2 to 9.8
+     - 39.2 to 47.4
+     - 1.946
+
+The first row kept Lg at 4.3 nH and every later one has it at 3.2 nH. The first nine rows ran on
+the layout of commit 25ac020 with the stopper as an ideal resistor and the load resistor and Ct
+changed in the netlist. Rows marked with 3 corners ran p1db at tt, ss_hot and ff_hot only. The
+tenth row ran on the drawn stopper (commit 1b8d2f4).
+
+Removing Ct alone raised the peak by only 0.1 GHz, because gout's tank stays low, and K fell
+below zero: with gout's tank and the output tanks both inductive below their resonances, Cgd
+closes a tuned-input, tuned-output loop near 2 GHz. A stopper at the output stage's input damps
+that loop where the signal power is small, and the earlier check of damping across the output
+tanks (about 74 ohm each) had taken efficiency to 18%. A smaller L1 has a smaller parallel
+resistance at Q 8, so with the 85 ohm load M3 ran out of current before the output stage
+compressed (its least drain current fell to 0.14 mA and p1db's last step compressed only 2.3
+dB). A 110 ohm load restores gout's swing. With Ct removed the efficiency fell under 35%
+whatever the stopper, and at Ct 0.25 pF the efficiency at ff_hot and the device voltage at
+ff_cold came within 1% and 0.01 V of their rows. The drawn 0.4 pF version left M2 at 1.946 V at
+ff_cold, since the drawn stopper is 4.3 ohm at low resistance, so Ct went to 0.6 pF. That costs
+about 0.03 GHz of the peak and K's stretch margin at ff_cold, and the stretch rows on the peak and
+flatness stay unmet.
+
+The band can only be centred with the efficiency kept by changing the output stage itself. Its
+720 um devices hold about 1.5 pF on each drain, more than the tanks want at 2.44 GHz, and their
+Miller input loads gout. Narrower devices at a higher overdrive, or neutralisation of Cgd with a
+cross-coupled capacitor from each drain to the other device's gate, would lower both. Either is
+a change to the output stage and its layout, not a retune.
+
+Model's input-admittance fit after the retune
+---------------------------------------------
+
+After the retune the drains reach 1.95 V earlier in the output stage's block run, and within
+that range the stage compressed by only 1.1 dB (tt, schematic cells) with the old steps of 1.4
+times, where the input-admittance fit asked for 1.9 dB. The output steps are now 14 steps of
+1.25 times from 45 mV, which put the last kept step closer to the limit and still reach beyond
+the model's own last step at gout, and the fit asks for 0.9 dB (a tenth of the gain lost). The
+drive source of the block run is now the 110 ohm load, not 85 ohm.

@@ -15,44 +15,64 @@ from measure.wave import dbm, read_table  # noqa: E402
 HERE = Path(__file__).resolve().parent
 
 
+def network_at(folder, corner):
+    return sparam.network(read_table(folder / "sparam" / corner / "sparam.txt", "frequency"))
+
+
 def sparam_plot(folder):
-    ntwk = sparam.network(read_table(folder / "sparam" / "tt" / "sparam.txt", "frequency"))
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 6.4), dpi=100)
+    ntwk = network_at(folder, "tt")
     f = ntwk.f / 1e9
-    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
-    ax.plot(f, ntwk.s_db[:, 1, 0], label="S21")
-    ax.plot(f, ntwk.s_db[:, 0, 0], label="S11")
-    ax.plot(f, ntwk.s_db[:, 1, 1], label="S22")
-    ax.axvspan(2.40, 2.48, color="0.9")
-    ax.set_xscale("log")
-    ax.set_xlim(0.1, 10)
-    ax.set_ylim(-40, 30)
-    ax.set_xlabel("frequency (GHz)")
-    ax.set_ylabel("dB")
-    ax.set_title("S-parameters after trim, tt, drawn cells extracted")
-    ax.grid(True, which="both", lw=0.3)
-    ax.legend()
+    top.plot(f, ntwk.s_db[:, 1, 0], label="S21")
+    top.plot(f, ntwk.s_db[:, 0, 0], label="S11")
+    top.plot(f, ntwk.s_db[:, 1, 1], label="S22")
+    top.set_xscale("log")
+    top.set_xlim(0.1, 10)
+    top.set_ylim(-40, 30)
+    top.set_title("S-parameters after trim, tt, drawn cells extracted")
+    top.legend(fontsize=8)
+
+    # S21 near the band at every corner
+    for corner in CORNERS:
+        ntwk = network_at(folder, corner)
+        f = ntwk.f / 1e9
+        near = (f > 1.5) & (f < 3.5)
+        bottom.plot(f[near], ntwk.s_db[near, 1, 0], label=corner)
+    bottom.set_xlim(1.5, 3.5)
+    bottom.set_title("S21 at every corner")
+    bottom.legend(fontsize=8)
+    for ax in (top, bottom):
+        ax.axvspan(2.40, 2.48, color="0.9")
+        ax.set_xlabel("frequency (GHz)")
+        ax.set_ylabel("dB")
+        ax.grid(True, which="both", lw=0.3)
     fig.tight_layout()
-    fig.savefig(HERE / "sparam_tt.png")
+    fig.savefig(HERE / "sparam.png")
 
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 
 def p1db_plot(folder):
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.4), dpi=100, sharex=True)
+    fig, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 7.6), dpi=100, sharex=True)
     for corner in CORNERS:
         run = folder / "p1db" / corner
         table = read_table(run / "p1db.txt", "time")
         rows = p1db.steps(table, 5e-9, 2.44e9, 3e-9, p1db.load_width(run / "cells.spice"))
         pin = np.array([dbm(row[2]) for row in rows])
         pout = np.array([dbm(row[3]) for row in rows])
+        peaks = p1db.step_peaks(table, 5e-9, p1db.STRESS_COLUMNS)
+        worst = np.max(np.vstack(list(peaks.values())), axis=0)
         top.plot(pin, pout, "o-", ms=2, label=corner)
-        bottom.plot(pin, pout - pin, "o-", ms=2, label=corner)
+        middle.plot(pin, pout - pin, "o-", ms=2, label=corner)
+        bottom.plot(pin, worst, "o-", ms=2, label=corner)
+    bottom.axhline(p1db.DEVICE_LIMIT_V, color="0.3", ls="--", lw=0.8)
     top.set_ylabel("output power (dBm)")
     top.set_title("Compression at 2.44 GHz after trim, drawn cells extracted")
+    middle.set_ylabel("gain (dB)")
+    bottom.set_ylabel("largest Vds or Vgd (V)")
     bottom.set_xlabel("available input power (dBm)")
-    bottom.set_ylabel("gain (dB)")
-    for ax in (top, bottom):
+    for ax in (top, middle, bottom):
         ax.grid(True, lw=0.3)
     top.legend(fontsize=8)
     fig.tight_layout()

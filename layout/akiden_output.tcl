@@ -2,8 +2,10 @@
 #
 # Wire width rule: at least 1 um of metal width per mA of peak current (DC plus RF peak), on
 # every layer. The stack carries 6 mA and out about 17 mA peak at P1dB, so d1, d2, mid, vss_pa,
-# out and vdd are 10 um wide or more wherever they carry the stack or load current. The gate
-# feeds carry about 3 mA peak and in and feed about 6 mA, so they are 4 um and 6 um wide.
+# out and vdd are 10 um wide or more wherever they carry the stack or load current. At P1dB in
+# and feed carry about 13 mA peak and each gate feed about 7 mA (ff_cold, from the model bench's
+# input admittance and gout's swing), so in is 16.9 um wide, and the feed bar and the gate feeds
+# from Cc1 and Cc2 through the rings carry metal2 over their metal1, 12 um and 8 um in all.
 
 drc off
 cellname rename (UNNAMED) akiden_output
@@ -284,9 +286,9 @@ rect metal2 [expr {$x2 + 20.2}] [expr {$ty - 9.0}] [expr {$vdd_x1 + 4.0}] [expr 
 stack [expr {$vdd_x1 + 1.0}] [expr {$ty - 9.0}] [expr {$vdd_x1 + 4.0}] [expr {$ty - 7.0}] 2 4
 
 # d1 tuning capacitor between the tubs
-set ct1 [mimarray XCt1 88.0 256.3 13.9 1 1]
-rect metal3 88.0 240.0 103.76 256.3
-rect metal4 88.395 270.0 100.0 [expr {$yco - 0.5}]
+set ct1 [mimarray XCt1 88.0 256.3 17.1 1 1]
+rect metal3 88.0 240.0 106.96 256.3
+rect metal4 88.395 273.2 100.0 [expr {$yco - 0.5}]
 rect via3 88.6 282.8 99.8 [expr {$yco - 0.7}]
 
 # gate coupling capacitors, their bottom plates joined by the feed bar
@@ -297,6 +299,7 @@ set cc2 [mimarray XCc2 163.0 240.31 24.69 1 2]
 rect metal3 163.0 238.3 189.55 240.31
 stack 163.3 238.5 189.2 240.5 1 3
 rect metal1 10.8 234.5 189.2 240.5
+stack 10.8 234.5 189.2 240.5 1 2
 
 # stopper under the middle of the feed bar, upper head on the bar
 box 90.985um 230.46um 90.985um 230.46um
@@ -310,9 +313,11 @@ stack 91.57 227.0 108.43 233.12 1 2
 stack 7.6 [expr {$ty - 2.0}] 9.3 [expr {$ty + 2.0}] 1 4
 rect metal4 7.6 [expr {$ty - 2.0}] 11.0 [expr {$ty + 2.0}]
 rect metal1 5.9 [expr {$ty - 2.0}] 36.0 [expr {$ty + 2.0}]
+stack 9.3 [expr {$ty - 2.0}] 42.6 [expr {$ty + 2.0}] 1 2
 stack 160.1 [expr {$ty - 2.0}] 161.8 [expr {$ty + 2.0}] 1 4
 rect metal4 160.1 [expr {$ty - 2.0}] 163.6 [expr {$ty + 2.0}]
 rect metal1 161.0 [expr {$ty - 2.0}] 191.6 [expr {$ty + 2.0}]
+stack 152.3 [expr {$ty - 2.0}] 161.8 [expr {$ty + 2.0}] 1 2
 
 # bias resistors centred 4 um below the feed, so their upper contact lands on it
 box 5.29um [format %.3fum [expr {$ty - 9.645}]] 5.29um [format %.3fum [expr {$ty - 9.645}]]
@@ -332,9 +337,9 @@ topbar $co2 $out_y1 $out_y2
 rect metal4 30.81 $out_y1 166.19 $out_y2
 
 # d2 tuning capacitor against vdd
-set ct2 [mimarray XCt2 167.5 [expr {$yco + 4.0}] 13.9 1 1]
-rect metal4 165.69 [expr {$yco + 4.4}] 168.0 [expr {$yco + 17.9}]
-rect metal4 182.76 [expr {$yco + 6.0}] $vdd_x2 [expr {$yco + 18.0}]
+set ct2 [mimarray XCt2 167.5 [expr {$yco + 4.0}] 17.1 1 1]
+rect metal4 165.69 [expr {$yco + 4.4}] 168.0 [expr {$yco + 21.1}]
+rect metal4 185.96 [expr {$yco + 7.0}] $vdd_x2 [expr {$yco + 19.0}]
 rect metal4 $vdd_x1 92.3 $vdd_x2 [expr {$yco + 20.0}]
 
 # vss_pa shield under d1, d2 and out, tied to Cmid's bottom plate along the west edge

@@ -67,11 +67,10 @@ XCmid_16 mid vss_pa sky130_fd_pr__cap_mim_m3_1 w=29.32 l=29.32
 XCmid_17 mid vss_pa sky130_fd_pr__cap_mim_m3_1 w=29.32 l=29.32
 XCmid_18 mid vss_pa sky130_fd_pr__cap_mim_m3_1 w=29.32 l=29.32
 * 31 pF in 18 units keeps mid at RF ground
-XCt1 d1 mid sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9
-XCt2 d2 vdd sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9
-* 0.4 pF each. The drawn drains already hold most of the tank capacitance, so Ct is only the fine
-* tune. At 0.25 pF the peak of S21 moved up by 0.03 GHz, but M2's Vds at P1dB reached 1.94 V at
-* ff_cold and drain efficiency fell to 35.8% at ff_hot.
+XCt1 d1 mid sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1
+XCt2 d2 vdd sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1
+* 0.6 pF each. The drawn drains hold most of the tank capacitance, so Ct is only the fine tune.
+* At 0.4 pF the peak of S21 sat 0.03 GHz higher, but M2's Vds at P1dB reached 1.946 V at ff_cold.
 
 * output coupling
 XCo1_1 out d1 sky130_fd_pr__cap_mim_m3_1 w=28.23 l=28.23
