@@ -90,6 +90,8 @@ drift: setup layout
 	done 2>&1 | tee build/drift.log
 
 # S-parameters at each corner as build/touchstone/akiden_CORNER.s2p; the log is build/touchstone.log
+# signoff sim exits with 1 when a row is missed (the passband's stretch rows are), so its status
+# is not taken here. measure.touchstone fails on any corner whose sweep is missing or short.
 comma := ,
 empty :=
 space := $(empty) $(empty)
@@ -98,7 +100,7 @@ touchstone: setup layout
 	@rm -rf build/touchstone
 	@mkdir -p build/touchstone
 	signoff sim $(CONFIG) sparam --corner $(subst $(space),$(comma),$(CORNERS)) -j $(JOBS) \
-	  --out build/touchstone/run 2>&1 | tee build/touchstone.log
+	  --out build/touchstone/run > build/touchstone.log 2>&1 || true
 	python3 -m measure.touchstone build/touchstone/run/spec/sparam $(CORNERS) --out build/touchstone
 
 # drawn cells, one Magic script a cell; each script writes CELL.gds into build/layout

@@ -570,11 +570,28 @@ to 10 GHz, and the device voltage is the largest peak Vds or Vgd of M1 to M4 at 
      - 8.2 to 9.8
      - 39.2 to 47.4
      - 1.946
+   * - The same with L2 = L3 2.4 nH and Ct 0.6 pF
+     - 15.9 to 20.0
+     - 2.19 to 2.32
+     - 0.78
+     - 1.14
+     - 8.3 to 9.9
+     - 38.4 to 46.4
+     - 1.98
+   * - As built: the drawn stopper, Ct 0.6 pF, L2 = L3 2.8 nH (CI run on commit 648ad0c)
+     - 15.0 to 19.2
+     - 2.13 to 2.26
+     - 0.69
+     - 1.13
+     - 8.1 to 9.5
+     - 41.1 to 47.5
+     - 1.87
 
 The first row kept Lg at 4.3 nH and every later one has it at 3.2 nH. The first nine rows ran on
 the layout of commit 25ac020 with the stopper as an ideal resistor and the load resistor and Ct
 changed in the netlist. Rows marked with 3 corners ran p1db at tt, ss_hot and ff_hot only. The
-tenth row ran on the drawn stopper (commit 1b8d2f4).
+tenth and eleventh rows ran on the drawn stopper (commit 1b8d2f4), the eleventh with L2, L3 and
+Ct changed in the netlist.
 
 Removing Ct alone raised the peak by only 0.1 GHz, because gout's tank stays low, and K fell
 below zero: with gout's tank and the output tanks both inductive below their resonances, Cgd
@@ -586,9 +603,13 @@ compressed (its least drain current fell to 0.14 mA and p1db's last step compres
 dB). A 110 ohm load restores gout's swing. With Ct removed the efficiency fell under 35%
 whatever the stopper, and at Ct 0.25 pF the efficiency at ff_hot and the device voltage at
 ff_cold came within 1% and 0.01 V of their rows. The drawn 0.4 pF version left M2 at 1.946 V at
-ff_cold, since the drawn stopper is 4.3 ohm at low resistance, so Ct went to 0.6 pF. That costs
-about 0.03 GHz of the peak and K's stretch margin at ff_cold, and the stretch rows on the peak and
-flatness stay unmet.
+ff_cold, since the drawn stopper is 4.3 ohm at low resistance, so Ct went to 0.6 pF. Smaller L2
+and L3 (2.4 nH) moved the peak up by 0.05 GHz but took M2 to 1.98 V at ff_cold. Ct at 0.6 pF
+costs about 0.03 GHz of the peak and K's stretch margin at ff_cold, and the stretch rows on the
+peak and flatness stay unmet. The metal2 added over the feed bar and the gate feeds of the
+drawn cell (for their RF current) lowered the peak by a further 0.01 GHz. Since the retune M2's
+share of the load current at ff_cold is 0.89 in the whole circuit, under the plan's 0.9, while
+the output stage alone still gives 0.94 (akiden_output's row).
 
 The band can only be centred with the efficiency kept by changing the output stage itself. Its
 720 um devices hold about 1.5 pF on each drain, more than the tanks want at 2.44 GHz, and their

@@ -7,8 +7,9 @@ listed below with the fix that went into the plan and the test or run that cover
 R13 come from a second review, of the first whole circuit, R14 to R21 from a third, of
 the drawn core, the model and the flow, and of the plan's next steps, and R27 to R36 from a
 fourth, of the block-run model and the common-centroid bias, and of the plan that answered it.
-R18, R19, R22 to R26 and the p1db part of R28 belong to the RF line-up and the gain step, not
-built yet. The results quoted are from the
+R37 and R38 come from a check of the passband retune made before the RF line-up was built, and
+the RF line-up closes them with R18, R19, R23 and the p1db part of R28. R22 and R24 to R26
+belong to the gain step, not built yet. The results quoted are from the
 sign-off run named in the README (output stage, mirror, DAC and comparator extracted, gain
 stage on its schematic) unless a row names another run. R1 to R8 were first closed on the
 schematic, and their figures below are from that same run.
@@ -33,7 +34,7 @@ schematic, and their figures below are from that same run.
      - akiden_output is drawn with each device in its own deep n-well tub (M1's body on
        vss_pa, M2's on mid). Its LVS matches, and the planted fault that leaves M2's deep
        n-well out is caught by LVS (signoff/akiden_output.toml). calib at ss_cold and ff_hot
-       with 8 samples trims within 5.8 and 5.6 mV.
+       with 8 samples trims within 5.5 and 5.2 mV.
    * - R2
      - "mid above vdd/2 keeps the bit" leaves the midpoint 0 to 1 whole step above vdd/2,
        one-sided, which at the slow and hot corner reached the limit.
@@ -42,7 +43,7 @@ schematic, and their figures below are from that same run.
        benches' operating-point trim switches it on too.
      - The controller testbench places the trim point 0.05, 0.2, 0.8 and 0.95 of a step above
        code boundaries and checks the held point is within half a step: no failure. calib at
-       ss_hot with 8 samples: at most 5.2 mV, and 5.8 mV over all corners and samples.
+       ss_hot with 8 samples: at most 5.0 mV, and 7.5 mV over all corners and samples.
    * - R3
      - The trim range is short at ff_hot, because the need is vdd/2 - vb1, not the drop the
        plan had sized.
@@ -59,23 +60,24 @@ schematic, and their figures below are from that same run.
        -30 dBm tones past P1dB.
      - high
      - Gain stage at 4 mA (mirror 1:40) with a kit poly resistor across L1 that sets S21.
-     - p1db prints the gain stage's least drain current at P1dB: 0.21 mA at ss_cold and
-       0.38 mA at ss_hot, so the gain stage still conducts when the output stage compresses.
-       ip3 gives 18.3 dBm at ss_hot and 17.6 dBm at ff_cold. S21 at ff_cold is 18.7 dB.
+     - p1db prints the gain stage's least drain current at P1dB: 0.19 mA at ss_cold and
+       0.36 mA at ss_hot, so the gain stage still conducts when the output stage compresses.
+       ip3 gives 16.4 dBm at ss_hot and 16.0 dBm at ff_cold. S21 at ff_cold is 19.2 dB.
    * - R5
      - Cmid carries L2's tank current when d1 is tuned to ground, so M2 delivers much less
        RF current than M1.
      - medium
      - d1's tuning capacitor is across L2 (d1 to mid), and Cmid is 31 pF.
      - p1db prints the ratio of M2's to M1's RF current, measured across the equal Co2 and
-       Co1: 0.97 at tt, 0.98 at ss_hot and 0.92 at ff_cold, after Cc2 was enlarged (design
-       notes). akiden_output's own row gives 0.95 to 1.00 on the extracted cell.
+       Co1: 0.94 at tt, 0.96 at ss_hot and 0.89 at ff_cold, after Cc2 was enlarged (design
+       notes). The last is under 0.9 since the passband retune and stands on signoff/pending.
+       akiden_output's own row gives 0.94 to 0.99 on the extracted cell.
    * - R6
      - Settling at ss_cold leaves part of the step at the decision when it comes one clock
        period after the code change.
      - medium
      - The comparator decides on the falling edge 150 ns after the code changes.
-     - calib at ss_cold with 8 samples trims within 5.8 mV. The controller testbench cases at
+     - calib at ss_cold with 8 samples trims within 5.5 mV. The controller testbench cases at
        0.2 and 0.8 of a step pass, and its midpoint model settles with 25 ns, so a decision
        taken too early fails.
    * - R7
@@ -84,8 +86,8 @@ schematic, and their figures below are from that same run.
      - medium
      - reltol 1e-5 or tighter, 4 ps or less, a second level at -36 dBm, and no figure unless
        the IM3 slope is 3 within 0.3.
-     - ip3 runs at reltol 1e-6 and 2 ps at both levels. The slope is 2.95 to 3.00, and
-       OIP3 at ss_hot is 18.3 dBm and at ff_cold 17.6 dBm. A run at 4 ps and 1e-5 agreed with
+     - ip3 runs at reltol 1e-6 and 2 ps at both levels. The slope is 2.98 to 3.03, and
+       OIP3 at ss_hot is 16.4 dBm and at ff_cold 16.0 dBm. A run at 4 ps and 1e-5 agreed with
        1 ps within 0.3 dB. The check once withheld the figure, which led to the tub-diode
        artefact in the design notes.
    * - R8
@@ -93,7 +95,7 @@ schematic, and their figures below are from that same run.
        another, came to about 38 minutes of wall time.
      - medium
      - Faults aimed at short rows, a short calib run, configurations started side by side.
-     - The CI log prints its wall time: 1032 s on 8 cores in the last clean-clone run, with
+     - The CI log prints its wall time: 1184 s on 8 cores in the last clean-clone run, with
        the five configurations started side by side by ``make signoff``. calib runs 1.7 us,
        slightly longer than the 1.6 us budgeted in *Akiden architecture* (Budgets).
    * - R9
@@ -104,9 +106,9 @@ schematic, and their figures below are from that same run.
        the output stage on its own supply and ground with damped MIM decoupling, and damped
        decoupling in the gain stage. L2, L3 and the output nodes over vss_pa shields, and M3
        in its own tub with its body on src (design notes).
-     - Every bench feeds the board side of the bond wires. K is 1.08 to 1.15 (least at the
-       10 GHz edge at every corner), abs(delta) at most 0.983, S21 15.5 to 18.7 dB, OP1dB 8.6
-       to 9.7 dBm, OIP3 17.6 to 18.9 dBm and whole 15.4 to 18.7 dB. sparam prints where K and
+     - Every bench feeds the board side of the bond wires. K is 1.13 to 1.23 (least at the
+       10 GHz edge at every corner), abs(delta) at most 0.983, S21 15.0 to 19.2 dB, OP1dB 8.1
+       to 9.5 dBm, OIP3 16.0 to 17.0 dBm and whole 14.9 to 19.1 dB. sparam prints where K and
        abs(delta) are worst (k_min_ghz, delta_max_ghz).
    * - R10
      - The code is held after start-up while the midpoint follows the supply and the
@@ -117,14 +119,14 @@ schematic, and their figures below are from that same run.
        drift per volt at ff_hot from 422 to 248 mV/V (244 mV/V with Rref inside the DAC).
      - drift at every corner: the worst held error is 137 mV (trimmed at ss_cold, held at
        1.89 V and 85 C), the drift 236 to 405 mV/V and 0.37 to 0.50 mV/K, and OP1dB at the
-       worst held point 8.6 dBm or more.
+       worst held point 8.4 dBm or more.
    * - R11
      - The gain stage's load resistor was 1 um wide and carried 4.7 mA rms at the p1db
        bench's last step.
      - medium
-     - 12 um wide for the first p1db steps, then 20 um wide and 33.2 um long for the steps to
-       -2 dBm (R15), the same 1.66 squares, for at most 0.5 mA rms per um.
-     - p1db prints load_rms_ma_um and load_rms_last_ma_um: at most 0.16 at P1dB and 0.42
+     - 12 um wide for the first p1db steps, then 20 um wide for the steps to -2 dBm (R15),
+       for at most 0.5 mA rms per um. Since the passband retune it is 110 ohm, 43 um long.
+     - p1db prints load_rms_ma_um and load_rms_last_ma_um: at most 0.11 at P1dB and 0.26
        mA/um at the last step (ff_cold).
    * - R12
      - The trimmed code spread by about 2.5 codes at ff_cold over 8 samples, so code 29 was
@@ -155,7 +157,7 @@ schematic, and their figures below are from that same run.
        input admittance against drive comes from the output stage's own run. The gain stage is
        a compressing current source into its own load plus that admittance (design notes).
      - The model bench names in its log each deck it ran and the terms each fed, and none is
-       akiden_top. model_p1db: 0.52, 0.52, 0.44, 0.38 and 0.40 dB (tt, ss_cold, ss_hot,
+       akiden_top. model_p1db: 0.44, 0.44, 0.42, 0.38 and 0.38 dB (tt, ss_cold, ss_hot,
        ff_cold, ff_hot), the model always compressing first.
    * - R15
      - The p1db bench's last step, -6 dBm available, compressed the chain by only 1.04 dB at
@@ -165,8 +167,8 @@ schematic, and their figures below are from that same run.
        crossing, in the sign-off deck and the model bench alike. The load resistor was widened
        to 20 um for the higher last step (design notes).
      - p1db prints last_compression_db, judged by the project's row p1db_reach (at least 2 dB):
-       3.3, 3.4, 3.2, 4.8 and 3.6 dB. The crossings reach 3.1 to 3.9 dB (datasheet), and the
-       model's own last step compresses it by 3.7 to 5.0 dB (model bench).
+       3.6, 3.7, 3.2, 5.5 and 3.9 dB. The crossings reach 3.1 to 4.6 dB (datasheet), and the
+       model's own last step compresses it by 3.4 to 4.7 dB (model bench).
    * - R16
      - No ratio that the bias set shared a centroid. The mirror's reference finger matched M1
        and M3 from 100 um and more away, and the DAC's diodes sat in a row in the mirror.
@@ -189,6 +191,25 @@ schematic, and their figures below are from that same run.
        a command bench that fits the midpoint line alone from its DC sweep.
      - The faults check catches rdac_tenth_length on model_code_top: the model trims to code 31
        against at most 27 (ff_hot), with the step at 1.32 mV a code. The rerun is one DC sweep.
+   * - R18
+     - rf_in and rf_out had no bond wires. With 1 nH and 0.1 ohm on each, S11 in band at tt
+       rose from -16.8 to -10.6 dB.
+     - medium
+     - akiden_top puts one bond wire on each RF pad, and the board's Lg fell from 4.3 to 3.2 nH
+       with the input wire as part of the match. The model's block runs carry the same wires.
+     - Every bench feeds the board side of the wires. The project's row s11_match (at most
+       -15 dB at tt): -16.7 dB. The specification's S11 row (stretch, tt): met.
+   * - R19
+     - The passband sat below the band: S21 peaked at 1.87 to 2.00 GHz, 5 to 6 dB above the
+       in-band gain, and fell by 0.9 dB across 2.40 to 2.48 GHz at every corner.
+     - medium
+     - The passband moved towards the band as far as drain efficiency, device stress and K
+       allowed (R37, R38): L1 1.05 nH, a 5 ohm stopper at the output stage's input, Ct 0.6 pF
+       and a 110 ohm gain-stage load. The peak and the flatness are stretch rows.
+     - s21_peak (stretch, 2.36 to 2.52 GHz): 2.20, 2.13, 2.16, 2.16 and 2.26 GHz.
+       s21_flatness (stretch, at most 0.5 dB): 0.61, 0.69, 0.64, 0.66 and 0.48 dB. Both are
+       missed and stand on signoff/pending. S21 at 2.44 GHz is within 1.8 dB of its peak at
+       every corner, against 5 to 6 dB before.
    * - R20
      - Low findings: the spur test checked the upper sideband only, the README described
        output_ratio with ideal inductors, whole drove its clock to the full supply while the
@@ -211,6 +232,17 @@ schematic, and their figures below are from that same run.
        at ff_hot (circuits of commit 7dfd15e, R35). akiden_dac's row unit_current_spread:
        sigma/mean 0.015, 0.018 and 0.012 (tt, ss_cold, ff_hot). Held drift at ff_hot 236 mV/V
        (drift bench).
+   * - R23
+     - Ct alone cannot centre the output tanks, and the one retune tried lost K near 1.9 GHz,
+       below the band, where rf_out's bond wire with Co1 and Co2 also resonates.
+     - medium
+     - Ct stays the fine tune (0.6 pF). The trials showed that gout's tank, not the output
+       tanks alone, held the peak low, so L1 fell with the tanks' tuning. K is held by a 5 ohm
+       stopper at the output stage's input, where the signal power is small, not by detuning.
+       L2 and L3 stay at 2.8 nH: at 2.4 nH M2 passed 1.95 V at ff_cold (design notes).
+     - K 1.19, 1.15, 1.16, 1.13 and 1.23, least at the 10 GHz edge at every corner, and at
+       least 3.4 from 1.5 to 3 GHz (sparam). k_margin (stretch, at least 1.15) is missed at
+       ff_cold.
    * - R27
      - The diode fingers did not set the ratios drawn. Each sat at its own Vgs while its array's
        drain sat at mid (M1) or at vdd less M4's Vgs (M3), at L 0.15 um. M1 ran 61.8 to 73.7
@@ -231,11 +263,14 @@ schematic, and their figures below are from that same run.
        partly from that region.
      - medium
      - The model's output-stage run prints the peak Vds and Vgd of M1 and M2 at every step,
-       and its terms are fitted only over the steps that keep all four within 1.95 V. The
-       p1db bench's stress figures and their row come with the RF line-up.
-     - Model bench: fit_log.txt names the steps kept at each code. At the trimmed code the fit
-       keeps 9 of 10 steps at tt, ss_cold, ss_hot and ff_hot, and 7 at ff_cold, where M2's Vds
-       reaches 1.96 V at the eighth.
+       and its terms are fitted only over the steps that keep all four within 1.95 V. p1db
+       prints the peak Vds and Vgd of M1 to M4 at P1dB and at its last step, the project's row
+       device_stress holds the largest at P1dB to 1.95 V at every corner, and the datasheet
+       gives the input at which the first device reaches 1.95 V.
+     - device_stress: 1.74, 1.67, 1.60, 1.87 and 1.76 V, M2's Vds at every corner. The limit
+       is reached at -7.4 dBm available at ff_cold (1.2 dB past the input P1dB) and -3.7 dBm
+       at ff_hot, and above the last step elsewhere. The model's fit keeps 12 of 14 steps at
+       tt, 13 at ss_cold and ss_hot, 10 at ff_cold and 11 at ff_hot (fit_log.txt).
        model_p1db stays met (R34).
    * - R29
      - The model's step rows rested on a stale premise. The step is largest at the fast
@@ -261,7 +296,7 @@ schematic, and their figures below are from that same run.
      - XRiso, 3.3 kohm of res_high_po, sits ahead of Md1's bypassed node as it does ahead of
        Md3's. akiden_core carries 40 fF and 30 fF on the two routes. mirror_copy's stand-ins
        are the kit's res_high_po.
-     - sparam at every corner: K 1.12, 1.10, 1.10, 1.08 and 1.15, least at the 10 GHz edge
+     - sparam at every corner: K 1.19, 1.15, 1.16, 1.13 and 1.23, least at the 10 GHz edge
        everywhere. akiden_mirror's copy rows hold 0.931 to 1.015 (stack) and 0.928 to 1.017
        (gain) with the resistors in place.
    * - R32
@@ -289,7 +324,7 @@ schematic, and their figures below are from that same run.
        the rows from the trim yield. The model's P1dB is compared with the transistors' at the
        chain's own trimmed code.
      - model_quantisation 4.95 and 5.14 mV (ff_cold, ff_hot). Model code 26 at ff_hot and 6
-       at ss_cold. model_p1db 0.52, 0.52, 0.44, 0.38 and 0.40 dB, the model and the chain at
+       at ss_cold. model_p1db 0.44, 0.44, 0.42, 0.38 and 0.38 dB, the model and the chain at
        one code at every corner.
    * - R35
      - Centring the stack raises the code that ff_hot needs, from 25 to about 27.
@@ -300,9 +335,32 @@ schematic, and their figures below are from that same run.
    * - R36
      - The CI budget had no margin left for the RF line-up and the gain step.
      - medium
-     - The budget is rebuilt from report.json after each addition (README gives the longest
-       checks). The bias rows added here cost seconds (idd at five corners, model_mid at three),
+     - The budget is rebuilt from report.json after each addition (the README gives the table
+       of checks and benches). The bias rows added here cost seconds (idd at five corners, model_mid at three),
        and the Rdac fault now reruns a DC sweep instead of a model run.
-     - The clean-clone run on commit 422d035 took 1032 s of wall time: akiden's spec 973 s on
-       8 jobs, akiden_comp's 546 s beside it, and akiden's faults 16 s. whole took 183 to 231 s
-       a corner, ip3 201 to 222 s, model 194 to 231 s, p1db 133 to 147 s (README).
+     - The clean-clone run on commit 648ad0c took 1184 s of wall time: akiden's spec 1110 s
+       on 8 jobs (138 CPU minutes), akiden_comp's 562 s beside it, and akiden's faults 20 s.
+       ip3 took 226 to 249 s a corner, model 224 to 268 s, whole 160 to 257 s and p1db 144 to
+       156 s. The RF line-up added figures to sparam and p1db and no run (README).
+   * - R37
+     - Smaller L2 and L3 alone left S21 peaking at 2.11 to 2.16 GHz and K below zero near
+       1.93 GHz. About 74 ohm across each output tank centred the band, but took drain
+       efficiency at P1dB from 45% to 18%.
+     - high
+     - No resistor across the output tanks. L1 falls with the tanks' tuning, and the project's
+       row drain_eff_corners holds drain efficiency at P1dB to at least 35% at every corner.
+     - drain_eff_corners: 46.1, 47.5, 43.4, 45.3 and 41.1%. The retunes tried, with their S21,
+       peak, flatness, K, OP1dB and efficiency, are in the design notes and the datasheet.
+   * - R38
+     - Damping where the signal power is small did not centre the band with the efficiency
+       kept. A 12 ohm stopper centred it with 25 to 28% efficiency and S21 at 11.9 dB at
+       ss_hot, and a 10 ohm stopper kept 33 to 37% but peaked at 2.20 to 2.32 GHz.
+     - high
+     - The order of the rows is: the specification's rows and K with the whole package, drain
+       efficiency, device stress, and only then the passband. A lighter gain-stage load (110
+       ohm) keeps gout's swing with the smaller L1, so the output stage, not M3, compresses
+       first. A centred band with the efficiency kept needs a change to the output stage
+       (narrower devices or neutralised Cgd), which the design notes sketch.
+     - Every binding row is met at every corner (README). The best trial with the efficiency
+       row met peaked at 2.21 to 2.33 GHz and left 35.8% at ff_hot and 1.94 V at ff_cold, so the
+       built tuning keeps margin instead (peak 2.13 to 2.26 GHz, 41.1% and 1.87 V).

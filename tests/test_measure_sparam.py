@@ -102,29 +102,19 @@ def test_k_and_delta_worst_apart(tmp_path, capsys, k_at, delta_at):
     assert figures["delta_max_ghz"] == pytest.approx(delta_at / 1e9, rel=1e-6)
 
 
+# each port's worst point in the band, with the other port left at its flat value
+@pytest.mark.parametrize("port, other, flat", [("s11", "s22", S22), ("s22", "s11", S11)])
 @pytest.mark.parametrize("first, last", [(0.25, 0.2), (0.2, 0.25)])
-def test_worst_match_point_in_either_order(tmp_path, capsys, first, last):
+def test_worst_match_point_in_either_order(tmp_path, capsys, port, other, flat, first, last):
     data = columns(sweep())
-    data["s11"] = np.full(len(data["frequency"]), 0.1, dtype=complex)
-    set_at(data, 2.41e9, "s11", first)
-    set_at(data, 2.47e9, "s11", last)
-    set_at(data, 2.39e9, "s11", 0.7)
-    set_at(data, 2.49e9, "s11", 0.7)
+    data[port] = np.full(len(data["frequency"]), 0.1, dtype=complex)
+    set_at(data, 2.41e9, port, first)
+    set_at(data, 2.47e9, port, last)
+    set_at(data, 2.39e9, port, 0.7)
+    set_at(data, 2.49e9, port, 0.7)
     _, figures, _ = measure(tmp_path, data, capsys)
-    assert figures["s11_max_db"] == pytest.approx(20 * np.log10(0.25), abs=1e-4)
-
-
-@pytest.mark.parametrize("first, last", [(0.25, 0.2), (0.2, 0.25)])
-def test_worst_output_match_point_in_either_order(tmp_path, capsys, first, last):
-    data = columns(sweep())
-    data["s22"] = np.full(len(data["frequency"]), 0.1, dtype=complex)
-    set_at(data, 2.41e9, "s22", first)
-    set_at(data, 2.47e9, "s22", last)
-    set_at(data, 2.39e9, "s22", 0.7)
-    set_at(data, 2.49e9, "s22", 0.7)
-    _, figures, _ = measure(tmp_path, data, capsys)
-    assert figures["s22_max_db"] == pytest.approx(20 * np.log10(0.25), abs=1e-4)
-    assert figures["s11_max_db"] == pytest.approx(20 * np.log10(0.3), abs=1e-4)
+    assert figures[f"{port}_max_db"] == pytest.approx(20 * np.log10(0.25), abs=1e-4)
+    assert figures[f"{other}_max_db"] == pytest.approx(20 * np.log10(flat), abs=1e-4)
 
 
 def edge_sweep():
