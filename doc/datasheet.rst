@@ -315,7 +315,7 @@ Rows of the project's own sit beside them in the same run.
 The passband's stretch rows are missed, and signoff/pending carries them (S-parameters and
 passband, below).
 
-The model's own rows on its midpoint line are given with the model (Behavioural model).
+The model's rows on its midpoint line are explained with the model (Behavioural model).
 
 Main curves
 -----------

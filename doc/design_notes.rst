@@ -612,10 +612,12 @@ share of the load current at ff_cold is 0.89 in the whole circuit, under the pla
 the output stage alone still gives 0.94 (akiden_output's row).
 
 The band can only be centred with the efficiency kept by changing the output stage itself. Its
-720 um devices hold about 1.5 pF on each drain, more than the tanks want at 2.44 GHz, and their
-Miller input loads gout. Narrower devices at a higher overdrive, or neutralisation of Cgd with a
-cross-coupled capacitor from each drain to the other device's gate, would lower both. Either is
-a change to the output stage and its layout, not a retune.
+720 um devices and their wiring already hold about the 1.5 pF on each drain with which 2.8 nH
+resonates at 2.44 GHz, and their Miller input loads gout. Narrower devices at a higher overdrive
+would lower both. Neutralising Cgd would lower the Miller load, but the two drains swing in
+phase, so each device needs a node in antiphase to its drain (a centre-tapped tank or a small
+transformer) to neutralise from. Either is a change to the output stage and its layout, not a
+retune.
 
 Model's input-admittance fit after the retune
 ---------------------------------------------

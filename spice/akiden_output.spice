@@ -42,7 +42,7 @@ XCc1_2 g1 feed sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57
 XCc2_1 g2 feed sky130_fd_pr__cap_mim_m3_1 w=24.69 l=24.69
 XCc2_2 g2 feed sky130_fd_pr__cap_mim_m3_1 w=24.69 l=24.69
 * 2.45 pF in two units, larger than Cc1 because mid's residual swing (about 7% of the drive) degenerates M2.
-* M2's RF current then stays at 0.97 to 1.04 of M1's over the corners.
+* M2's RF current then stays at 0.89 to 0.96 of M1's over the corners in the whole circuit.
 XRb1 diode g1 vss sky130_fd_pr__res_high_po w=0.69 l=6
 XRb2 vg2 g2 vss sky130_fd_pr__res_high_po w=0.69 l=6
 * about 3.3 kohm: 50x the gate node's RF impedance, and 9 ns with the gate node for the trim step
