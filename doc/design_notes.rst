@@ -593,6 +593,16 @@ changed in the netlist. Rows marked with 3 corners ran p1db at tt, ss_hot and ff
 tenth and eleventh rows ran on the drawn stopper (commit 1b8d2f4), the eleventh with L2, L3 and
 Ct changed in the netlist.
 
+The trials were chosen from sparam-only screens of about 90 combinations of L1 (0.9 to 1.8 nH),
+L2 = L3 (2.0 to 3.1 nH), Ct (0 to 0.75 pF), the stopper (none, 5, 6.5, 8 and 10 ohm), the
+gain stage's load (85 to 150 ohm) and Co (0.6 to 1.3 times 3.2 pF), on the same copies.
+Without a stopper, every combination that moved the peak up had K below 1 near 2 GHz. Co moved
+the peak by 0.05 GHz at most. With Ct at 0.6 pF and L1 at 0.9 to 0.97 nH, K fell to 0.57 to
+1.03 for loads of 110 to 150 ohm, and with Ct at 0.25 pF and 5 ohm to 0.59 to 1.07. On the
+drawn 0.4 pF cell, p1db at ff_cold alone then compared the ways to win back M2's margin there:
+a 6 ohm stopper or a 100 ohm load left it at 1.94 V, L1 at 1.15 nH raised it to 1.98 V, and Ct
+at 0.5 and 0.6 pF brought it to 1.91 and 1.87 V (with 40.5% of efficiency at ff_hot for 0.6 pF).
+
 Removing Ct alone raised the peak by only 0.1 GHz, because gout's tank stays low, and K fell
 below zero: with gout's tank and the output tanks both inductive below their resonances, Cgd
 closes a tuned-input, tuned-output loop near 2 GHz. A stopper at the output stage's input damps
