@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import p1db, sparam  # noqa: E402
-from measure.wave import dbm, read_table  # noqa: E402
+from measure.wave import dbm, read_table, step_peaks  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 
@@ -61,7 +61,7 @@ def p1db_plot(folder):
         rows = p1db.steps(table, 5e-9, 2.44e9, 3e-9, p1db.load_width(run / "cells.spice"))
         pin = np.array([dbm(row[2]) for row in rows])
         pout = np.array([dbm(row[3]) for row in rows])
-        peaks = p1db.step_peaks(table, 5e-9, p1db.STRESS_COLUMNS)
+        peaks = step_peaks(table, p1db.STRESS_COLUMNS, 5e-9)
         worst = np.max(np.vstack(list(peaks.values())), axis=0)
         top.plot(pin, pout, "o-", ms=2, label=corner)
         middle.plot(pin, pout - pin, "o-", ms=2, label=corner)

@@ -7,8 +7,8 @@ import re
 import numpy as np
 
 from measure.wave import (MeasureError, available_power, average, clip, data_path, dbm,
-                          figure, load_power, read_table, run, source_tone, supply, tone,
-                          whole_periods_start)
+                          figure, load_power, read_table, run, source_tone, step_count,
+                          step_peaks, supply, tone, whole_periods_start)
 
 MIN_RISE_DB = 0.01
 
@@ -55,12 +55,7 @@ def read_supply(path):
 
 def steps(table, step, freq, window, load_width_um):
     t = table.x
-    count = math.floor((t[-1] - t[0]) / step + 1e-6)
-    if abs(t[0]) > 1e-3 * step:
-        raise MeasureError(f"the transient starts at {t[0] * 1e9:g} ns, the steps start at 0")
-    if count < 2:
-        raise MeasureError(f"{t[-1] * 1e9:g} ns of data holds fewer than two "
-                           f"{step * 1e9:g} ns steps")
+    count = step_count(table, step)
     if window > step:
         raise MeasureError("the analysis window is longer than a step")
 
@@ -80,20 +75,6 @@ def steps(table, step, freq, window, load_width_um):
 
 def between(values, lower, fraction):
     return values[lower] + fraction * (values[lower + 1] - values[lower])
-
-
-def step_peaks(table, step, columns):
-    """Largest magnitude of each column over the whole of every step, settling included."""
-    t = table.x
-    count = math.floor((t[-1] - t[0]) / step + 1e-6)
-    peaks = {name: np.empty(count) for name in columns}
-    for index in range(count):
-        inside = (t >= index * step) & (t <= (index + 1) * step)
-        if np.count_nonzero(inside) < 2:
-            raise MeasureError(f"step {index} holds fewer than two samples")
-        for name in columns:
-            peaks[name][index] = np.max(np.abs(table.real(name)[inside]))
-    return peaks
 
 
 def crossing_dbm(levels_dbm, worst, limit=DEVICE_LIMIT_V):
@@ -177,7 +158,7 @@ def main(argv=None):
     # device stress
     available_dbm = np.array([dbm(power) for power in available])
     ip1db_dbm = between(available_dbm, lower, fraction)
-    peaks = step_peaks(table, args.step_ns * 1e-9, STRESS_COLUMNS)
+    peaks = step_peaks(table, STRESS_COLUMNS, args.step_ns * 1e-9)
     stress = {f"{device}_{voltage}": peaks[f"{voltage}{device[1:]}"]
               for device in DEVICES for voltage in VOLTAGES}
     worst = np.max(np.vstack(list(stress.values())), axis=0)

@@ -151,6 +151,38 @@ def average(t, x, start, stop):
     return np.trapezoid(values, times) / (stop - start)
 
 
+def step_count(table, step):
+    """Number of whole steps in a stepped transient, which must start at 0."""
+    t = table.x
+    if abs(t[0]) > 1e-3 * step:
+        raise MeasureError(f"{table.path}: the transient starts at {t[0] * 1e9:g} ns, "
+                           "the steps start at 0")
+    count = math.floor((t[-1] - t[0]) / step + 1e-6)
+    if count < 2:
+        raise MeasureError(f"{table.path}: fewer than two {step * 1e9:g} ns steps")
+    return count
+
+
+def step_peaks(table, columns, step):
+    """Largest magnitude of each column over the whole of every step, one array a column.
+
+    The whole step is taken, its settling included, since a device outside its model's range
+    during the settling is outside it all the same.
+    """
+    t = table.x
+    peaks = {name: [] for name in columns}
+    for index in range(step_count(table, step)):
+        inside = (t >= index * step) & (t <= (index + 1) * step)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"{table.path}: step {index} holds fewer than two samples")
+        for name in columns:
+            values = table.real(name)[inside]
+            if not np.all(np.isfinite(values)):
+                raise MeasureError(f"{table.path}: {name} is not finite in step {index}")
+            peaks[name].append(float(np.max(np.abs(values))))
+    return {name: np.array(values) for name, values in peaks.items()}
+
+
 def whole_periods_start(stop, length, freq):
     periods = math.floor(length * freq + 1e-9)
     if periods < 1:

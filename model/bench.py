@@ -10,10 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.wave import MeasureError, figure, read_table, run, supply
+from measure.wave import MeasureError, figure, read_table, run, step_peaks, supply
 from model import decks, fit
-from model.steps import (compression, emf_of_dbm, p1db_point, step_means, step_peaks,
-                         step_tones)
+from model.steps import STEP, compression, emf_of_dbm, p1db_point, step_means, step_tones
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "model" / "akiden.va"
@@ -241,7 +240,7 @@ def main(argv=None):
     for each in codes:
         table = read_table(folder / f"output_{each}.txt", "time")
         tones = step_tones(table, ["vin", "iin", "out"])
-        peaks = step_peaks(table, list(DEVICE_VOLTAGES))
+        peaks = step_peaks(table, list(DEVICE_VOLTAGES), STEP)
         for line in peak_lines(each, np.abs(tones["vin"]), peaks):
             log.note(line)
         kept = steps_within(peaks)

@@ -5,10 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.wave import MeasureError, read_table, write_table
+from measure.wave import MeasureError, read_table, step_peaks, write_table
 from model import decks, fit
-from model.steps import (FREQ, STEP, emf_of_dbm, p1db, p1db_point, step_means,
-                         step_peaks, step_tones, stepped_pwl)
+from model.steps import (FREQ, STEP, emf_of_dbm, p1db, p1db_point, step_means, step_tones,
+                         stepped_pwl)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -97,7 +97,7 @@ def test_step_peaks_of_known_waves(tmp_path):
     write_table(tmp_path / "peaks.txt", "time",
                 {"time": t, "rising": rising, "sagging": sagging, "settling": settling})
     peaks = step_peaks(read_table(tmp_path / "peaks.txt", "time"),
-                       ["rising", "sagging", "settling"])
+                       ["rising", "sagging", "settling"], STEP)
     assert peaks["rising"] == pytest.approx([0.5, 1.0, 2.0], rel=1e-3)
     assert peaks["sagging"] == pytest.approx([1.5, 1.5, 1.5], rel=1e-3)
     assert peaks["settling"] == pytest.approx([0.1, 3.0, 0.1], rel=1e-3)
@@ -119,10 +119,10 @@ def test_step_means_of_known_waves(tmp_path):
 def test_step_peaks_refuse_a_missing_column_or_nan(tmp_path):
     table = stepped_table(tmp_path / "steps.txt", [0.1, 0.2, 0.4], gain=1.0)
     with pytest.raises(MeasureError):
-        step_peaks(table, ["vds1"])
+        step_peaks(table, ["vds1"], STEP)
     table.columns["out"][len(table.x) // 2] = np.nan
     with pytest.raises(MeasureError, match="not finite in step 1"):
-        step_peaks(table, ["out"])
+        step_peaks(table, ["out"], STEP)
 
 
 def test_p1db_levels_follow_the_include():
