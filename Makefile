@@ -89,7 +89,8 @@ drift: setup layout
 	  signoff sim $(CONFIG) drift --corner $$corner --out build/drift/$$corner || exit 1; \
 	done 2>&1 | tee build/drift.log
 
-# S-parameters at each corner as build/touchstone/akiden_CORNER.s2p; the log is build/touchstone.log
+# S-parameters at each corner in both gain modes, build/touchstone/akiden_CORNER_hi.s2p and
+# akiden_CORNER_lo.s2p; the log is build/touchstone.log
 # signoff sim exits with 1 when a row is missed (the passband's stretch rows are), so its status
 # is not taken here. measure.touchstone fails on any corner whose sweep is missing or short.
 comma := ,

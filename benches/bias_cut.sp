@@ -1,12 +1,13 @@
 Akiden with one bias copy cut, stage currents, midpoint, trim code and S21
 .include $ROOT/spice/akiden_inductors.spice
 .include $ROOT/benches/include/sources.inc
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * akiden_top and akiden_core in one, with a cut resistor in each copy's feed and an ammeter on
 * the stack's supply pad
 .param rcut_stack=1m rcut_gain=1m
-.subckt bias_cut_top vdd vss rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half
-Xgain vddc vssc in src gout bias akiden_gain
+.subckt bias_cut_top vdd vss rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half gain_lo
+Xgain vddc vssc in src gout bias gain_lo dump akiden_gain
 Xoutput vdd_pa vssc vss_pa gout vb1_out vg2 d1 d2 mid out akiden_output
 Xmirror vddc vssc iref vb1 vbgain akiden_mirror
 Xdac vddc vssc b0 b1 b2 b3 b4 half vg2 akiden_dac
@@ -19,6 +20,7 @@ XWvdd_pa vdd vdd_pa_pad akiden_bondwire n=2
 Vstack vdd_pa_pad vdd_pa 0
 XWvss vssc vss akiden_bondwire n=2
 XWvss_pa vss_pa vss akiden_bondwire n=3
+XWdump vdd dump akiden_bondwire n=1
 XWsrc src vss akiden_bondwire n=1
 XWin in_board in akiden_bondwire n=1
 XWout out rf_out akiden_bondwire n=1
@@ -29,7 +31,7 @@ XL3 vdd_pa d2 vss_pa akiden_ind_onchip l={ind_l3}
 XLg rf_in in_board akiden_ind_board l={ind_lg}
 .ends bias_cut_top
 
-Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half bias_cut_top
+Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half gain_lo bias_cut_top
 
 * comparator clock stopped
 Vclk clk 0 0

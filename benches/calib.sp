@@ -2,12 +2,15 @@ Akiden start-up calibration, controller and comparator in the loop, RF off
 .include $ROOT/spice/akiden_top.spice
 .include $ROOT/benches/include/sar_cosim.inc
 
-Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half akiden_top
+Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half gain_lo akiden_top
 
 * supply and reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
 Rref vdd iref 500k
+
+* high gain
+Vgain_lo gain_lo 0 0
 
 * reset released at 225 ns, between clock edges
 Vrstgen rstgen 0 pwl(0 0 225n 0 226n {vdd})

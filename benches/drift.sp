@@ -2,7 +2,7 @@ Akiden held-code drift over supply and temperature, and P1dB at the worst held p
 .include $ROOT/spice/akiden_top.spice
 .include $ROOT/benches/include/sources.inc
 
-Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half akiden_top
+Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half gain_lo akiden_top
 
 * comparator clock stopped
 Vclk clk 0 0

@@ -2,7 +2,7 @@ Akiden supply current, RF off, clock running
 .include $ROOT/spice/akiden_top.spice
 .include $ROOT/benches/include/sources.inc
 
-Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half akiden_top
+Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half gain_lo akiden_top
 
 .include $ROOT/benches/include/clock.inc
 

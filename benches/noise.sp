@@ -2,7 +2,7 @@ Akiden noise figure at 2.44 GHz after the operating-point trim, estimated from .
 .include $ROOT/spice/akiden_top.spice
 .include $ROOT/benches/include/sources.inc
 
-Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half akiden_top
+Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half gain_lo akiden_top
 
 * ngspice has no periodic noise analysis, so the comparator is held idle with its clock low
 * and its switching noise on mid is missing. The figure is an estimate on that account.

@@ -1,8 +1,8 @@
-Akiden S-parameters after the operating-point trim
+Akiden S-parameters after the operating-point trim, high gain then low gain
 .include $ROOT/spice/akiden_top.spice
 .include $ROOT/benches/include/sources.inc
 
-Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half akiden_top
+Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half gain_lo akiden_top
 
 * comparator clock stopped
 Vclk clk 0 0
@@ -31,6 +31,10 @@ echo "m3_ratio = $&m3_ratio"
 echo "stack_ma = $&stack_ma"
 echo "gain_ma = $&gain_ma"
 
+* the dump half's share of M3's current, high gain
+let dump_share_hi = @m.xdut.xcore.xgain.xm4c.msky130_fd_pr__nfet_01v8[id] / gain_a
+echo "dump_share_hi = $&dump_share_hi"
+
 sp dec 400 1e8 1e10
 let s11 = s_1_1
 let s21 = s_2_1
@@ -39,5 +43,18 @@ let s22 = s_2_2
 set wr_singlescale
 set wr_vecnames
 wrdata sparam.txt s11 s21 s12 s22
+
+* low gain at the same code
+.include $ROOT/benches/include/gain_lo.inc
+op
+let gain_a = @m.xdut.xcore.xgain.xm3.msky130_fd_pr__nfet_01v8[id]
+let dump_share_lo = @m.xdut.xcore.xgain.xm4c.msky130_fd_pr__nfet_01v8[id] / gain_a
+echo "dump_share_lo = $&dump_share_lo"
+sp dec 400 1e8 1e10
+let s11 = s_1_1
+let s21 = s_2_1
+let s12 = s_1_2
+let s22 = s_2_2
+wrdata sparam_lo.txt s11 s21 s12 s22
 .endc
 .end

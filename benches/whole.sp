@@ -2,12 +2,15 @@ Akiden whole circuit: supply ramp, calibration after reset, then a -30 dBm tone 
 .include $ROOT/spice/akiden_top.spice
 .include $ROOT/benches/include/sar_gates.inc
 
-Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half akiden_top
+Xdut vdd 0 rf_in rf_out iref clk cmp b0 b1 b2 b3 b4 half gain_lo akiden_top
 
 * supply ramps from 0 in 100 ns, the reference follows it
 Vdd vdd 0 pwl(0 0 100n {vdd})
 Iref vdd iref pwl(0 0 100n 100u)
 Rref vdd iref 500k
+
+* high gain
+Vgain_lo gain_lo 0 0
 
 * reset held low through the ramp, released at 325 ns
 Vrstgen rstgen 0 pwl(0 0 325n 0 326n {vdd})

@@ -638,3 +638,32 @@ times, where the input-admittance fit asked for 1.9 dB. The output steps are now
 1.25 times from 45 mV, which put the last kept step closer to the limit and still reach beyond
 the model's own last step at gout, and the fit asks for 0.9 dB (a tenth of the gain lost). The
 drive source of the block run is now the 110 ohm load, not 85 ohm.
+
+Gain step: the dumped current on the gain stage's vdd
+-----------------------------------------------------
+
+With M4c's drain on the gain stage's own vdd, the step was 3.8 dB at tt with the dump half at
+0.501 of M3's current (sparam, tt, schematic cells). The dumped current flows into vddc, the
+supply end of L1, and so does the tank's current in high gain. vddc moves by the total current
+times its impedance to the board in both modes, and gout's resonance (L1 against the output
+stage's input) lifts that move by about three. That common term does not scale with the mode,
+so the ratio of gout's swings falls short of two. Returning the dumped current to the board
+directly, through an ideal source, gave 6.13 dB.
+
+Tuning the vdd decoupling against the vss bond wires for a low impedance at 2.44 GHz was
+tried first: with the damped 15 pF branch removed, 5 to 8 pF direct gave 4.1 to 4.8 dB and K
+between -0.60 and -0.40 near 1.3 GHz, where the undamped supply resonance moved. With the
+damping kept (15 pF through 10 or 30 ohm) the step was 3.9 to 4.2 dB. Dumping into vdd_pa gave
+8.7 dB, because vdd_pa moves L3's supply end in antiphase. M4c's drain is now its own net,
+dump, with its own bond wire to the board's vdd, and the step is 6.12 to 6.32 dB at the five
+corners (sparam, schematic cells).
+
+Low-gain P1dB above the estimate
+--------------------------------
+
+The plan put the low-gain OP1dB at 2.5 to 4 dBm, where M3's bias current runs out. The first
+low-gain p1db run, with the high-gain steps, compressed by only 0.25 dB at its last step (7.9
+dBm out, tt). Driven hard, M3 goes class AB and its mean current rises, so the output stage
+still sets the knee. p1db_lo drives 6 dB harder (-29 to +4 dBm available), and gives 9.13 dBm
+at tt with M3's least current 3 uA at P1dB and 3.7 dB of compression at the last step
+(schematic cells).

@@ -15,7 +15,8 @@ MIN_RISE_DB = 0.01
 # The kit's 1.8 V models hold up to 1.95 V between any two terminals (SkyWater PDK
 # documentation, Device details, 1.8V NMOS FET).
 DEVICE_LIMIT_V = 1.95
-DEVICES = ("m1", "m2", "m3", "m4")
+# M4 is M4a, the half that always feeds gout; M4b and M4c are the gain step's steered half
+DEVICES = ("m1", "m2", "m3", "m4", "m4b", "m4c")
 VOLTAGES = ("vds", "vgd")
 STRESS_COLUMNS = [f"{voltage}{device[1:]}" for device in DEVICES for voltage in VOLTAGES]
 
@@ -111,7 +112,7 @@ def main(argv=None):
     missing = [name for name in STRESS_COLUMNS if name not in table.columns]
     if missing:
         raise MeasureError(f"{data} lacks the device stress columns {', '.join(missing)} "
-                           "(benches/include/p1db_run.inc writes vds1 to vgd4)")
+                           "(benches/include/p1db_run.inc writes vds1 to vgd4c)")
 
     width = args.load_width_um
     if width is None:

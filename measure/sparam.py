@@ -41,12 +41,8 @@ def band_db(ntwk, row, col, low, high):
     return np.concatenate((ntwk.s_db[inside, row, col], edges))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.sparam")
-    parser.add_argument("path", nargs="?")
-    args = parser.parse_args(argv)
-    ntwk = network(read_table(data_path(args.path, "sparam.txt"), "frequency"))
-
+def figures(ntwk):
+    """S21 at the centre, stability over 0.1 to 10 GHz, the match and the passband."""
     stable = band(ntwk, *STABILITY_BAND_HZ)
     s = ntwk.s[stable]
     if np.any(np.abs(s[:, 0, 1] * s[:, 1, 0]) == 0):
@@ -66,17 +62,36 @@ def main(argv=None):
     s21_band_db = band_db(ntwk, 1, 0, *MATCH_BAND_HZ)
 
     peak = int(np.argmax(ntwk.s_db[:, 1, 0]))
+    return {
+        "s21_db": s21_db,
+        "k_min": k[k_worst],
+        "k_min_ghz": f[k_worst] / 1e9,
+        "delta_max": delta[delta_worst],
+        "delta_max_ghz": f[delta_worst] / 1e9,
+        "s11_max_db": s11_max_db,
+        "s21_peak_ghz": ntwk.f[peak] / 1e9,
+        "s21_peak_db": ntwk.s_db[peak, 1, 0],
+        "s21_flatness_db": np.max(s21_band_db) - np.min(s21_band_db),
+        "s22_max_db": s22_max_db,
+    }
 
-    figure("s21_db", s21_db)
-    figure("k_min", k[k_worst])
-    figure("k_min_ghz", f[k_worst] / 1e9)
-    figure("delta_max", delta[delta_worst])
-    figure("delta_max_ghz", f[delta_worst] / 1e9)
-    figure("s11_max_db", s11_max_db)
-    figure("s21_peak_ghz", ntwk.f[peak] / 1e9)
-    figure("s21_peak_db", ntwk.s_db[peak, 1, 0])
-    figure("s21_flatness_db", np.max(s21_band_db) - np.min(s21_band_db))
-    figure("s22_max_db", s22_max_db)
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.sparam")
+    parser.add_argument("path", nargs="?")
+    parser.add_argument("--low-gain", metavar="FILE",
+                        help="the low-gain sweep beside the data: its figures end in _lo, and "
+                             "step_db is S21 high minus S21 low at 2.44 GHz")
+    args = parser.parse_args(argv)
+    data = data_path(args.path, "sparam.txt")
+    high = figures(network(read_table(data, "frequency")))
+    for name, value in high.items():
+        figure(name, value)
+    if args.low_gain:
+        low = figures(network(read_table(data.parent / args.low_gain, "frequency")))
+        for name, value in low.items():
+            figure(f"{name}_lo", value)
+        figure("step_db", high["s21_db"] - low["s21_db"])
 
 
 if __name__ == "__main__":

@@ -20,6 +20,7 @@ SOURCE = ROOT / "model" / "akiden.va"
 # drive of the block runs: available power at the gain stage's input, and small-signal
 # amplitude at gin for the output stage
 GAIN_STEPS_DBM = np.arange(-30, 5, 3)
+GAIN_LO_STEPS_DBM = np.arange(-30, 16.5, 1.5)
 OUTPUT_STEPS_V = 0.045 * 1.25 ** np.arange(14)
 END_CODES = (1, 31)
 
@@ -31,11 +32,12 @@ DEVICE_VOLTAGES = {"vds1": "M1 Vds", "vgd1": "M1 Vgd", "vds2": "M2 Vds", "vgd2":
 MIN_OUTPUT_STEPS = 5
 PAST_P1DB_DB = 3
 
-# fitted terms, printed in this order; gain_smooth is held, not fitted
+# fitted terms, printed in this order; gain_smooth is held at 2, gain_lo_smooth is fitted
 PRINTED = ["gain_gm_ms", "gain_expand_per_v2", "gain_sat_ma", "gain_pm_deg", "gain_g_ms",
-           "gain_b_ms", "in_g_ms", "in_b_ms", "in_dg_ms", "in_db_ms", "out_gain_db",
-           "out_gain_db_per_v", "out_sat_v", "out_sat_per_v", "out_smooth", "out_slope",
-           "out_pm_deg", "mid0_v", "step_mv"]
+           "gain_b_ms", "gain_lo_gm_ms", "gain_lo_expand_per_v2", "gain_lo_sat_ma",
+           "gain_lo_smooth", "gain_lo_pm_deg", "gain_lo_g_ms", "gain_lo_b_ms", "in_g_ms",
+           "in_b_ms", "in_dg_ms", "in_db_ms", "out_gain_db", "out_gain_db_per_v", "out_sat_v",
+           "out_sat_per_v", "out_smooth", "out_slope", "out_pm_deg", "mid0_v", "step_mv"]
 
 
 def environment(name):
@@ -80,18 +82,34 @@ def admittance(log, label):
     return complex(*echoed_pair(log, label))
 
 
-def transistor_p1db(folder):
-    """measure.p1db on the table that benches/p1db.sp's run include wrote."""
-    result = subprocess.run([sys.executable, "-m", "measure.p1db", str(folder / "p1db.txt")],
+def transistor_p1db(table):
+    """measure.p1db on a table that benches/include/p1db_run.inc wrote, beside cells.spice."""
+    folder = table.parent
+    result = subprocess.run([sys.executable, "-m", "measure.p1db", str(table)],
                             capture_output=True, text=True, cwd=ROOT,
                             env=dict(os.environ, SIGNOFF_DIR=str(folder)))
-    (folder / "p1db_measure.log").write_text(result.stdout + result.stderr)
+    (folder / f"{table.stem}_measure.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise MeasureError(f"measure.p1db failed: {result.stderr.strip()}")
+        raise MeasureError(f"measure.p1db failed on {table.name}: {result.stderr.strip()}")
     found = re.findall(r"^op1db_dbm = (\S+)$", result.stdout, re.MULTILINE)
     if len(found) != 1:
-        raise MeasureError("measure.p1db printed no single op1db_dbm")
+        raise MeasureError(f"measure.p1db printed no single op1db_dbm for {table.name}")
     return float(found[0])
+
+
+def chain_p1db(folder, header, netlist, gain_lo, redefined):
+    """Trimmed code and OP1dB of the transistors' chain, from benches/p1db.sp or p1db_lo.sp.
+
+    Both decks write p1db.txt, so each table is renamed after its mode before the next runs.
+    """
+    name = "p1db_lo" if gain_lo else "p1db"
+    written = folder / "p1db.txt"
+    written.unlink(missing_ok=True)
+    text = decks.run_ngspice(decks.p1db_deck(header, netlist, gain_lo), name, folder, redefined)
+    if not written.is_file():
+        raise MeasureError(f"{name}.sp wrote no p1db.txt")
+    table = written.rename(folder / f"p1db_{'lo' if gain_lo else 'hi'}.txt")
+    return echoed_code(text), transistor_p1db(table)
 
 
 def echoed_code(log):
@@ -177,11 +195,115 @@ class FitLog:
         sys.stdout.flush()
 
 
-def model_levels(terms, offset, top_emf):
-    """The p1db bench's steps, carried on at its own ratio until the last lies a step more
-    than 3 dB past the model's input P1dB as the fitted terms give it."""
+def past_own_p1db(emf, currents):
+    """Number of steps, from the first, up to the first step at least 3 dB past the input
+    P1dB of a block run's own current."""
+    available, _, drop = compression(emf, currents)
+    if np.max(drop) < 1:
+        raise MeasureError(f"the gain stage's low-gain block run compresses by "
+                           f"{np.max(drop):.2f} dB at most, and must reach 1 dB and go "
+                           f"{PAST_P1DB_DB} dB past it")
+    _, _, input_1db, _ = p1db_point(emf, currents)
+    past = np.nonzero(available >= input_1db + PAST_P1DB_DB)[0]
+    if len(past) == 0:
+        raise MeasureError(f"the gain stage's low-gain block run ends "
+                           f"{available[-1] - input_1db:.2f} dB past its own input P1dB of "
+                           f"{input_1db:.2f} dBm, and {PAST_P1DB_DB} dB are needed to fit its "
+                           "saturation and smoothness")
+    return int(past[0]) + 1
+
+
+def gain_block(folder, header, netlist, standin, gain_lo, log, redefined):
+    """Gain stage's terms in one mode from its block run, under the high-gain names.
+
+    Driven hard, M3 goes class AB and its mean current rises well past its bias, so the bias
+    does not bound the stage's saturation. gout cannot swing further below its DC level than
+    that level, so the current into the admittance there saturates at that level times the
+    admittance at most. In high gain the run ends short of the stage's knee and gain_smooth
+    is held. In low gain the stage's knee sets the model's step, so the run goes on past
+    it, the steps up to 3 dB past its own P1dB are fitted and the smoothness is fitted with
+    the rest.
+    """
+    name = "gain_lo" if gain_lo else "gain"
+    mode = "low" if gain_lo else "high"
+    levels = GAIN_LO_STEPS_DBM if gain_lo else GAIN_STEPS_DBM
+    text = decks.run_ngspice(decks.gain_deck(header, netlist, levels, standin, gain_lo=gain_lo),
+                             name, folder, redefined)
+    total = admittance(text, "total_admittance")
+    own = admittance(text, "own_admittance")
+    blocked = 1 / (1 / standin + 1 / (2j * np.pi * decks.FREQ * decks.DC_BLOCK_F))
+    if abs(total - own - blocked) > 0.02 * abs(blocked):
+        raise MeasureError(f"the {name} deck's admittance at gout moved by "
+                           f"{1e3 * (total - own):.3f} mS with the stand-in, which is "
+                           f"{1e3 * blocked:.3f} mS")
+    bias, gout_level = echoed_pair(text, "gain_operating_point")
+    if not (bias > 0 and gout_level > 0):
+        raise MeasureError(f"the gain stage's operating point in {mode} gain gives M3 "
+                           f"{1e3 * bias:.3f} mA and gout {gout_level:.3f} V")
+    table = read_table(folder / f"{name}.txt", "time")
+    run_tones = step_tones(table, ["gout"])
+    mean_current = step_means(table, ["current"])["current"]
+    inputs = np.abs(run_tones["emf"]) / 2
+    currents = run_tones["gout"] * total
+    ceiling = 1e3 * gout_level * abs(total)
+    details = {}
+    if gain_lo:
+        kept = past_own_p1db(run_tones["emf"], currents)
+        available, _, drop = compression(run_tones["emf"], currents)
+        _, _, input_1db, _ = p1db_point(run_tones["emf"], currents)
+        past = available[kept - 1] - input_1db
+        details = {"ip1db_dbm": input_1db, "past_p1db_db": past}
+        log.note(f"gain stage in low gain: own input P1dB {input_1db:.2f} dBm; fitted over steps "
+                 f"1 to {kept} of {len(available)}, up to {available[kept - 1]:.1f} dBm, "
+                 f"{past:.2f} dB past it and {drop[kept - 1]:.2f} dB compressed")
+        run_tones = {column: values[:kept] for column, values in run_tones.items()}
+        inputs, currents, mean_current = inputs[:kept], currents[:kept], mean_current[:kept]
+
+    terms, error = fit.fit_gain(inputs, currents, smooth=None if gain_lo else 2.0,
+                                ceiling_ma=ceiling)
+    terms["gain_g_ms"], terms["gain_b_ms"] = 1e3 * own.real, 1e3 * own.imag
+    angles = np.degrees(np.angle(currents / run_tones["emf"]))
+    shape = fit.saturation_shape(np.abs(currents), 1e-3 * terms["gain_sat_ma"])
+    terms["gain_pm_deg"], phase_error = fit.fit_phase(shape, angles)
+    details.update(fit_error_db=error, pm_error_deg=phase_error,
+                   top_dbm=levels[len(inputs) - 1])
+
+    log.note(f"gain stage in {mode} gain: M3 at {1e3 * bias:.2f} mA and gout at "
+             f"{gout_level:.3f} V on the operating point; at the top step M3's mean current is "
+             f"{1e3 * mean_current[-1]:.2f} mA and the current into gout "
+             f"{1e3 * np.max(np.abs(currents)):.2f} mA peak")
+    note = (f"gain stage in {mode} gain: gain_sat_ma {terms['gain_sat_ma']:.2f} mA, bounded by "
+            f"gout's DC level times the admittance there, {ceiling:.2f} mA")
+    if "gain_sat_ma" in fit.at_bounds(terms, {"gain_sat_ma": (0.0, ceiling)}):
+        if gain_lo:
+            raise MeasureError(note + ", sits at that bound although the run goes past the "
+                               "stage's P1dB")
+        note += ("; the stage does not saturate within its run, so gain_sat_ma sits at that "
+                 "bound and gain_pm_deg is the run's lag scaled to it")
+    if gain_lo:
+        note += f", gain_smooth {terms['gain_smooth']:.2f}"
+        edges = fit.at_bounds(terms, {"gain_smooth": fit.GAIN_SMOOTH_BOUNDS})
+        if edges:
+            note += f" at its bound of {edges['gain_smooth']:g}"
+    log.note(note)
+    fed = ["gain_gm_ms", "gain_expand_per_v2", "gain_sat_ma", "gain_pm_deg", "gain_g_ms",
+           "gain_b_ms"]
+    if gain_lo:
+        fed = [fit.low_gain_name(term) for term in fed + ["gain_smooth"]]
+    log.deck(name, f"akiden_gain in {mode} gain with Lg from 50 ohm, its src bond wire, dump's "
+             "own bond wire, L1, akiden_mirror's copy for its bias and the output stage's "
+             "small-signal input as its load, operating point, AC and stepped from "
+             f"{levels[0]:g} to {levels[-1]:g} dBm", ", ".join(fed))
+    if gain_lo:
+        terms = {fit.low_gain_name(term): value for term, value in terms.items()}
+    return terms, details
+
+
+def model_levels(terms, offset, top_emf, drive=1.0):
+    """The p1db bench's steps at its drive, carried on at its own ratio until the last lies a
+    step more than 3 dB past the model's input P1dB as the fitted terms give it."""
     for extra in range(40):
-        levels = decks.p1db_levels(extra=extra)
+        levels = decks.p1db_levels(extra=extra, drive=drive)
         if levels[-1] > top_emf * (1 + 1e-6):
             break
         amplitude = np.array(levels) / 2
@@ -191,6 +313,41 @@ def model_levels(terms, offset, top_emf):
             return levels
     raise MeasureError("the model does not reach 3 dB past its P1dB within the gain stage's "
                        "block run")
+
+
+def model_p1db(folder, osdi, card, terms, vdd, code, gain_lo, reached, log):
+    """The model's P1dB in one mode at a code, stepped 3 dB past it.
+
+    reached holds the top of the gain stage's fitted steps in that mode (dBm) and the
+    output stage's largest drive at gin in its block run (V), which the model's last step
+    must not pass.
+    """
+    top_dbm, gout_reached = reached
+    mode_terms = fit.in_mode(terms, gain_lo)
+    offset = fit.midpoint(terms, code, 1) - vdd / 2
+    levels = model_levels(mode_terms, offset, emf_of_dbm(top_dbm), decks.p1db_drive(gain_lo))
+    reach = float(fit.gout_amplitude(levels[-1] / 2, mode_terms, offset))
+    if reach > gout_reached:
+        raise MeasureError(f"the model's last step drives gout to {reach:.3f} V, past the "
+                           "output stage's block run")
+    name = "model_lo" if gain_lo else "model"
+    decks.run_ngspice(decks.model_deck(osdi, card, vdd, levels, code, gain_lo=int(gain_lo)),
+                      name, folder)
+    table = "model_p1db_lo.txt" if gain_lo else "model_p1db.txt"
+    model_run = step_tones(read_table(folder / table, "time"), ["out"])
+    _, _, input_1db, output_1db = p1db_point(model_run["emf"], model_run["out"])
+    available, _, drop = compression(model_run["emf"], model_run["out"])
+    past = available[-1] - input_1db
+    if past < PAST_P1DB_DB:
+        raise MeasureError(f"the model's last step lies {past:.2f} dB past its input P1dB "
+                           f"in {'low' if gain_lo else 'high'} gain")
+    figure_name = "op1db_lo_model_dbm" if gain_lo else "op1db_model_dbm"
+    log.deck(name, f"the model in {'low' if gain_lo else 'high'} gain (gain_lo={int(gain_lo)}) "
+             f"between 50 ohm source and load at the chain's code {code}, stepped to "
+             f"{available[-1]:.1f} dBm", figure_name)
+    gout = float(fit.gout_amplitude(emf_of_dbm(input_1db) / 2, mode_terms, offset))
+    return {"ip1db_dbm": input_1db, "op1db_dbm": output_1db, "last_compression_db": drop[-1],
+            "gout_at_p1db_v": gout}
 
 
 def main(argv=None):
@@ -273,83 +430,41 @@ def main(argv=None):
              f"out_smooth, out_slope, out_pm_deg; at code {code}, in_g_ms, in_b_ms, in_dg_ms, "
              "in_db_ms, and at small signal the gain stage's stand-in load")
 
-    # Gain stage alone, into the output stage's small-signal input. Driven hard, M3 goes class
-    # AB and its mean current rises well past its bias, so the bias does not bound the stage's
-    # saturation. gout cannot swing further below its DC level than that level, so the current
-    # into the admittance there saturates at that level times the admittance at most.
-    text = decks.run_ngspice(decks.gain_deck(header, netlist, GAIN_STEPS_DBM, standin), "gain",
-                             folder)
-    total = admittance(text, "total_admittance")
-    own = admittance(text, "own_admittance")
-    blocked = 1 / (1 / standin + 1 / (2j * np.pi * decks.FREQ * decks.DC_BLOCK_F))
-    if abs(total - own - blocked) > 0.02 * abs(blocked):
-        raise MeasureError(f"the gain deck's admittance at gout moved by "
-                           f"{1e3 * (total - own):.3f} mS with the stand-in, which is "
-                           f"{1e3 * blocked:.3f} mS")
-    bias, gout_level = echoed_pair(text, "gain_operating_point")
-    if not (bias > 0 and gout_level > 0):
-        raise MeasureError(f"the gain stage's operating point gives M3 {1e3 * bias:.3f} mA and "
-                           f"gout {gout_level:.3f} V")
-    table = read_table(folder / "gain.txt", "time")
-    gain_run = step_tones(table, ["gout"])
-    mean_current = step_means(table, ["current"])["current"]
-    inputs = np.abs(gain_run["emf"]) / 2
-    currents = gain_run["gout"] * total
-    ceiling = 1e3 * gout_level * abs(total)
-    gain_terms, gain_error = fit.fit_gain(inputs, currents, ceiling_ma=ceiling)
+    # Gain stage alone, into the output stage's small-signal input, in each mode
+    redefined = decks.kit_copies(netlist)
+    gain_terms, gain_details = gain_block(folder, header, netlist, standin, False, log, redefined)
     terms.update(gain_terms)
-    terms["gain_g_ms"], terms["gain_b_ms"] = 1e3 * own.real, 1e3 * own.imag
-    angles = np.degrees(np.angle(currents / gain_run["emf"]))
-    shape = fit.saturation_shape(np.abs(currents), 1e-3 * terms["gain_sat_ma"])
-    terms["gain_pm_deg"], _ = fit.fit_phase(shape, angles)
-    log.note(f"gain stage: M3 at {1e3 * bias:.2f} mA and gout at {gout_level:.3f} V on the "
-             f"operating point; at the top step M3's mean current is {1e3 * mean_current[-1]:.2f} "
-             f"mA and the current into gout {1e3 * np.max(np.abs(currents)):.2f} mA peak")
-    note = (f"gain stage: gain_sat_ma {terms['gain_sat_ma']:.2f} mA, bounded by gout's DC level "
-            f"times the admittance there, {ceiling:.2f} mA")
-    if "gain_sat_ma" in fit.at_bounds(terms, {"gain_sat_ma": (0.0, ceiling)}):
-        note += ("; the stage does not saturate within its run, so gain_sat_ma sits at that "
-                 "bound and gain_pm_deg is the run's lag scaled to it")
-    log.note(note)
-    log.deck("gain", "akiden_gain with Lg from 50 ohm, its src bond wire, L1, akiden_mirror's "
-             "copy for its bias and the output stage's small-signal input as its load, "
-             f"operating point, AC and stepped from {GAIN_STEPS_DBM[0]} to {GAIN_STEPS_DBM[-1]} "
-             "dBm", "gain_gm_ms, gain_expand_per_v2, gain_sat_ma, gain_pm_deg, gain_g_ms, "
-             "gain_b_ms")
+    low_terms, low_details = gain_block(folder, header, netlist, standin, True, log, redefined)
+    terms.update(low_terms)
 
-    # Transistors' P1dB, the figure compared and no term. The chain trims itself in the deck, and
-    # the model then runs at that same code, which can differ by one from the model's own.
-    text = decks.run_ngspice(decks.p1db_deck(header, netlist), "p1db", folder)
-    chain_code = echoed_code(text)
-    op1db_transistor = transistor_p1db(folder)
+    # Transistors' P1dB in each mode, the figures compared and no term. The chain trims itself
+    # in the deck, and the model then runs at that same code, which can differ by one from the
+    # model's own.
+    chain_code, op1db_transistor = chain_p1db(folder, header, netlist, False, redefined)
     log.deck("p1db", "benches/p1db.sp on akiden_top", "no term, op1db_transistor_dbm and the "
              f"chain's trimmed code {chain_code} only")
+    chain_code_lo, op1db_lo_transistor = chain_p1db(folder, header, netlist, True, redefined)
+    log.deck("p1db_lo", "benches/p1db_lo.sp on akiden_top, low gain after the trim",
+             "no term, op1db_lo_transistor_dbm and the chain's trimmed code "
+             f"{chain_code_lo} only")
 
     card = fit.model_card(terms)
     (folder / "akiden_terms.sp").write_text(
         f"* model terms fitted by the model bench at {environment('SIGNOFF_CORNER')}, "
-        f"vdd {vdd:g} V, model code {model_code}, chain code {chain_code}\n" + card)
+        f"vdd {vdd:g} V, model code {model_code}, chain code {chain_code} (high gain), "
+        f"{chain_code_lo} (low gain)\n" + card)
 
-    # model's P1dB at the chain's code
-    model_offset = fit.midpoint(terms, chain_code, 1) - vdd / 2
-    levels = model_levels(terms, model_offset, emf_of_dbm(GAIN_STEPS_DBM[-1]))
-    reach = float(fit.gout_amplitude(levels[-1] / 2, terms, model_offset))
-    if reach > np.max(np.abs(trimmed_run["vin"])):
-        raise MeasureError(f"the model's last step drives gout to {reach:.3f} V, past the "
-                           "output stage's block run")
-    decks.run_ngspice(decks.model_deck(osdi, card, vdd, levels, chain_code), "model", folder)
-    model_run = step_tones(read_table(folder / "model_p1db.txt", "time"), ["out"])
-    _, _, model_input_1db, op1db_model = p1db_point(model_run["emf"], model_run["out"])
-    available, _, drop = compression(model_run["emf"], model_run["out"])
-    past = available[-1] - model_input_1db
-    if past < PAST_P1DB_DB:
-        raise MeasureError(f"the model's last step lies {past:.2f} dB past its input P1dB")
-    log.deck("model", f"the model between 50 ohm source and load at the chain's code "
-             f"{chain_code}, stepped to {available[-1]:.1f} dBm", "op1db_model_dbm")
-    at_p1db = float(fit.gout_amplitude(emf_of_dbm(model_input_1db) / 2, terms, model_offset))
-    log.note(f"model: gout at {at_p1db:.3f} V peak at its input P1dB of {model_input_1db:.2f} "
-             f"dBm, against {np.abs(within['vin'][-1]):.3f} V at the output stage's last step "
-             f"within {DEVICE_LIMIT_V} V (code {code})")
+    # model's P1dB in each mode at the chain's code
+    gout_reached = np.max(np.abs(trimmed_run["vin"]))
+    high = model_p1db(folder, osdi, card, terms, vdd, chain_code, False,
+                      (gain_details["top_dbm"], gout_reached), log)
+    low = model_p1db(folder, osdi, card, terms, vdd, chain_code_lo, True,
+                     (low_details["top_dbm"], gout_reached), log)
+    for mode, found in (("high", high), ("low", low)):
+        log.note(f"model in {mode} gain: gout at {found['gout_at_p1db_v']:.3f} V peak at its "
+                 f"input P1dB of {found['ip1db_dbm']:.2f} dBm, against "
+                 f"{np.abs(within['vin'][-1]):.3f} V at the output stage's last step within "
+                 f"{DEVICE_LIMIT_V} V (code {code})")
 
     results = {name: terms[name] for name in PRINTED}
     results.update({
@@ -357,14 +472,24 @@ def main(argv=None):
         "mid_fit_error_mv": 1e3 * mid_error,
         "out_fit_error_db": output_error,
         "input_fit_error_ms": input_error,
-        "gain_fit_error_db": gain_error,
+        "gain_fit_error_db": gain_details["fit_error_db"],
+        "gain_lo_fit_error_db": low_details["fit_error_db"],
+        "gain_lo_pm_error_deg": low_details["pm_error_deg"],
+        "gain_lo_block_ip1db_dbm": low_details["ip1db_dbm"],
+        "gain_lo_block_past_p1db_db": low_details["past_p1db_db"],
         "trim_code": code,
         "chain_code": chain_code,
-        "model_ip1db_dbm": model_input_1db,
-        "model_last_compression_db": drop[-1],
+        "chain_code_lo": chain_code_lo,
+        "model_ip1db_dbm": high["ip1db_dbm"],
+        "model_last_compression_db": high["last_compression_db"],
         "op1db_transistor_dbm": op1db_transistor,
-        "op1db_model_dbm": op1db_model,
-        "p1db_error_db": abs(op1db_model - op1db_transistor),
+        "op1db_model_dbm": high["op1db_dbm"],
+        "p1db_error_db": abs(high["op1db_dbm"] - op1db_transistor),
+        "model_ip1db_lo_dbm": low["ip1db_dbm"],
+        "model_last_compression_lo_db": low["last_compression_db"],
+        "op1db_lo_transistor_dbm": op1db_lo_transistor,
+        "op1db_lo_model_dbm": low["op1db_dbm"],
+        "p1db_lo_error_db": abs(low["op1db_dbm"] - op1db_lo_transistor),
     })
     for name, value in results.items():
         figure(name, value)

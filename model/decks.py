@@ -1,6 +1,7 @@
 """ngspice decks of the model bench, and the runner that checks them."""
 
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -38,20 +39,26 @@ XL3 vdd_pa d2 vss_pa akiden_ind_onchip l={ind_l3}
 """
 
 # Gain stage with its input match, degeneration wire, L1 and bias, on its own package wires.
-# The mirror's copy for M1 goes into a diode finger like the one in M1's array.
-GAIN_BLOCK = """.subckt model_gain_block vdd vss rf_in gout iref
-Xgain vddc vssc in src gout bias akiden_gain
+# The mirror's copy for M1 goes into a diode finger like the one in M1's array. dump has a
+# bond wire of its own to the board's vdd, as in akiden_top.
+GAIN_BLOCK = """.subckt model_gain_block vdd vss rf_in gout iref gain_lo
+Xgain vddc vssc in src gout bias gain_lo dump akiden_gain
 Xmirror vddc vssc iref vb1 bias akiden_mirror
 XMd1 vb1 vb1 vssc vssc sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1
 + ad=3.48 as=3.48 pd=24.58 ps=24.58
 XWvdd vdd vddc akiden_bondwire n=1
 XWvss vssc vss akiden_bondwire n=2
+XWdump vdd dump akiden_bondwire n=1
 XWsrc src vss akiden_bondwire n=1
 XWin in_board in akiden_bondwire n=1
 XL1 vddc gout vssc akiden_ind_onchip l={ind_l1}
 XLg rf_in in_board akiden_ind_board l={ind_lg}
 .ends model_gain_block
 """
+
+# the kit's cells, for the gain stage's pin buffer and inverter
+CELL_LIBRARY = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELL_PREFIX = "sky130_fd_sc_hd__"
 
 DC_BLOCK_F = 1e-9
 
@@ -69,11 +76,46 @@ def transient(steps):
     return f"tran 2p {steps * STEP * 1e9:g}n 0 4p\n"
 
 
-def p1db_deck(header, netlist):
-    """benches/p1db.sp as it stands, behind the kit and the cells."""
-    lines = (ROOT / "benches" / "p1db.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
-    if not any("p1db_run.inc" in line for line in lines):
-        raise MeasureError("benches/p1db.sp no longer includes p1db_run.inc")
+def p1db_bench(gain_lo=False):
+    """Name and text of benches/p1db.sp, or of benches/p1db_lo.sp in low gain."""
+    name = "p1db_lo.sp" if gain_lo else "p1db.sp"
+    return name, (ROOT / "benches" / name).read_text()
+
+
+def bench_param(name, text, param):
+    """The value of a .param that a bench sets exactly once."""
+    found = [value for line in text.splitlines() if re.match(r"\.param\b", line, re.IGNORECASE)
+             for value in re.findall(rf"\b{param}\s*=\s*([^\s{{}}]+)", line)]
+    if len(found) != 1:
+        raise MeasureError(f"benches/{name} sets {param} {len(found)} times, once was expected")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"benches/{name} sets {param} to {found[0]}, not a number")
+
+
+def p1db_drive(gain_lo=False):
+    """Factor on the stimulus's emf in benches/p1db.sp, or p1db_lo.sp in low gain."""
+    name, text = p1db_bench(gain_lo)
+    drive = bench_param(name, text, "drive")
+    if not drive > 0:
+        raise MeasureError(f"benches/{name} sets drive to {drive:g}")
+    return drive
+
+
+def p1db_deck(header, netlist, gain_lo=False):
+    """benches/p1db.sp, or benches/p1db_lo.sp in low gain, as it stands behind the kit and
+    the cells."""
+    name, text = p1db_bench(gain_lo)
+    if bench_param(name, text, "gain_lo_set") != int(gain_lo):
+        raise MeasureError(f"benches/{name} does not set gain_lo_set to {int(gain_lo)}")
+    if "$ROOT/benches/include/p1db_deck.inc" not in text:
+        raise MeasureError(f"benches/{name} no longer includes p1db_deck.inc")
+    shared = (INCLUDE / "p1db_deck.inc").read_text()
+    for part in ("p1db_run.inc", "gain_lo.inc"):
+        if not re.search(rf"^\.include\s+{part}\s*$", shared, re.MULTILINE):
+            raise MeasureError(f"p1db_deck.inc no longer includes {part}")
+    lines = text.replace("$ROOT", str(ROOT)).splitlines()
     lines.insert(1, kit(header, netlist).rstrip())
     return "\n".join(lines) + "\n"
 
@@ -224,23 +266,28 @@ destroy all
 """
 
 
-def gain_deck(header, netlist, levels_dbm, standin):
+def gain_deck(header, netlist, levels_dbm, standin, gain_lo=False):
     """Gain stage alone from a 50 ohm source, into a stand-in for the output stage's input.
 
     standin is the output stage's small-signal input admittance (S), built as a resistor
     and a capacitor behind a DC block. AC runs give the admittance at gout with the stand-in
-    in place and with it lifted, then the drive steps.
+    in place and with it lifted, then the drive steps. With gain_lo the stage runs in low
+    gain throughout, and the steps go to gain_lo.txt rather than gain.txt.
     """
     if not (standin.real > 0 and standin.imag > 0):
         raise MeasureError(f"the output stage's input admittance {1e3 * standin:.3f} mS has no "
                            "resistor and capacitor to stand for it")
     capacitance = standin.imag / (2 * math.pi * FREQ)
-    return f"""Akiden model fit, gain stage alone at 2.44 GHz
-{kit(header, netlist)}.include {ROOT}/spice/akiden_inductors.spice
+    mode = "low" if gain_lo else "high"
+    switch = f".include {INCLUDE}/gain_lo.inc\n\n" if gain_lo else ""
+    table = "gain_lo" if gain_lo else "gain"
+    return f"""Akiden model fit, gain stage alone at 2.44 GHz, {mode} gain
+{kit(header, netlist)}.include {CELL_LIBRARY}
+.include {ROOT}/spice/akiden_inductors.spice
 .include {INCLUDE}/sources.inc
 
 {GAIN_BLOCK}
-Xdut vdd 0 rf_in gout iref model_gain_block
+Xdut vdd 0 rf_in gout iref gain_lo model_gain_block
 
 * the output stage's input at small signal
 Cblock gout standin {DC_BLOCK_F:g}
@@ -258,7 +305,7 @@ Itest 0 gout dc 0 ac 1
 .control
 set num_threads=1
 
-* M3's drain current and gout at the operating point
+{switch}* M3's drain current and gout at the operating point
 op
 let current = {M3_CURRENT}
 let level = v(gout)
@@ -274,15 +321,19 @@ alter cstandin = {capacitance:.6g}
 {transient(len(levels_dbm))}let emf = v(e1)
 let gout = v(gout)
 let current = {M3_CURRENT}
-{WRITE}wrdata gain.txt emf gout current
+{WRITE}wrdata {table}.txt emf gout current
 .endc
 .end
 """
 
 
-def model_deck(osdi, card, vdd, levels_v, code, half=1):
-    """The model between a 50 ohm source and load, driven by the p1db bench's steps."""
-    return f"""Akiden model P1dB at 2.44 GHz
+def model_deck(osdi, card, vdd, levels_v, code, half=1, gain_lo=0):
+    """The model between a 50 ohm source and load, driven by the p1db bench's steps.
+
+    The steps go to model_p1db.txt in high gain and model_p1db_lo.txt in low gain.
+    """
+    table = "model_p1db_lo" if gain_lo else "model_p1db"
+    return f"""Akiden model P1dB at 2.44 GHz, {"low" if gain_lo else "high"} gain
 Vdd vdd 0 {vdd:g}
 
 * 50 ohm source and load
@@ -291,24 +342,24 @@ Bemf e1 0 V = v(amp)*sin(6.283185307*{FREQ:g}*time)
 Rs e1 rf_in 50
 Rl rf_out 0 50
 
-Ndut rf_in rf_out mid vdd 0 akiden_fit code={code} half={half}
+Ndut rf_in rf_out mid vdd 0 akiden_fit code={code} half={half} gain_lo={int(gain_lo)}
 {card}
 .control
 pre_osdi {osdi}
 set num_threads=1
 {transient(len(levels_v))}let emf = v(e1)
 let out = v(rf_out)
-{WRITE}wrdata model_p1db.txt emf out
+{WRITE}wrdata {table}.txt emf out
 .endc
 .end
 """
 
 
-def p1db_levels(extra=0):
+def p1db_levels(extra=0, drive=1.0):
     """Peak emf of each step of benches/include/p1db_stimulus.inc, and extra steps beyond.
 
-    The extra steps go on at the include's own ratio, for a model that compresses
-    later than the transistors.
+    drive is the bench's factor on the include's emf. The extra steps go on at the
+    include's own ratio, for a model that compresses later than the transistors.
     """
     text = (INCLUDE / "p1db_stimulus.inc").read_text()
     found = re.search(r"^Vamp\s+amp\s+0\s+pwl\((.*?)\)", text, re.MULTILINE | re.DOTALL)
@@ -325,11 +376,51 @@ def p1db_levels(extra=0):
     ratio = (levels[-1] / levels[0]) ** (1 / (len(levels) - 1))
     for _ in range(extra):
         levels.append(levels[-1] * ratio)
-    return levels
+    return [drive * level for level in levels]
 
 
-def run_ngspice(deck_text, name, folder):
-    """Write and run one deck in folder. A non-zero exit, an error or a warning fails."""
+def subcircuits(text):
+    """Each subcircuit's name and body in a netlist, the body as lower-case words a line."""
+    text = re.sub(r"\n\+", " ", text)
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+)(.*?)^\.ends\b", text,
+                             re.MULTILINE | re.DOTALL | re.IGNORECASE):
+        lines = [" ".join(line.lower().split()) for line in match.group(2).splitlines()]
+        found[match.group(1).lower()] = [line for line in lines
+                                         if line and not line.startswith("*")]
+    return found
+
+
+def kit_copies(netlist):
+    """The kit's standard cells that netlist carries, each checked against the kit's library.
+
+    The signoff netlist brings its own copies of the cells that akiden_gain uses, and a deck
+    that also includes the library makes ngspice warn of a redefinition and keep the first.
+    That warning is harmless only where both copies are the same.
+    """
+    cells = subcircuits(Path(netlist).read_text(errors="replace"))
+    copies = {name: body for name, body in cells.items() if name.startswith(KIT_CELL_PREFIX)}
+    if not copies:
+        return set()
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MeasureError("PDK_ROOT is not set, so the kit's cell library cannot be found")
+    library = Path(CELL_LIBRARY.replace("$PDK_ROOT", root))
+    if not library.is_file():
+        raise MeasureError(f"{library} does not exist")
+    kit = subcircuits(library.read_text(errors="replace"))
+    for name, body in copies.items():
+        if kit.get(name) != body:
+            raise MeasureError(f"{name} in {netlist} is not the kit library's own")
+    return set(copies)
+
+
+def run_ngspice(deck_text, name, folder, redefined=()):
+    """Write and run one deck in folder. A non-zero exit, an error or a warning fails.
+
+    redefined names the kit's cells that may be defined twice, once in the signoff netlist
+    and once in the kit's library (kit_copies).
+    """
     folder = Path(folder)
     (folder / ".spiceinit").write_text(SPICE_INIT)
     deck = folder / f"{name}.sp"
@@ -343,6 +434,10 @@ def run_ngspice(deck_text, name, folder):
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited with {result.returncode} on {deck} (see {errors})")
     for line in (text + errors.read_text(errors="replace")).splitlines():
+        twice = re.fullmatch(r"\s*warning: redefinition of \.subckt (\S+), ignored\s*", line,
+                             re.IGNORECASE)
+        if twice and twice.group(1).lower() in redefined:
+            continue
         if (re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
                 or re.search(r"no such vector|not available|could not find|unknown|singular"
                              r"|aborted|timestep too small|warning", line, re.IGNORECASE)):

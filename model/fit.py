@@ -209,13 +209,18 @@ def gout_amplitude(amplitude, terms, offset):
     return level
 
 
+GAIN_SMOOTH_BOUNDS = (0.3, 20.0)
+GAIN_FIT_EVALUATIONS = 2000
+
+
 def fit_gain(inputs, currents, smooth=2.0, ceiling_ma=math.inf):
     """Gain stage's current terms from its stepped block run.
 
     inputs are peak amplitudes at the matched input and currents the short-circuit current
-    at gout (peak A) at each step. The stage saturates at or past the top of the run, so its
-    smoothness is held at a plain Rapp's rather than fitted. gain_sat_ma stays within
-    ceiling_ma, for a run that ends before the stage saturates.
+    at gout (peak A) at each step. In high gain the stage saturates at or past the top of
+    the run, so its smoothness is held at a plain Rapp's; with smooth None it is fitted,
+    for a run that goes well past the stage's own P1dB. gain_sat_ma stays within ceiling_ma,
+    for a run that ends before the stage saturates.
     """
     inputs, currents = np.asarray(inputs), np.abs(np.asarray(currents))
     if len(inputs) < 5:
@@ -226,16 +231,27 @@ def fit_gain(inputs, currents, smooth=2.0, ceiling_ma=math.inf):
         raise MeasureError(f"the gain stage's current reaches {peak:.2f} mA in its run, past "
                            f"the bound of {ceiling_ma:.2f} mA on its saturation")
     top = min(50 * peak, ceiling_ma)
+    start = 1e3 * float(currents[0] / inputs[0])
+    first = [start, 0.0, min(2 * peak, (peak + top) / 2)]
+    lower, upper = [0.1, -50, peak], [1e4, 50, top]
+    if smooth is None:
+        names.append("gain_smooth")
+        first.append(2.0)
+        lower.append(GAIN_SMOOTH_BOUNDS[0])
+        upper.append(GAIN_SMOOTH_BOUNDS[1])
 
     def unpack(vector):
-        return dict(zip(names, vector), gain_smooth=smooth)
+        terms = dict(zip(names, vector))
+        terms.setdefault("gain_smooth", smooth)
+        return terms
 
+    # A strongly negative expansion turns the current's sign within the run, and the
+    # magnitude keeps the residual finite there.
     def residual(vector):
-        return db(gain_current(inputs, unpack(vector)) / currents)
+        return db(np.abs(gain_current(inputs, unpack(vector))) / currents)
 
-    start = 1e3 * float(currents[0] / inputs[0])
-    result = least_squares(residual, [start, 0.0, min(2 * peak, (peak + top) / 2)],
-                           bounds=([0.1, -50, peak], [1e4, 50, top]))
+    result = least_squares(residual, first, bounds=(lower, upper), x_scale="jac",
+                           max_nfev=GAIN_FIT_EVALUATIONS)
     if not result.success:
         raise MeasureError(f"gain stage fit failed: {result.message}")
     return unpack(result.x), float(np.max(np.abs(residual(result.x))))
@@ -281,16 +297,36 @@ def chain_amplitude(amplitude, terms, offset):
     return output_amplitude(gout_amplitude(amplitude, terms, offset), terms, offset)
 
 
+# The gain stage's terms in low gain carry gain_lo_ after gain_, and take the place of the
+# high-gain ones in every response above.
+GAIN_TERMS = ["gain_gm_ms", "gain_expand_per_v2", "gain_sat_ma", "gain_smooth", "gain_pm_deg",
+              "gain_g_ms", "gain_b_ms"]
+
+
+def low_gain_name(name):
+    return name.replace("gain_", "gain_lo_", 1)
+
+
+def in_mode(terms, gain_lo):
+    """terms with the gain stage's in the mode that gain_lo selects (0 high, 1 low)."""
+    if not gain_lo:
+        return dict(terms)
+    missing = [low_gain_name(name) for name in GAIN_TERMS if low_gain_name(name) not in terms]
+    if missing:
+        raise MeasureError(f"terms missing for low gain: {', '.join(missing)}")
+    return dict(terms, **{name: terms[low_gain_name(name)] for name in GAIN_TERMS})
+
+
 def midpoint(terms, code, half):
     return terms["mid0_v"] + 1e-3 * terms["step_mv"] * (code + half / 2)
 
 
 def model_card(terms, name="akiden_fit"):
     """SPICE .model line of the fitted terms."""
-    order = ["gain_gm_ms", "gain_expand_per_v2", "gain_sat_ma", "gain_smooth", "gain_pm_deg",
-             "gain_g_ms", "gain_b_ms", "in_g_ms", "in_b_ms", "in_dg_ms", "in_db_ms",
-             "out_gain_db", "out_gain_db_per_v", "out_sat_v", "out_sat_per_v", "out_smooth",
-             "out_slope", "out_pm_deg", "mid0_v", "step_mv"]
+    order = GAIN_TERMS + [low_gain_name(name) for name in GAIN_TERMS] + [
+        "in_g_ms", "in_b_ms", "in_dg_ms", "in_db_ms", "out_gain_db", "out_gain_db_per_v",
+        "out_sat_v", "out_sat_per_v", "out_smooth", "out_slope", "out_pm_deg", "mid0_v",
+        "step_mv"]
     missing = [key for key in order if key not in terms]
     if missing:
         raise MeasureError(f"terms missing from the model card: {', '.join(missing)}")

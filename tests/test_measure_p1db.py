@@ -28,7 +28,8 @@ def time_axis(steps, seed=5):
 # Peak device voltage of each step k, as (start, rise per step). Over ten steps vgd1 is the
 # worst at step 8 (1.93 V) and vds4 at step 9 (2.09 V).
 STRESS = {"vds1": (0.90, 0.08), "vgd1": (0.97, 0.12), "vds2": (0.95, 0.06), "vgd2": (0.40, 0.05),
-          "vds3": (0.60, 0.03), "vgd3": (0.70, 0.05), "vds4": (0.02, 0.23), "vgd4": (0.30, 0.04)}
+          "vds3": (0.60, 0.03), "vgd3": (0.70, 0.05), "vds4": (0.02, 0.23), "vgd4": (0.30, 0.04),
+          "vds4b": (0.02, 0.22), "vgd4b": (0.30, 0.04), "vds4c": (0.50, 0.03), "vgd4c": (0.90, 0.01)}
 SETTLING = 1e-9
 
 
@@ -188,7 +189,7 @@ def test_overdrive_in_first_step_fails(tmp_path, capsys):
     assert figures == {}
 
 
-@pytest.mark.parametrize("column", ["vds1", "vgd3", "vgd4"])
+@pytest.mark.parametrize("column", ["vds1", "vgd3", "vgd4", "vgd4c"])
 def test_missing_stress_column_fails(tmp_path, capsys, column):
     data, _, _ = stepped([0, 0, 0.5, 1.5, 3], AVAILABLE[:5])
     del data[column]
@@ -265,7 +266,7 @@ def test_command_line(tmp_path):
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert "load_rms_last_ma_um = 0.9999" in result.stdout
-    stress = [f"{device}_{voltage}" for device in ("m1", "m2", "m3", "m4")
+    stress = [f"{device}_{voltage}" for device in ("m1", "m2", "m3", "m4", "m4b", "m4c")
               for voltage in ("vds", "vgd")]
     assert [line.split(" = ")[0] for line in lines] == [
         "op1db_dbm", "gain_ss_db", "drain_eff_pct", "gain_id_min_ma", "m2_m1_ratio",

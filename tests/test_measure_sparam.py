@@ -209,3 +209,29 @@ def test_command_line(tmp_path):
 def test_missing_file_fails(tmp_path, capsys):
     assert run(sparam.main, [str(tmp_path / "none.txt")]) == 1
     assert "does not exist" in capsys.readouterr().err
+
+
+def test_low_gain_figures_and_step(tmp_path, capsys):
+    write_table(tmp_path / "sparam.txt", "frequency", columns(sweep()))
+    low = columns(sweep())
+    low["s21"] = low["s21"] / 2
+    low["s11"] = np.full(len(low["frequency"]), 0.1, dtype=complex)
+    write_table(tmp_path / "sparam_lo.txt", "frequency", low)
+    status = run(sparam.main, [str(tmp_path / "sparam.txt"), "--low-gain", "sparam_lo.txt"])
+    lines = capsys.readouterr().out.splitlines()
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+    assert status == 0
+    assert figures["s21_db"] == pytest.approx(20.0, abs=1e-4)
+    assert figures["s21_db_lo"] == pytest.approx(20 - 20 * np.log10(2), abs=1e-4)
+    assert figures["step_db"] == pytest.approx(20 * np.log10(2), abs=1e-4)
+    assert figures["s11_max_db_lo"] == pytest.approx(-20.0, abs=1e-4)
+    assert figures["s11_max_db"] == pytest.approx(20 * np.log10(0.3), abs=1e-4)
+    names = [line.split(" = ")[0] for line in lines]
+    assert names[-1] == "step_db"
+    assert names[len(names) // 2:-1] == [f"{name}_lo" for name in names[:len(names) // 2]]
+
+
+def test_missing_low_gain_sweep_fails(tmp_path, capsys):
+    write_table(tmp_path / "sparam.txt", "frequency", columns(sweep()))
+    assert run(sparam.main, [str(tmp_path / "sparam.txt"), "--low-gain", "sparam_lo.txt"]) == 1
+    assert "does not exist" in capsys.readouterr().err

@@ -13,10 +13,20 @@ ROOT = Path(__file__).parents[1]
 CASE = ROOT / "tests" / "cases" / "measure" / "sparam_made_up.txt"
 
 
-def corners(tmp_path, *names):
+def low_gain(table):
+    """The case with S21 halved, as the low-gain sweep."""
+    columns = dict(table.columns)
+    columns["s21"] = table.complex("s21") / 2
+    return columns
+
+
+def corners(tmp_path, *names, low=True):
+    table = read_table(CASE, "frequency")
     for name in names:
         (tmp_path / "run" / name).mkdir(parents=True)
         shutil.copy(CASE, tmp_path / "run" / name / "sparam.txt")
+        if low:
+            write_table(tmp_path / "run" / name / "sparam_lo.txt", "frequency", low_gain(table))
     (tmp_path / "out").mkdir()
 
 
@@ -32,18 +42,24 @@ def test_read_back(tmp_path, capsys):
     kept = (table.x >= 0.1e9 * (1 - 1e-9)) & (table.x <= 10e9 * (1 + 1e-9))
 
     for corner in ("tt", "ff_hot"):
-        path = tmp_path / "out" / f"akiden_{corner}.s2p"
-        ntwk = skrf.Network(str(path))
-        assert ntwk.port_names == ["rf_in", "rf_out"]
-        assert np.allclose(ntwk.z0, 50)
-        assert ntwk.f[0] == 0.1e9 and ntwk.f[-1] == 10e9
-        assert np.allclose(ntwk.f, table.x[kept], rtol=1e-12)
-        for row, col in ((0, 0), (0, 1), (1, 0), (1, 1)):
-            expected = table.complex(f"s{row + 1}{col + 1}")[kept]
-            assert np.allclose(ntwk.s[:, row, col], expected, rtol=1e-9, atol=1e-12)
-        head = path.read_text().splitlines()[:2]
-        assert head[0].startswith("!") and f"corner {corner}" in head[0]
-        assert "make touchstone" in head[1]
+        for mode, name in (("hi", "sparam.txt"), ("lo", "sparam_lo.txt")):
+            table = read_table(tmp_path / "run" / corner / name, "frequency")
+            path = tmp_path / "out" / f"akiden_{corner}_{mode}.s2p"
+            ntwk = skrf.Network(str(path))
+            assert ntwk.port_names == ["rf_in", "rf_out"]
+            assert np.allclose(ntwk.z0, 50)
+            assert ntwk.f[0] == 0.1e9 and ntwk.f[-1] == 10e9
+            assert np.allclose(ntwk.f, table.x[kept], rtol=1e-12)
+            for row, col in ((0, 0), (0, 1), (1, 0), (1, 1)):
+                expected = table.complex(f"s{row + 1}{col + 1}")[kept]
+                assert np.allclose(ntwk.s[:, row, col], expected, rtol=1e-9, atol=1e-12)
+            if mode == "lo":
+                high = read_table(CASE, "frequency").complex("s21")[kept]
+                assert np.allclose(ntwk.s[:, 1, 0], high / 2, rtol=1e-6)
+            head = path.read_text().splitlines()[:2]
+            assert head[0].startswith("!") and f"corner {corner}" in head[0]
+            assert ("low gain" in head[0]) == (mode == "lo")
+            assert "make touchstone" in head[1]
 
 
 def test_command_line(tmp_path):
@@ -52,8 +68,9 @@ def test_command_line(tmp_path):
                              "ss_cold", "--out", str(tmp_path / "out")],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert "akiden_ss_cold.s2p" in result.stdout
-    assert (tmp_path / "out" / "akiden_ss_cold.s2p").is_file()
+    assert "akiden_ss_cold_lo.s2p" in result.stdout
+    assert (tmp_path / "out" / "akiden_ss_cold_hi.s2p").is_file()
+    assert (tmp_path / "out" / "akiden_ss_cold_lo.s2p").is_file()
 
 
 def test_missing_corner_fails(tmp_path, capsys):
@@ -70,4 +87,10 @@ def test_short_sweep_fails(tmp_path, capsys):
                 {name: values[short] for name, values in table.columns.items()})
     assert convert(tmp_path, "tt") == 1
     assert "does not cover" in capsys.readouterr().err
-    assert not (tmp_path / "out" / "akiden_tt.s2p").exists()
+    assert not (tmp_path / "out" / "akiden_tt_hi.s2p").exists()
+
+
+def test_missing_low_gain_sweep_fails(tmp_path, capsys):
+    corners(tmp_path, "tt", low=False)
+    assert convert(tmp_path, "tt") == 1
+    assert "sparam_lo.txt does not exist" in capsys.readouterr().err

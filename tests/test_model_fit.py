@@ -17,6 +17,9 @@ TERMS = {
     "gain_g_ms": 15.5, "gain_b_ms": -25.2, "in_g_ms": 6.1, "in_b_ms": 33.8, "in_dg_ms": -5.4,
     "in_db_ms": -13.6, "out_gain_db": 10.0, "out_gain_db_per_v": 2.5, "out_sat_v": 0.9,
     "out_sat_per_v": 0.15, "out_smooth": 2.1, "out_slope": 0.18,
+    "gain_pm_deg": -8.0, "gain_lo_gm_ms": 31.0, "gain_lo_expand_per_v2": 0.4,
+    "gain_lo_sat_ma": 6.5, "gain_lo_smooth": 3.0, "gain_lo_pm_deg": -4.0, "gain_lo_g_ms": 15.9,
+    "gain_lo_b_ms": -24.7,
 }
 
 
@@ -221,6 +224,69 @@ def test_gain_fit_ceiling_leaves_a_saturating_run_alone():
     assert terms["gain_sat_ma"] == pytest.approx(TERMS["gain_sat_ma"], rel=2e-2)
 
 
+def low_gain_run(terms, top_dbm=6.0):
+    """Peak input amplitudes of a 1.5 dB stepped run from -30 dBm, and the stage's currents."""
+    inputs = 0.5 * np.sqrt(8 * 50 * 1e-3 * 10 ** (np.arange(-30, top_dbm + 0.1, 1.5) / 10))
+    return inputs, fit.gain_current(inputs, fit.in_mode(terms, 1))
+
+
+@pytest.mark.parametrize("smooth", [2.0, 3.0, 5.0])
+def test_gain_fit_with_free_smoothness_recovers_terms(smooth):
+    terms = dict(TERMS, gain_lo_smooth=smooth)
+    inputs, currents = low_gain_run(terms)
+    found, error = fit.fit_gain(inputs, currents, smooth=None, ceiling_ma=60.0)
+    assert error < 1e-3
+    assert found["gain_smooth"] == pytest.approx(smooth, rel=2e-2)
+    assert found["gain_sat_ma"] == pytest.approx(terms["gain_lo_sat_ma"], rel=2e-2)
+    assert found["gain_gm_ms"] == pytest.approx(terms["gain_lo_gm_ms"], rel=2e-2)
+    assert found["gain_expand_per_v2"] == pytest.approx(terms["gain_lo_expand_per_v2"], abs=0.05)
+
+
+def test_gain_fit_holds_smoothness_unless_freed():
+    inputs, currents = low_gain_run(TERMS)
+    held, held_error = fit.fit_gain(inputs, currents, ceiling_ma=60.0)
+    assert held["gain_smooth"] == 2.0
+    free, free_error = fit.fit_gain(inputs, currents, smooth=None, ceiling_ma=60.0)
+    assert free_error < held_error
+    assert free["gain_smooth"] == pytest.approx(3.0, rel=2e-2)
+
+
+def test_rapp_knee_moves_with_smoothness():
+    # 1 dB compressed at 0.78 of saturation for smoothness 2 and 0.89 for 3
+    for smooth, fraction in ((2.0, 0.78), (3.0, 0.89)):
+        terms = dict(TERMS, gain_expand_per_v2=0.0, gain_smooth=smooth, gain_sat_ma=10.0)
+        amplitude = np.linspace(1e-3, 0.5, 20001)
+        current = fit.gain_current(amplitude, terms)
+        drop = fit.db(1e-3 * terms["gain_gm_ms"] * amplitude / current)
+        at_1db = current[np.argmin(np.abs(drop - 1))]
+        assert 1e3 * at_1db / terms["gain_sat_ma"] == pytest.approx(fraction, abs=0.01)
+
+
+def test_low_gain_terms_replace_the_high_gain_ones():
+    low = fit.in_mode(TERMS, 1)
+    for name in fit.GAIN_TERMS:
+        assert low[name] == TERMS[fit.low_gain_name(name)]
+    assert low["out_sat_v"] == TERMS["out_sat_v"]
+    assert fit.in_mode(TERMS, 0) == TERMS
+    assert fit.low_gain_name("gain_gm_ms") == "gain_lo_gm_ms"
+    with pytest.raises(MeasureError, match="gain_lo_smooth"):
+        fit.in_mode({key: value for key, value in TERMS.items() if key != "gain_lo_smooth"}, 1)
+
+
+def test_low_gain_knee_follows_its_own_terms():
+    # half the gm and a saturation low enough to come first: less gain, and P1dB where
+    # gain_lo_sat_ma and gain_lo_smooth set it
+    amplitude = 0.5 * np.sqrt(8 * 50 * 1e-3 * 10 ** (np.arange(-35, 8, 0.5) / 10))
+    high = fit.chain_amplitude(amplitude, TERMS, 0.0)
+    low = fit.chain_amplitude(amplitude, fit.in_mode(TERMS, 1), 0.0)
+    assert fit.db(high[0] / low[0]) == pytest.approx(
+        fit.db(TERMS["gain_gm_ms"] / TERMS["gain_lo_gm_ms"]), abs=0.5)
+    drop = fit.db(low[0] / amplitude[0] * amplitude / low)
+    at_1db = np.nonzero(drop >= 1)[0][0]
+    current = fit.gain_current(amplitude[at_1db], fit.in_mode(TERMS, 1))
+    assert 1e3 * current / TERMS["gain_lo_sat_ma"] == pytest.approx(0.89, abs=0.1)
+
+
 def test_gain_current_saturates():
     # far past gain_sat_ma the current stays at it
     assert fit.gain_current(50.0, TERMS) == pytest.approx(1e-3 * TERMS["gain_sat_ma"], rel=1e-3)
@@ -295,6 +361,9 @@ def test_model_levels_run_past_p1db():
     assert len(longer) > len(levels)
     with pytest.raises(MeasureError, match="3 dB past"):
         model_levels(late, 0.0, levels[-1])
+    # a bench at twice the drive starts from twice the emf
+    doubled = model_levels(TERMS, 0.0, 2.0, drive=2.0)
+    assert doubled == pytest.approx([2 * level for level in levels[:len(doubled)]])
 
 
 # AM-PM
@@ -335,17 +404,23 @@ def test_phase_fit_needs_drive():
 # model card and kept terms
 
 def test_model_card_refuses_missing_or_nan():
-    terms = dict(TERMS, gain_pm_deg=0.0, out_pm_deg=0.0, mid0_v=1.0, step_mv=-9.0)
-    assert ".model akiden_fit akiden" in fit.model_card(terms)
+    terms = dict(TERMS, out_pm_deg=0.0, mid0_v=1.0, step_mv=-9.0)
+    card = fit.model_card(terms)
+    assert ".model akiden_fit akiden" in card
+    assert "+ gain_lo_smooth=3\n" in card
     with pytest.raises(MeasureError, match="step_mv"):
         fit.model_card({key: value for key, value in terms.items() if key != "step_mv"})
+    with pytest.raises(MeasureError, match="gain_lo_sat_ma"):
+        fit.model_card({key: value for key, value in terms.items() if key != "gain_lo_sat_ma"})
     with pytest.raises(MeasureError, match="in_db_ms"):
         fit.model_card(dict(terms, in_db_ms=float("nan")))
 
 
 def test_read_terms_makes_a_card():
     terms = read_terms(CASES / "model_terms.txt")
-    assert "+ in_db_ms=-13.5602" in fit.model_card(terms)
+    card = fit.model_card(terms)
+    assert "+ in_db_ms=-13.5602" in card
+    assert "+ gain_lo_sat_ma=27.6753" in card
 
 
 def test_read_terms():

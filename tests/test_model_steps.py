@@ -135,12 +135,16 @@ def test_p1db_levels_follow_the_include():
     assert extended[34] / extended[33] == pytest.approx(10 ** (1 / 20), rel=1e-3)
 
 
-def test_model_in_ngspice_follows_the_fit(tmp_path):
-    """The compiled model and model/fit.py give the same tone at every step."""
+@pytest.mark.parametrize("gain_lo", [0, 1])
+def test_model_in_ngspice_follows_the_fit(tmp_path, gain_lo):
+    """The compiled model and model/fit.py give the same tone at every step, in either mode."""
     for tool in ("openvaf", "ngspice"):
         assert shutil.which(tool), f"{tool} is not on the PATH"
     terms = {"gain_gm_ms": 62.7, "gain_expand_per_v2": 0.76, "gain_sat_ma": 35.6,
              "gain_smooth": 2.0, "gain_pm_deg": -8.0, "gain_g_ms": 15.5, "gain_b_ms": -25.2,
+             "gain_lo_gm_ms": 31.0, "gain_lo_expand_per_v2": 0.4, "gain_lo_sat_ma": 6.5,
+             "gain_lo_smooth": 3.0, "gain_lo_pm_deg": -4.0, "gain_lo_g_ms": 15.9,
+             "gain_lo_b_ms": -24.7,
              "in_g_ms": 6.1, "in_b_ms": 33.8, "in_dg_ms": -5.4, "in_db_ms": -13.6,
              "out_gain_db": 10.0, "out_gain_db_per_v": 2.5, "out_sat_v": 0.9,
              "out_sat_per_v": 0.15, "out_smooth": 2.1, "out_slope": 0.18, "out_pm_deg": -5.0,
@@ -149,11 +153,17 @@ def test_model_in_ngspice_follows_the_fit(tmp_path):
     osdi = tmp_path / "akiden.osdi"
     subprocess.run(["openvaf", str(decks.ROOT / "model" / "akiden.va"), "-o", str(osdi)],
                    check=True, capture_output=True)
-    levels = [emf_of_dbm(level) for level in range(-30, 4, 3)]
-    decks.run_ngspice(decks.model_deck(osdi, fit.model_card(terms), vdd, levels, code),
-                      "model", tmp_path)
-    tones = step_tones(read_table(tmp_path / "model_p1db.txt", "time"), ["out"])
+    levels = [emf_of_dbm(level) for level in range(-30, 7, 3)]
+    decks.run_ngspice(decks.model_deck(osdi, fit.model_card(terms), vdd, levels, code,
+                                       gain_lo=gain_lo), "model", tmp_path)
+    table = "model_p1db_lo.txt" if gain_lo else "model_p1db.txt"
+    tones = step_tones(read_table(tmp_path / table, "time"), ["out"])
     offset = fit.midpoint(terms, code, 1) - vdd / 2
-    expected = fit.chain_amplitude(np.array(levels) / 2, terms, offset)
+    expected = fit.chain_amplitude(np.array(levels) / 2, fit.in_mode(terms, gain_lo), offset)
     assert 20 * np.log10(np.abs(tones["out"]) / expected) == pytest.approx(
         np.zeros(len(levels)), abs=0.02)
+    # the modes differ by the ratio of their gm at small signal
+    if gain_lo:
+        high = fit.chain_amplitude(np.array(levels) / 2, terms, offset)
+        assert 20 * np.log10(high[0] / expected[0]) == pytest.approx(
+            20 * np.log10(62.7 / 31.0), abs=0.3)

@@ -22,3 +22,4 @@ Rl rf_out 0 50
 + @l.xdut.xl3.lind[i] @r.xdut.xcore.xgain.xrl.rsky130_fd_pr__res_generic_po[i] v(xdut.mid)
 + v(xdut.vss_pa) v(xdut.xcore.xoutput.g1) v(xdut.xcore.xoutput.g2) v(xdut.src) v(xdut.gout)
 + v(xdut.xcore.xgain.x) v(xdut.xcore.xgain.g3) v(xdut.xcore.xgain.vcas)
++ v(xdut.xcore.xgain.vhi) v(xdut.xcore.xgain.vlo) v(xdut.dump)
