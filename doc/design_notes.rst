@@ -667,3 +667,36 @@ dBm out, tt). Driven hard, M3 goes class AB and its mean current rises, so the o
 still sets the knee. p1db_lo drives 6 dB harder (-29 to +4 dBm available), and gives 9.13 dBm
 at tt with M3's least current 3 uA at P1dB and 3.7 dB of compression at the last step
 (schematic cells).
+
+K in low gain at the 10 GHz edge
+--------------------------------
+
+In low gain K is least at 10 GHz and reads 1.06 at ss_cold and 1.03 at ss_hot, under the
+stretch row k_margin_lo's 1.15 (sparam, CI run on commit 79b611b). The dump pad's bond wire
+with M4c's drain capacitance is new at that edge. Three changes at the dump pad were tried on
+copies of the decks (sparam at ss_cold and ss_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - K, low gain
+     - K, high gain
+     - Step (dB)
+   * - 10 ohm in series with M4c's drain
+     - 1.08, 1.06
+     - 1.19, 1.21
+     - 5.97, 6.00
+   * - 30 ohm in series with M4c's drain
+     - 1.11, 1.10
+     - 1.25, 1.27
+     - 5.70, 5.77
+   * - 1 pF from dump to vss, alone or through 10 ohm
+     - 1.14 to 1.18
+     - 1.19 to 1.30
+     - 7.4 to 7.6
+
+A capacitor to vss brings back the coupling that the dump pad removed, and the step leaves
+its 5 to 7 dB. A series resistor moves K slowly and takes the step off 6 dB, so 1.15 would need
+more than 30 ohm and a step near 5.5 dB. The cell is kept as drawn, K stays above 1 at every
+corner in both modes, and signoff/pending carries the stretch row with the passband's.

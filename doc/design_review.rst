@@ -8,8 +8,8 @@ R13 come from a second review, of the first whole circuit, R14 to R21 from a thi
 the drawn core, the model and the flow, and of the plan's next steps, and R27 to R36 from a
 fourth, of the block-run model and the common-centroid bias, and of the plan that answered it.
 R37 and R38 come from a check of the passband retune made before the RF line-up was built, and
-the RF line-up closes them with R18, R19, R23 and the p1db part of R28. R22 and R24 to R26
-belong to the gain step, not built yet. The results quoted are from the
+the RF line-up closes them with R18, R19, R23 and the p1db part of R28. The gain step closes
+R22 and R24 to R26. The results quoted are from the
 sign-off run named in the README (output stage, mirror, DAC and comparator extracted, gain
 stage on its schematic) unless a row names another run. R1 to R8 were first closed on the
 schematic, and their figures below are from that same run.
@@ -232,6 +232,17 @@ schematic, and their figures below are from that same run.
        at ff_hot (circuits of commit 7dfd15e, R35). akiden_dac's row unit_current_spread:
        sigma/mean 0.015, 0.018 and 0.012 (tt, ss_cold, ff_hot). Held drift at ff_hot 236 mV/V
        (drift bench).
+   * - R22
+     - With the off steering device's gate at 0 V, its drain on gout sits at vdd plus the RF
+       swing, and its gate-drain voltage reaches 2.07 to 2.16 V in low gain at ff_cold, over
+       the 1.95 V to which the kit's 1.8 V models hold.
+     - medium
+     - The off level is vdd/2 from a res_high_po divider (6 kohm from vdd and 6 kohm from the
+       logic level), and device_stress_lo holds every RF device, the steered half included, to
+       1.95 V at P1dB in low gain as device_stress does in high gain.
+     - M4b's gate-drain voltage in low gain is at most 1.09 V at P1dB (ff_hot) and 1.38 V at
+       the last step (ff_cold). device_stress_lo reads 1.60 to 1.77 V, set by M2, and
+       device_stress 1.60 to 1.87 V (p1db and p1db_lo, CI run on commit 79b611b).
    * - R23
      - Ct alone cannot centre the output tanks, and the one retune tried lost K near 1.9 GHz,
        below the band, where rf_out's bond wire with Co1 and Co2 also resonates.
@@ -243,6 +254,39 @@ schematic, and their figures below are from that same run.
      - K 1.19, 1.15, 1.16, 1.13 and 1.23, least at the 10 GHz edge at every corner, and at
        least 3.4 from 1.5 to 3 GHz (sparam). k_margin (stretch, at least 1.15) is missed at
        ff_cold.
+   * - R24
+     - The switching budget did not close with the cascode gate's own 9 kohm and 2 pF filter
+       (75 to 115 ns after a high-to-low gain edge against 100 ns), and no filter makes both
+       edges gentle.
+     - low
+     - Each steering gate is filtered by 3 kohm (two 6 kohm in parallel) with 2 pF, about 7 ns
+       at tt, and the switching bench times both edges at every corner.
+     - settle_to_lo 34.8 to 56.3 ns and settle_to_hi 14.5 to 22.9 ns against 100 ns;
+       mid_excursion at most 1.41 mV against 10 mV (switching, CI run on commit 79b611b). The
+       edge into low gain took about 6.4 time constants at tt, more than the 4 to 5 estimated.
+   * - R25
+     - The model's low-gain P1dB is the gain stage's own knee, which the high-gain fit leaves
+       loose, so a step applied ahead of the high-gain knee would report the wrong P1dB.
+     - medium
+     - In low gain the gain stage's gain, saturation and smoothness come from its own block
+       run in that mode, stepped at least 3 dB past its own P1dB, and model_p1db_lo holds the
+       model's low-gain P1dB within 1 dB of the transistors'.
+     - model_p1db_lo 0.01 to 0.59 dB (model, CI run on commit 79b611b). The premise did not
+       hold on transistors: M3 goes class AB and the output stage still compresses first in
+       low gain (OP1dB 8.3 to 9.1 dBm against 8.2 to 9.6 in high gain), so the model's
+       low-gain P1dB is set mostly by the output stage's terms. The gain stage's own low-gain
+       knee lies 7 to 9 dB past the chain's, where M3's Vds in its block run exceeds 1.95 V
+       (signoff/pending, model_lo_knee_range).
+   * - R26
+     - CI did not close at 30 minutes with the low-gain benches and the faults run one at a
+       time after the spec.
+     - medium
+     - akiden's configuration runs on 8 jobs; the low-gain S-parameters share the sparam
+       deck and its trim; ip3_lo is judged at ss_cold and ss_hot, which a run at all five
+       corners showed to bind; the steering fault aims at dump_share_lo on sparam's operating
+       point; the Rdac fault reruns one model_mid run.
+     - The clean-clone run on commit 79b611b took 1313 s of wall time: akiden's spec 1252 s on
+       8 jobs and its faults 10 s, the steering fault caught at all five corners.
    * - R27
      - The diode fingers did not set the ratios drawn. Each sat at its own Vgs while its array's
        drain sat at mid (M1) or at vdd less M4's Vgs (M3), at L 0.15 um. M1 ran 61.8 to 73.7
@@ -341,7 +385,9 @@ schematic, and their figures below are from that same run.
      - The clean-clone run on commit 648ad0c took 1184 s of wall time: akiden's spec 1110 s
        on 8 jobs (138 CPU minutes), akiden_comp's 562 s beside it, and akiden's faults 20 s.
        ip3 took 226 to 249 s a corner, model 224 to 268 s, whole 160 to 257 s and p1db 144 to
-       156 s. The RF line-up added figures to sparam and p1db and no run (README).
+       156 s. The RF line-up added figures to sparam and p1db and no run (README). With the
+       gain step's 12 runs the clean-clone run on commit 79b611b took 1313 s, akiden's spec
+       1252 s (R26).
    * - R37
      - Smaller L2 and L3 alone left S21 peaking at 2.11 to 2.16 GHz and K below zero near
        1.93 GHz. About 74 ohm across each output tank centred the band, but took drain

@@ -77,7 +77,7 @@ def p1db_plot(folder):
             bottom.plot(pin, worst, style, marker="o", ms=2, color=colour)
     bottom.axhline(p1db.DEVICE_LIMIT_V, color="0.3", ls=":", lw=0.8)
     top.set_ylabel("output power (dBm)")
-    top.set_title("Compression at 2.44 GHz after trim, high gain solid, low gain dashed")
+    top.set_title("Compression at 2.44 GHz, high gain solid, low gain dashed")
     middle.set_ylabel("gain (dB)")
     bottom.set_ylabel("largest Vds or Vgd (V)")
     bottom.set_xlabel("available input power (dBm)")
