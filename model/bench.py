@@ -197,7 +197,8 @@ class FitLog:
 
 def past_own_p1db(emf, currents):
     """Number of steps, from the first, up to the first step at least 3 dB past the input
-    P1dB of a block run's own current."""
+    P1dB of a block run's own current, with the run's available power and compression and
+    that input P1dB."""
     available, _, drop = compression(emf, currents)
     if np.max(drop) < 1:
         raise MeasureError(f"the gain stage's low-gain block run compresses by "
@@ -210,7 +211,7 @@ def past_own_p1db(emf, currents):
                            f"{available[-1] - input_1db:.2f} dB past its own input P1dB of "
                            f"{input_1db:.2f} dBm, and {PAST_P1DB_DB} dB are needed to fit its "
                            "saturation and smoothness")
-    return int(past[0]) + 1
+    return int(past[0]) + 1, available, drop, input_1db
 
 
 def gain_block(folder, header, netlist, standin, gain_lo, log, redefined):
@@ -248,9 +249,7 @@ def gain_block(folder, header, netlist, standin, gain_lo, log, redefined):
     ceiling = 1e3 * gout_level * abs(total)
     details = {}
     if gain_lo:
-        kept = past_own_p1db(run_tones["emf"], currents)
-        available, _, drop = compression(run_tones["emf"], currents)
-        _, _, input_1db, _ = p1db_point(run_tones["emf"], currents)
+        kept, available, drop, input_1db = past_own_p1db(run_tones["emf"], currents)
         past = available[kept - 1] - input_1db
         details = {"ip1db_dbm": input_1db, "past_p1db_db": past}
         log.note(f"gain stage in low gain: own input P1dB {input_1db:.2f} dBm; fitted over steps "
