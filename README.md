@@ -38,7 +38,7 @@ into a vdd pad of its own (dump). The step is then the ratio of two equal device
 current, the input match, the tank and the trim are the same in both modes. gain_lo reaches the
 steering gates through a kit buffer and inverter and a res_high_po divider with a MIM filter,
 which puts the on gate at vdd, as vcas, and the off gate at vdd/2, so that the off device's
-drain, at vdd plus the swing, sees about 1.2 V from its gate.
+drain, at vdd plus the swing, sees about 1.1 V from its gate at P1dB (1.09 V at most, p1db_lo in the CI run on commit 79b611b).
 
 ## Results
 
