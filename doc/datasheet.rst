@@ -25,7 +25,8 @@ Pin      Direction  Description
 =======  =========  ==================================================================
 vdd      supply     1.71 to 1.89 V for the gain stage, bias, DAC, comparator and logic,
                     and on a second pad (dump) the gain step's dumped current
-vdd_pa   supply     1.71 to 1.89 V for the output stage alone
+vdd_pa   supply     1.71 to 1.89 V for the output stage alone, from the same supply as vdd
+                    (the trim centres mid on vdd/2)
 vss      supply     ground and substrate
 vss_pa   supply     the output stage's ground
 src      ground     M3's source, through the 1 nH degeneration bond wire to board ground
@@ -49,7 +50,8 @@ Temperature                  -40 to 85 C (27 C typical)
 Band                         2.40 to 2.48 GHz, figures at 2.44 GHz
 Source and load              50 ohm
 Reference current            100 uA, with 500 kohm of source resistance
-Clock                        10 MHz, driven through 50 ohm with 1 ns edges
+Clock                        10 MHz, driven through 50 ohm with 1 ns edges, from before
+                             rst_n is released until done rises, then held low
 ===========================  ===================================================
 
 The sign-off corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss devices, high resistors
@@ -60,7 +62,12 @@ Results at every corner
 -----------------------
 
 The table gives each row of the specification at every corner, as in the README. Rows judged
-over mismatch give the worst of 8 fixed-seed samples.
+over mismatch give the worst of 8 fixed-seed samples. The RF benches (sparam, p1db, p1db_lo,
+ip3, ip3_lo, switching and drift) hold clk low after their operating-point trim, so their
+figures are taken with the clock stopped, as the operating conditions give once done is high.
+The whole bench and the clock spur run keep it running under their tone. While clk runs, its edges reach
+rf_out as sidebands at multiples of 10 MHz from the carrier (Clock spur), and those fall on the
+IM3 products of the ip3 benches' tones, 40 MHz apart.
 
 .. list-table::
    :header-rows: 1

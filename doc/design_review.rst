@@ -103,7 +103,7 @@ schematic, and their figures below are from that same run.
        bond wires took S21 from 21.8 to 12.7 dB and K to -0.43 at 1.23 GHz.
      - high
      - Bond wires in akiden_top for vdd (1), vdd_pa (2), vss (2), vss_pa (3) and src (1),
-       the output stage on its own supply and ground with damped MIM decoupling, and damped
+       the output stage on its own supply and ground pads with damped MIM decoupling, and damped
        decoupling in the gain stage. L2, L3 and the output nodes over vss_pa shields, and M3
        in its own tub with its body on src (design notes).
      - Every bench feeds the board side of the bond wires. K is 1.13 to 1.23 (least at the

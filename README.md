@@ -48,7 +48,10 @@ The figures below come from `make signoff` in the CI run on commit 79b611b, whic
 layouts (capacitance only) and the gain stage is its schematic with estimated wire loads,
 so signoff labels those figures schematic. In the Netlist column below, "extracted" means
 exactly that mix. The package bond wires, one on each RF pad among them, are in every bench.
-Rows judged over mismatch give the worst of 8 fixed-seed samples.
+Rows judged over mismatch give the worst of 8 fixed-seed samples. The RF benches (sparam, p1db,
+p1db_lo, ip3, ip3_lo, switching and drift) hold clk low after their operating-point trim, so
+their figures are taken with the clock stopped, as it is in use once done is high (Held code
+and recalibration). The whole bench and `make spur` keep the clock running under their tone.
 
 | Row | Limit | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -214,7 +217,7 @@ commit 871aa6c) and 1110 s (on commit 648ad0c, the same circuits), so the step c
 | Pin | Direction | Description |
 |---|---|---|
 | vdd | supply | 1.71 to 1.89 V for the gain stage, bias, DAC, comparator and logic, 1 bond wire, and a second pad (dump) on its own wire for the gain step's dumped current |
-| vdd_pa | supply | 1.71 to 1.89 V for the output stage alone, 2 bond wires |
+| vdd_pa | supply | 1.71 to 1.89 V for the output stage alone, 2 bond wires, from the same supply as vdd (the trim centres mid on vdd/2) |
 | vss | supply | ground and substrate, 2 bond wires |
 | vss_pa | supply | the output stage's ground, 3 bond wires |
 | src | ground | M3's source, the degeneration bond wire (1 nH) to board ground |
@@ -259,7 +262,11 @@ and 1.89 V and -40, 27 and 85 C (the drift bench of the CI run on commit 79b611b
 | OP1dB at that point (dBm) | 8.8 | 9.0 | 8.7 | 8.6 | 8.5 |
 
 A calibration takes 13 clock cycles (1.3 us at 10 MHz), so the rule is to calibrate at every
-transmit enable: pulse rst_n low for at least one clock period, and start RF once done is high.
+transmit enable. Run clk, pulse rst_n low for at least one clock period, and once done is
+high, hold clk low and start RF. The code stays held with the clock stopped. While clk runs,
+its edges reach rf_out as sidebands at multiples of 10 MHz from the carrier (datasheet, Clock
+spur), and those sidebands fall on the IM3 products of two tones spaced by a multiple of 10 MHz,
+such as the ip3 benches' tones 40 MHz apart.
 Held without recalibration, the output stage still keeps OP1dB above 8 dBm.
 
 ## Running it
