@@ -65,9 +65,9 @@ The table gives each row of the specification at every corner, as in the README.
 over mismatch give the worst of 8 fixed-seed samples. The RF benches (sparam, p1db, p1db_lo,
 ip3, ip3_lo, switching and drift) hold clk low after their operating-point trim, so their
 figures are taken with the clock stopped, as the operating conditions give once done is high.
-The whole bench and the clock spur run keep it running under their tone. While clk runs, its edges reach
-rf_out as sidebands at multiples of 10 MHz from the carrier (Clock spur), and those fall on the
-IM3 products of the ip3 benches' tones, 40 MHz apart.
+The whole bench and the clock spur run keep it running under their tone. While clk runs, its
+edges reach rf_out as sidebands at multiples of 10 MHz from the carrier (Clock spur), and those
+fall on the IM3 products of the ip3 benches' tones, 40 MHz apart.
 
 .. list-table::
    :header-rows: 1

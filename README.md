@@ -186,16 +186,19 @@ recorded in the datasheet from their make targets. The items still open, each wi
 are listed in signoff/pending, which CI prints.
 
 The CI run on a clean clone of commit 79b611b (8 cores, empty HOME) took 1313 s of wall time.
-The checks' times come from each configuration's report.json:
+The later CI run on a clean clone of commit 1ef6e01, which changed documents alone, gave the same
+row figures but took 4066 s, well over the 30 minutes that CI aims at. Its machine ran every
+bench more slowly, and p1db_lo at tt took 229 s there on its own against 82 s before. The
+checks' times come from each configuration's report.json:
 
-| Check | Jobs | Time (s) |
-|---|---|---|
-| signoff/akiden.toml, spec | 8 | 1252 |
-| signoff/akiden.toml, faults | 1, after the spec | 10 |
-| signoff/akiden_comp.toml, spec | 1, beside akiden's | 446 |
-| signoff/akiden_dac.toml, spec | 1, beside akiden's | 114 |
-| signoff/akiden_output.toml, DRC, LVS, extraction, spec and faults | 1, beside akiden's | 55, 6, 4, 57 and 12 |
-| signoff/akiden_mirror.toml, spec | 1, beside akiden's | 50 |
+| Check | Jobs | Time on 79b611b (s) | Time on 1ef6e01 (s) |
+|---|---|---|---|
+| signoff/akiden.toml, spec | 8 | 1252 | 3897 |
+| signoff/akiden.toml, faults | 1, after the spec | 10 | 46 |
+| signoff/akiden_comp.toml, spec | 1, beside akiden's | 446 | 846 |
+| signoff/akiden_dac.toml, spec | 1, beside akiden's | 114 | 205 |
+| signoff/akiden_output.toml, DRC, LVS, extraction, spec and faults | 1, beside akiden's | 55, 6, 4, 57 and 12 | 94, 8, 7, 96 and 16 |
+| signoff/akiden_mirror.toml, spec | 1, beside akiden's | 50 | 72 |
 
 akiden's spec sets the wall time. The gain step added 12 runs to the 80 it had:
 
